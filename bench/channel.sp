@@ -1,0 +1,89 @@
+Whole channel with its sequencer: detector hits in acquisition, then count mode at two DAC codes
+
+.include fixture.spice
+.include ../spice/channel_cosim.spice
+
+xchannel in out shout hit vth vbl iref vdac clk rst_n start low
++ low code_in4 low code_in2 low code_in0 low low npulse0
++ count7 count6 count5 count4 count3 count2 count1 count0
++ result5 result4 result3 result2 result1 result0 nohit done busy vdd vss channel_cosim
+
+* DETECTOR HITS
+* 2.5 ke must not reach the threshold at 5 ke, 10 ke must cross it once.
+.param unit={1.602176634e-19/1n}
+ihit_low vss in pulse(0 {2500*unit} 0.5u 100p 100p 0.9n 1)
+ihit_high vss in pulse(0 {10000*unit} 2u 100p 100p 0.9n 1)
+
+* TEST INPUTS
+* Count mode with two pulses a code: code 5 (about 2.4 ke) from 3.5 us, code 20 (about 9.8 ke) from 10 us.
+* Inputs change while CLK is low, because the clock gates latch their enables then.
+vlow low 0 0
+vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 50n 0 50.1n {vdd})
+rrst rst_src rst_n 50
+vstart start_src 0 pwl(0 0 3.507u 0 3.5071u {vdd} 9.707u {vdd} 9.7071u 0 10.007u 0 10.0071u {vdd} 16.207u {vdd} 16.2071u 0)
+rstart start_src start 50
+vnpulse0 high_src 0 {vdd}
+rnpulse0 high_src npulse0 50
+vcode4 code4_src 0 pwl(0 0 9.907u 0 9.9071u {vdd})
+rcode4 code4_src code_in4 50
+rcode2 high_src code_in2 50
+vcode0 code0_src 0 pwl(0 {vdd} 9.907u {vdd} 9.9071u 0)
+rcode0 code0_src code_in0 50
+vdac vdac_src 0 {vdac}
+rdac vdac_src vdac 10
+bthreshold vth_src 0 v=v(vbl)+0.1325
+rthreshold vth_src vth 1k
+
+.nodeset v(in)=0.5 v(out)=0.8 v(xchannel.xchannel.xkrum.c)=0.4
+
+.control
+save v(hit) v(done) v(busy) v(xchannel.dac_on) v(xchannel.inj) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(shout) v(vth)
+tran 1n 16.4u
+
+* RESET
+* Reset is applied with the sequencer clock gated off, so only an asynchronous reset clears the outputs.
+meas tran idle_busy find v(busy) at=0.4u
+meas tran idle_dac_on find v(xchannel.dac_on) at=0.4u
+meas tran idle_inj find v(xchannel.inj) at=0.4u
+let reset_errors = (idle_busy gt 0.8) + (idle_dac_on gt 0.8) + (idle_inj gt 0.8)
+
+* ACQUISITION
+let low_first = -1
+let high_first = -1
+let high_second = -1
+meas tran low_first when v(hit)=0.8 rise=1 from=0.5u to=1.8u
+meas tran high_first when v(hit)=0.8 rise=1 from=2u to=3.3u
+meas tran high_second when v(hit)=0.8 rise=2 from=2u to=3.3u
+let acquisition_errors = (low_first gt 0) + (high_first lt 0) + (high_second gt 0)
+
+* COUNT MODE
+let errors_by_code = vector(2)
+let expected = vector(2)
+let expected[1] = 2
+let when = vector(2)
+let when[0] = 9.8u
+let when[1] = 16.3u
+let index = 0
+repeat 2
+  let at = when[index]
+  meas tran finished find v(done) at=$&at
+  meas tran b7 find v(count7) at=$&at
+  meas tran b6 find v(count6) at=$&at
+  meas tran b5 find v(count5) at=$&at
+  meas tran b4 find v(count4) at=$&at
+  meas tran b3 find v(count3) at=$&at
+  meas tran b2 find v(count2) at=$&at
+  meas tran b1 find v(count1) at=$&at
+  meas tran b0 find v(count0) at=$&at
+  let counted = 128*(b7 gt 0.8) + 64*(b6 gt 0.8) + 32*(b5 gt 0.8) + 16*(b4 gt 0.8) + 8*(b3 gt 0.8) + 4*(b2 gt 0.8) + 2*(b1 gt 0.8) + (b0 gt 0.8)
+  let errors_by_code[index] = abs(counted - expected[index]) + 2 * (finished lt 0.8)
+  print counted
+  let index = index + 1
+end
+let errors = reset_errors + acquisition_errors + errors_by_code[0] + errors_by_code[1]
+print reset_errors acquisition_errors
+print errors
+.endc
+.end

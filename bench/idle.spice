@@ -1,0 +1,26 @@
+* Channel with a static comparator clock and the injection DAC idle
+
+.include fixture.spice
+.include ../spice/channel.spice
+
+xchannel in out shout hit vth vbl clkc iref vdac code5 code4 code3 code2 code1 code0 inj dac_on vdd vss channel
+
+* TEST INPUTS
+* CLK held low keeps the comparator in reset, as a load on SHOUT.
+vlow low 0 0
+rclk low clkc 50
+rcode5 low code5 50
+rcode4 low code4 50
+rcode3 low code3 50
+rcode2 low code2 50
+rcode1 low code1 50
+rcode0 low code0 50
+rinj low inj 50
+rdac_on low dac_on 50
+vdac vdac_src 0 {vdac}
+rdac vdac_src vdac 10
+bthreshold vth_src 0 v=v(vbl)+0.1325
+rthreshold vth_src vth 1k
+
+* START POINT
+.nodeset v(in)=0.5 v(out)=0.8 v(xchannel.xkrum.c)=0.4

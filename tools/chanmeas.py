@@ -1,0 +1,275 @@
+#!/usr/bin/env python3
+"""Measurements of the readout channel that ngspice's own measures cannot make."""
+
+import argparse
+import math
+import sys
+
+ELECTRON = 1.602176634e-19
+
+
+class BadInput(Exception):
+    pass
+
+
+# READING
+
+def read_columns(path, columns):
+    """Rows of `columns` floats from a whitespace-separated file. Anything else is an error."""
+    rows = []
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise BadInput(f"cannot read {path}: {error.strerror}") from None
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != columns:
+            raise BadInput(f"{path}:{number}: expected {columns} numbers, found {len(words)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BadInput(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not all(map(math.isfinite, values)):
+            raise BadInput(f"{path}:{number}: value is not finite")
+        rows.append(values)
+    if not rows:
+        raise BadInput(f"{path} holds no data")
+    return rows
+
+
+# FITS
+
+def line_fit(xs, ys):
+    """Least-squares slope and intercept."""
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise BadInput("a line fit needs two or more points")
+    count = len(xs)
+    mean_x = sum(xs) / count
+    mean_y = sum(ys) / count
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise BadInput("a line fit needs two different abscissae")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def worst_deviation(xs, ys):
+    """The largest deviation from the fitted line, with its sign, and the fit."""
+    slope, intercept = line_fit(xs, ys)
+    deviations = [y - (slope * x + intercept) for x, y in zip(xs, ys)]
+    worst = max(deviations, key=abs)
+    return worst, slope, intercept
+
+
+def nonlinearity_pct(xs, ys):
+    """Largest deviation from the fitted line over the fitted value at the largest abscissa, in percent."""
+    worst, slope, intercept = worst_deviation(xs, ys)
+    top = slope * max(xs) + intercept
+    if top == 0:
+        raise BadInput("the fitted line is zero at full scale")
+    return 100 * abs(worst) / abs(top)
+
+
+def smallest_step(ys):
+    """The smallest difference between neighbours, with its sign (a fall is negative)."""
+    if len(ys) < 2:
+        raise BadInput("a step needs two points")
+    return min(b - a for a, b in zip(ys, ys[1:]))
+
+
+# PULSES
+
+def peak(times, values, baseline=0.0):
+    """Height above the baseline and time of the largest sample, refined by a parabola through its neighbours."""
+    if len(times) != len(values) or len(times) < 3:
+        raise BadInput("a peak needs three or more samples")
+    index = max(range(len(values)), key=lambda n: values[n])
+    if index in (0, len(values) - 1):
+        raise BadInput("the largest sample is at the edge of the record, so the pulse was cut off")
+    (t0, t1, t2), (v0, v1, v2) = times[index - 1:index + 2], values[index - 1:index + 2]
+    # Parabola on unequal steps
+    denominator = (t0 - t1) * (t0 - t2) * (t1 - t2)
+    a = (t2 * (v1 - v0) + t1 * (v0 - v2) + t0 * (v2 - v1)) / denominator
+    b = (t2 * t2 * (v0 - v1) + t1 * t1 * (v2 - v0) + t0 * t0 * (v1 - v2)) / denominator
+    if a >= 0:
+        return v1 - baseline, t1
+    top_time = -b / (2 * a)
+    top_time = min(max(top_time, t0), t2)
+    c = v1 - a * t1 * t1 - b * t1
+    return a * top_time * top_time + b * top_time + c - baseline, top_time
+
+
+def last_excursion(times, errors, band):
+    """The last time at which any error lies outside +/- band, or None when none does."""
+    outside = [time for time, error in zip(times, errors) if abs(error) > band]
+    return outside[-1] if outside else None
+
+
+def settle_time(times, traces, references, band, start, tail=0.1):
+    """Time from start until every trace stays within band of its reference. The record must end settled
+    for its last share `tail`, or the settling is not shown."""
+    if not times or any(len(trace) != len(times) for trace in traces + references):
+        raise BadInput("traces and times differ in length")
+    last = None
+    for trace, reference in zip(traces, references):
+        errors = [value - base for value, base in zip(trace, reference)]
+        found = last_excursion(times, errors, band)
+        if found is not None:
+            last = found if last is None else max(last, found)
+    if last is not None and last > times[-1] - tail * (times[-1] - start):
+        raise BadInput(f"still outside {band * 1e3:g} mV at {last:.4g} s, near the end of the record")
+    return max(0.0, (last if last is not None else start) - start)
+
+
+def overshoot_pct(times, values, step_time):
+    """Overshoot of a step response: peak beyond the final value over the step, in percent. The final value
+    is the mean of the last tenth, the initial value the mean of the tenth before the step."""
+    before = [value for time, value in zip(times, values) if step_time - 0.1 * (times[-1] - step_time) <= time < step_time]
+    after = [value for time, value in zip(times, values) if time >= step_time]
+    final = [value for time, value in zip(times, values) if time >= times[-1] - 0.1 * (times[-1] - step_time)]
+    if not before or not after or not final:
+        raise BadInput("the record does not reach both sides of the step")
+    initial, settled = sum(before) / len(before), sum(final) / len(final)
+    step = settled - initial
+    if step == 0:
+        raise BadInput("the response did not move")
+    extreme = max(after) if step > 0 else min(after)
+    return 100 * (extreme - settled) / step, initial, settled
+
+
+# NOISE
+
+def integrated_rms(frequencies, densities):
+    """RMS from a one-sided spectral density in V/sqrt(Hz), trapezoids on the squared density."""
+    if len(frequencies) != len(densities) or len(frequencies) < 2:
+        raise BadInput("a noise integral needs two or more points")
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise BadInput("noise frequencies must rise")
+    if any(density < 0 for density in densities):
+        raise BadInput("a noise density is negative")
+    power = sum((f1 - f0) * (d0 * d0 + d1 * d1) / 2
+                for f0, f1, d0, d1 in zip(frequencies, frequencies[1:], densities, densities[1:]))
+    return math.sqrt(power)
+
+
+def enc_electrons(noise_rms_volts, volts_per_electron):
+    """Equivalent noise charge from the output noise and the peak gain."""
+    if volts_per_electron <= 0:
+        raise BadInput("the gain must be positive to refer noise to the input")
+    if noise_rms_volts < 0:
+        raise BadInput("output noise is negative")
+    return noise_rms_volts / volts_per_electron
+
+
+# FIGURES
+
+def linearity_figures(path):
+    """charge (e) and peak (V) pairs: gain in mV/ke and nonlinearity in percent."""
+    rows = read_columns(path, 2)
+    charges = [row[0] for row in rows]
+    peaks = [row[1] for row in rows]
+    if len(set(charges)) < 3:
+        raise BadInput(f"{path}: a linearity fit needs three or more charges")
+    slope, _ = line_fit(charges, peaks)
+    return {"gain_mv_per_ke": slope * 1e6, "inl_pct": nonlinearity_pct(charges, peaks)}
+
+
+def injection_figures(path, codes=64):
+    """code and charge (e) pairs: nonlinearity in percent of full scale."""
+    rows = read_columns(path, 2)
+    found = [int(row[0]) for row in rows]
+    if found != list(range(codes)) or any(row[0] != int(row[0]) for row in rows):
+        raise BadInput(f"{path}: expected codes 0 to {codes - 1} in order")
+    charges = [row[1] for row in rows]
+    return {"inl_pct_fs": nonlinearity_pct(found, charges)}
+
+
+def noise_figures(path, volts_per_electron):
+    """frequency (Hz) and density (V/sqrt(Hz)) pairs: ENC in electrons."""
+    rows = read_columns(path, 2)
+    noise = integrated_rms([row[0] for row in rows], [row[1] for row in rows])
+    return {"noise_uv": noise * 1e6, "enc_e": enc_electrons(noise, volts_per_electron)}
+
+
+def recovery_figures(path, hit_time, band=5e-3):
+    """time, OUT, SHOUT: return time after the hit in us, both outputs back within band of their values before it."""
+    rows = read_columns(path, 3)
+    times = [row[0] for row in rows]
+    quiet = [row for row in rows if hit_time - 100e-9 <= row[0] < hit_time]
+    if not quiet:
+        raise BadInput(f"{path}: no samples before the hit")
+    references = [[sum(row[column] for row in quiet) / len(quiet)] * len(rows) for column in (1, 2)]
+    traces = [[row[column] for row in rows] for column in (1, 2)]
+    return {"return_us": settle_time(times, traces, references, band, hit_time) * 1e6}
+
+
+def startup_figures(path, band=5e-3, offset=20e-3):
+    """time, OUT and SHOUT ramped, OUT and SHOUT of the copy at its operating point, VFB of that copy."""
+    rows = read_columns(path, 6)
+    times = [row[0] for row in rows]
+    settled_out, vfb = rows[0][2], rows[0][5]
+    if abs(settled_out - vfb) > offset:
+        raise BadInput(f"{path}: OUT at the operating point is {1e3 * (settled_out - vfb):.1f} mV from VFB, so the reference is not a working channel")
+    traces = [[row[1] for row in rows], [row[3] for row in rows]]
+    references = [[row[2] for row in rows], [row[4] for row in rows]]
+    return {"settle_us": settle_time(times, traces, references, band, times[0]) * 1e6,
+            "out_minus_vfb_mv": 1e3 * (settled_out - vfb)}
+
+
+def compensation_figures(path, step_time, band=5e-3):
+    """time, MKc current, OUT, node C: overshoot of the compensation current after a leakage step."""
+    rows = read_columns(path, 4)
+    times = [row[0] for row in rows]
+    overshoot, initial, settled = overshoot_pct(times, [row[1] for row in rows], step_time)
+    out_before = [row[2] for row in rows if row[0] < step_time][-1]
+    if abs(rows[-1][2] - out_before) > band:
+        raise BadInput(f"{path}: OUT ends {1e3 * (rows[-1][2] - out_before):.1f} mV from where it started, so the loop did not settle")
+    c_before = [row[3] for row in rows if row[0] < step_time][-1]
+    if settled <= initial or rows[-1][3] <= c_before:
+        raise BadInput(f"{path}: the compensation current or node C moved the wrong way")
+    return {"overshoot_pct": overshoot, "mkc_step_na": 1e9 * (settled - initial)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("linearity").add_argument("file")
+    commands.add_parser("injection").add_argument("file")
+    commands.add_parser("recovery").add_argument("file")
+    commands.add_parser("startup").add_argument("file")
+    compensation = commands.add_parser("compensation")
+    compensation.add_argument("file")
+    compensation.add_argument("--step", type=float, required=True, help="time of the leakage step in s")
+    noise = commands.add_parser("noise")
+    noise.add_argument("file")
+    noise.add_argument("--gain-file", required=True, help="file holding the peak gain in V per electron")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "linearity":
+            figures = linearity_figures(args.file)
+        elif args.command == "injection":
+            figures = injection_figures(args.file)
+        elif args.command == "recovery":
+            figures = recovery_figures(args.file, hit_time=1e-6)
+        elif args.command == "startup":
+            figures = startup_figures(args.file)
+        elif args.command == "compensation":
+            figures = compensation_figures(args.file, args.step)
+        else:
+            gain = read_columns(args.gain_file, 1)
+            if len(gain) != 1:
+                raise BadInput(f"{args.gain_file}: expected one gain")
+            figures = noise_figures(args.file, gain[0][0])
+    except BadInput as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
