@@ -7,7 +7,7 @@ CELLS := csa krummenacher shaper discriminator injection_dac bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist rtl test signoff check channel clean
+.PHONY: all netlist rtl test signoff check channel r2-segments clean
 
 all: netlist rtl
 
@@ -46,6 +46,18 @@ check: test signoff
 # MAIN JOB
 channel: netlist rtl
 	signoff sim signoff/channel.toml channel --corner typical
+
+# RECORDED RUNS
+# R2 in 16 segments against the 8 of the shaper, gain at typical. Writes runs/r2_segments/result.txt.
+build/variants/shaper_r2x16.spice: build/xschem/shaper.spice tools/split_resistors.py
+	@mkdir -p build/variants
+	$(PYTHON) tools/split_resistors.py $< --pattern 'XR2S[0-9]+' --pieces 2 --output $@
+
+r2-segments: netlist build/variants/shaper_r2x16.spice
+	{ echo "Made by make r2-segments: linearity at typical with R2 in 8 and in 16 segments."; \
+	  echo "== 8 segments (signoff/channel.toml)"; signoff sim signoff/channel.toml linearity --corner typical; \
+	  echo "== 16 segments (runs/r2_segments/channel_r2x16.toml)"; signoff sim runs/r2_segments/channel_r2x16.toml linearity --corner typical; \
+	} 2>&1 | tee runs/r2_segments/result.txt
 
 clean:
 	rm -rf build

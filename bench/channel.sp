@@ -36,7 +36,7 @@ rdac vdac_src vdac 10
 bthreshold vth_src 0 v=v(vbl)+0.1325
 rthreshold vth_src vth 1k
 
-.nodeset v(in)=0.5 v(out)=0.8 v(xchannel.xchannel.xkrum.c)=0.4
+.nodeset v(in)=0.62 v(out)=0.8 v(xchannel.xchannel.xkrum.c)=0.475
 
 .control
 save v(hit) v(done) v(busy) v(xchannel.dac_on) v(xchannel.inj) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(shout) v(vth)

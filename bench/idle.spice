@@ -23,4 +23,4 @@ bthreshold vth_src 0 v=v(vbl)+0.1325
 rthreshold vth_src vth 1k
 
 * START POINT
-.nodeset v(in)=0.5 v(out)=0.8 v(xchannel.xkrum.c)=0.4
+.nodeset v(in)=0.62 v(out)=0.8 v(xchannel.xkrum.c)=0.475

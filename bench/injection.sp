@@ -10,6 +10,7 @@ Rreference vreference vdac 10
 Iref iref 0 1u
 Rref iref 0 100Meg
 Cref iref 0 1p
+* The outputs that no block here uses sink their current from VDD.
 Xbias iref vdd vdd vdd vdd ibdac vfb vbl vdd 0 bias
 
 * DEVICE UNDER TEST
@@ -37,28 +38,36 @@ Rcode5 c5 code5 50
 Rinj i0 inj 50
 Ron o0 dac_on 50
 
-.tran 0.2n 102.4u
-.save i(vhold) v(inj) v(xdac.bp)
+* CHARGE INTEGRATOR
+* The holding current is integrated on 1 pF by the simulator itself, so the charge
+* keeps the accuracy of its own capacitor update instead of that of the saved points.
+Fcharge 0 integral Vhold 1
+Ccharge integral 0 1p
+Rcharge integral 0 1e15
+
+.tran 5n 102.4u 0 10n
+.save v(integral)
 
 .control
 run
 let period = 1.6u
 let electron = 1.602177e-19
-let charge = vector(64)
+let electrons = vector(64)
 let code = 0
 while code < 64
   let start = code * period + 95n
   let stop = code * period + 245n
-  meas tran injected integ i(vhold) from=$&start to=$&stop
-  let charge[code] = injected / electron
+  meas tran integral_start find v(integral) at=$&start
+  meas tran integral_end find v(integral) at=$&stop
+  let electrons[code] = (integral_end - integral_start) * 1p / electron
   let code = code + 1
 end
 
-let full_scale_e = charge[63]
-let min_step_e = charge[1] - charge[0]
+let full_scale_e = electrons[63]
+let min_step_e = electrons[1] - electrons[0]
 let code = 1
 while code < 63
-  let step = charge[code + 1] - charge[code]
+  let step = electrons[code + 1] - electrons[code]
   if step < min_step_e
     let min_step_e = step
   end
@@ -67,10 +76,12 @@ end
 print full_scale_e
 print min_step_e
 
-let code = 0
-echo > injection.dat
+let value = electrons[0]
+echo "0 $&value" > injection.dat
+let code = 1
 while code < 64
-  echo "$&code $&charge[$&code]" >> injection.dat
+  let value = electrons[code]
+  echo "$&code $&value" >> injection.dat
   let code = code + 1
 end
 .endc

@@ -12,15 +12,14 @@ cshot shot vss 10n
 .options sparse
 
 .control
-save v(shout) onoise_spectrum
-op
-let baseline = v(shout)
 noise v(shout) ihit dec 20 1k 1g
 print onoise_total
+setplot noise1
 wrdata noise.dat onoise_spectrum
 tran 0.2n 600n
+meas tran base avg v(shout) from=100n to=200n
 meas tran top max v(shout) from=200n to=600n
-let gain_v_per_e = (top - baseline) / 1000
+let gain_v_per_e = (top - base) / 1000
 print gain_v_per_e
 echo "$&gain_v_per_e" > gain.dat
 .endc

@@ -19,7 +19,7 @@ rdac vdac_src vdac 10
 bthreshold vth_src 0 v=v(vbl)+0.1325
 rthreshold vth_src vth 1k
 
-.nodeset v(in)=0.5 v(out)=0.8 v(xchannel.xchannel.xkrum.c)=0.4
+.nodeset v(in)=0.62 v(out)=0.8 v(xchannel.xchannel.xkrum.c)=0.475
 
 .control
 save i(vsupply) i(vdac) v(vdd)

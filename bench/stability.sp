@@ -11,9 +11,9 @@ ac dec 40 100k 1g
 let csa_flat = mag(v(out)) * frequency
 let shaper_flat = mag(v(shout) / v(out)) * frequency
 meas ac csa_ref find csa_flat at=3.5meg
-meas ac csa_top max csa_flat from=3.5meg to=1g
+meas ac csa_top max csa_flat from=100k to=1g
 meas ac shaper_ref find shaper_flat at=35meg
-meas ac shaper_top max shaper_flat from=35meg to=1g
+meas ac shaper_top max shaper_flat from=100k to=1g
 let csa_peaking_db = 20 * log10(csa_top / csa_ref)
 let shaper_peaking_db = 20 * log10(shaper_top / shaper_ref)
 print csa_peaking_db shaper_peaking_db

@@ -11,7 +11,7 @@ rref_r iref_r vss 100meg
 cref_r iref_r vss 1p
 cdet_r in_r vss {cdet}
 ileak_r vss in_r dc {ileak}
-xramped in_r out_r shout_r hit_r vth low vbl_r low iref_r vdac low low low low low low low low vdd_r vss channel
+xramped in_r out_r shout_r hit_r vth vbl_r low iref_r vdac low low low low low low low low vdd_r vss channel
 
 .control
 set wr_singlescale

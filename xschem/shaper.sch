@@ -1,0 +1,144 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -600 -900 0 0 {name=p1 lab=OUT}
+C {devices/opin.sym} -600 -860 0 0 {name=p2 lab=SHOUT}
+C {devices/iopin.sym} -600 -820 0 0 {name=p3 lab=VBL}
+C {devices/iopin.sym} -600 -780 0 0 {name=p4 lab=VDD}
+C {devices/iopin.sym} -600 -740 0 0 {name=p5 lab=VSS}
+C {devices/iopin.sym} -600 -700 0 0 {name=p6 lab=IBSH}
+T {BIAS} 0 -1400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1300 0 0 {name=MPB0 W=2 L=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -1270 0 1 {name=l1 sig_type=std_logic lab=IBSH}
+C {devices/lab_pin.sym} -20 -1300 0 1 {name=l2 sig_type=std_logic lab=IBSH}
+C {devices/lab_pin.sym} 20 -1330 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -1300 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {diode for 0.5 uA} 30 -1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -1300 0 0 {name=MPB1 W=5 L=5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -1270 0 1 {name=l5 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 -1300 0 1 {name=l6 sig_type=std_logic lab=IBSH}
+C {devices/lab_pin.sym} 220 -1330 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 -1300 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {gate decoupling to VDD} 230 -1260 0 0 0.2 0.2 {}
+T {INPUT STAGE} 0 -1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -800 0 0 {name=MPT W=2 L=2 mult=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -770 0 1 {name=l9 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} -20 -800 0 1 {name=l10 sig_type=std_logic lab=IBSH}
+C {devices/lab_pin.sym} 20 -830 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -800 0 1 {name=l12 sig_type=std_logic lab=VDD}
+T {tail 2 uA, four units} 30 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -800 0 0 {name=MPIA W=20 L=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 -770 0 1 {name=l13 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 180 -800 0 1 {name=l14 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 220 -830 0 1 {name=l15 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 220 -800 0 1 {name=l16 sig_type=std_logic lab=TAIL}
+T {lvt, wide for gm} 230 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=MPIB W=20 L=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -770 0 1 {name=l17 sig_type=std_logic lab=O1}
+C {devices/lab_pin.sym} 380 -800 0 1 {name=l18 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 420 -830 0 1 {name=l19 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 420 -800 0 1 {name=l20 sig_type=std_logic lab=TAIL}
+T {lvt, wide for gm} 430 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -600 0 0 {name=MNMA W=2 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -630 0 1 {name=l21 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 180 -600 0 1 {name=l22 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 220 -570 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 -600 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {mirror diode} 230 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -600 0 0 {name=MNMB W=2 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -630 0 1 {name=l25 sig_type=std_logic lab=O1}
+C {devices/lab_pin.sym} 380 -600 0 1 {name=l26 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 420 -570 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 -600 0 1 {name=l28 sig_type=std_logic lab=VSS}
+T {mirror} 430 -560 0 0 0.2 0.2 {}
+T {OUTPUT STAGE} 1100 -1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -800 0 0 {name=MPL W=2 L=2 mult=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -770 0 1 {name=l29 sig_type=std_logic lab=SHOUT}
+C {devices/lab_pin.sym} 1080 -800 0 1 {name=l30 sig_type=std_logic lab=IBSH}
+C {devices/lab_pin.sym} 1120 -830 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 -800 0 1 {name=l32 sig_type=std_logic lab=VDD}
+T {4 uA pull-up, eight units} 1130 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -600 0 0 {name=MNO W=2 L=0.5 mult=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -630 0 1 {name=l33 sig_type=std_logic lab=SHOUT}
+C {devices/lab_pin.sym} 1080 -600 0 1 {name=l34 sig_type=std_logic lab=O1}
+C {devices/lab_pin.sym} 1120 -570 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 -600 0 1 {name=l36 sig_type=std_logic lab=VSS}
+T {four mirror units, no offset} 1130 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -700 0 0 {name=RZ L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 -730 0 1 {name=l37 sig_type=std_logic lab=O1}
+C {devices/lab_pin.sym} 1300 -670 0 1 {name=l38 sig_type=std_logic lab=ZC}
+C {devices/lab_pin.sym} 1280 -700 0 1 {name=l39 sig_type=std_logic lab=VSS}
+T {60 k, zero resistor} 1310 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -700 0 0 {name=CC model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -730 0 1 {name=l40 sig_type=std_logic lab=ZC}
+C {devices/lab_pin.sym} 1400 -670 0 1 {name=l41 sig_type=std_logic lab=SHOUT}
+T {Miller, 20 fF} 1410 -660 0 0 0.2 0.2 {}
+T {SHAPING NETWORK} 0 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -200 0 0 {name=R1A L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 -230 0 1 {name=l42 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 0 -170 0 1 {name=l43 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} -20 -200 0 1 {name=l44 sig_type=std_logic lab=VSS}
+T {R1 300 k in two} 10 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 -200 0 0 {name=R1B L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 -230 0 1 {name=l45 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 100 -170 0 1 {name=l46 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 80 -200 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=C1 model=cap_mim_m3_1 W=7.8 L=7.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -230 0 1 {name=l48 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 200 -170 0 1 {name=l49 sig_type=std_logic lab=X}
+T {C1 126 fF} 210 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -400 0 0 {name=C2A model=cap_mim_m3_1 W=7.48 L=7.48 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 -430 0 1 {name=l50 sig_type=std_logic lab=R2N2}
+C {devices/lab_pin.sym} 300 -370 0 1 {name=l51 sig_type=std_logic lab=SHOUT}
+T {C2 in four across R2 pairs} 310 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -400 0 0 {name=C2B model=cap_mim_m3_1 W=7.48 L=7.48 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 -430 0 1 {name=l52 sig_type=std_logic lab=R2N4}
+C {devices/lab_pin.sym} 400 -370 0 1 {name=l53 sig_type=std_logic lab=R2N2}
+T {} 410 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -400 0 0 {name=C2C model=cap_mim_m3_1 W=7.48 L=7.48 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 -430 0 1 {name=l54 sig_type=std_logic lab=R2N6}
+C {devices/lab_pin.sym} 500 -370 0 1 {name=l55 sig_type=std_logic lab=R2N4}
+T {} 510 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -400 0 0 {name=C2D model=cap_mim_m3_1 W=7.48 L=7.48 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -430 0 1 {name=l56 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 600 -370 0 1 {name=l57 sig_type=std_logic lab=R2N6}
+T {} 610 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 -200 0 0 {name=R2S1 L=192 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 -230 0 1 {name=l58 sig_type=std_logic lab=SHOUT}
+C {devices/lab_pin.sym} 700 -170 0 1 {name=l59 sig_type=std_logic lab=R2N1}
+C {devices/lab_pin.sym} 680 -200 0 1 {name=l60 sig_type=std_logic lab=VSS}
+T {R2 1.54 M in segments} 710 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 -200 0 0 {name=R2S2 L=192 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 -230 0 1 {name=l61 sig_type=std_logic lab=R2N1}
+C {devices/lab_pin.sym} 800 -170 0 1 {name=l62 sig_type=std_logic lab=R2N2}
+C {devices/lab_pin.sym} 780 -200 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 -200 0 0 {name=R2S3 L=192 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 -230 0 1 {name=l64 sig_type=std_logic lab=R2N2}
+C {devices/lab_pin.sym} 900 -170 0 1 {name=l65 sig_type=std_logic lab=R2N3}
+C {devices/lab_pin.sym} 880 -200 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -200 0 0 {name=R2S4 L=192 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 -230 0 1 {name=l67 sig_type=std_logic lab=R2N3}
+C {devices/lab_pin.sym} 1000 -170 0 1 {name=l68 sig_type=std_logic lab=R2N4}
+C {devices/lab_pin.sym} 980 -200 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -200 0 0 {name=R2S5 L=192 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 -230 0 1 {name=l70 sig_type=std_logic lab=R2N4}
+C {devices/lab_pin.sym} 1100 -170 0 1 {name=l71 sig_type=std_logic lab=R2N5}
+C {devices/lab_pin.sym} 1080 -200 0 1 {name=l72 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -200 0 0 {name=R2S6 L=192 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 -230 0 1 {name=l73 sig_type=std_logic lab=R2N5}
+C {devices/lab_pin.sym} 1200 -170 0 1 {name=l74 sig_type=std_logic lab=R2N6}
+C {devices/lab_pin.sym} 1180 -200 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -200 0 0 {name=R2S7 L=192 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 -230 0 1 {name=l76 sig_type=std_logic lab=R2N6}
+C {devices/lab_pin.sym} 1300 -170 0 1 {name=l77 sig_type=std_logic lab=R2N7}
+C {devices/lab_pin.sym} 1280 -200 0 1 {name=l78 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -200 0 0 {name=R2S8 L=192 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 -230 0 1 {name=l79 sig_type=std_logic lab=R2N7}
+C {devices/lab_pin.sym} 1400 -170 0 1 {name=l80 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 1380 -200 0 1 {name=l81 sig_type=std_logic lab=VSS}
+T {R2 is split so that its substrate capacitance sits at the inner nodes as on silicon} 700 -100 0 0 0.2 0.2 {}
+T {C2 is split across the pairs of R2 segments, so the substrate capacitance of R2 does not bend the response at high frequency} 700 -60 0 0 0.2 0.2 {}
+T {Both time constants are set near 38 ns because the finite loop gain of the amplifier delays the peak to about 45 ns} 700 -20 0 0 0.2 0.2 {}
