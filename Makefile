@@ -7,7 +7,7 @@ CELLS := csa krummenacher shaper discriminator injection_dac bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist rtl test signoff check channel r2-segments clean
+.PHONY: all netlist rtl test signoff check channel r2-segments cpu-slice clean
 
 all: netlist rtl
 
@@ -58,6 +58,17 @@ r2-segments: netlist build/variants/shaper_r2x16.spice
 	  echo "== 8 segments (signoff/channel.toml)"; signoff sim signoff/channel.toml linearity --corner typical; \
 	  echo "== 16 segments (runs/r2_segments/channel_r2x16.toml)"; signoff sim runs/r2_segments/channel_r2x16.toml linearity --corner typical; \
 	} 2>&1 | tee runs/r2_segments/result.txt
+
+# CPU time of the first 2 us of the channel bench at the slow corner. Writes runs/cpu_slice/result.txt.
+build/variants/channel_slice.sp: bench/channel.sp
+	@mkdir -p build/variants
+	sed -e '/^\.control/,$$d' -e 's|^\.include fixture|.include bench/fixture|' -e 's|^\.include \.\./spice|.include spice|' $< > $@
+	printf '.control\ntran 1n 2u\nmeas tran shout_mean avg v(shout) from=0 to=2u\n.endc\n.end\n' >> $@
+
+cpu-slice: netlist rtl build/variants/channel_slice.sp
+	{ echo "Made by make cpu-slice: the first 2 us of the channel bench at the slow corner, one thread."; \
+	  /usr/bin/time -f "cpu_seconds = %U" signoff sim runs/cpu_slice/channel_slice.toml slice --corner slow; \
+	} 2>&1 | tee runs/cpu_slice/result.txt
 
 clean:
 	rm -rf build

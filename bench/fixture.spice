@@ -2,6 +2,10 @@
 
 .param vdd_ac=0 ileak=1n cdet=30f vdac=1.0
 
+* Source stepping brings the operating point up as a supply ramp would, so the skewed SR latch of the
+* discriminator settles with HIT low. Gmin stepping lands it on its metastable point.
+.options gminsteps=0
+
 * SUPPLY
 vsupply vdd_src 0 dc {vdd} ac {vdd_ac}
 rsupply vdd_src vdd 1

@@ -23,4 +23,5 @@ bthreshold vth_src 0 v=v(vbl)+0.1325
 rthreshold vth_src vth 1k
 
 * START POINT
-.nodeset v(in)=0.62 v(out)=0.8 v(xchannel.xkrum.c)=0.475
+* The SR latch of the discriminator has a metastable solution with CLK low, so HIT is set low.
+.nodeset v(in)=0.62 v(out)=0.8 v(xchannel.xkrum.c)=0.475 v(xchannel.xdisc.hit)=0 v(xchannel.xdisc.hitb)=1.8

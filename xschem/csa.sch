@@ -21,24 +21,24 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l6 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l7 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {NMOS cascode} 500 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=M4 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=M4 W=16 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l9 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l10 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l11 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {PMOS cascode, low Vsg} 900 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=M3 W=1 L=4 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {PMOS cascode, long for ro} 900 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=M3 W=2 L=4 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l13 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l14 sig_type=std_logic lab=VLOAD}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {load, ten units, low gm} 1300 60 0 0 0.2 0.2 {}
+T {load, ten units of 1 uA} 1300 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l17 sig_type=std_logic lab=IBCSA}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l18 sig_type=std_logic lab=IBCSA}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {bias diode, one unit} 1700 60 0 0 0.2 0.2 {}
+T {pin diode, 1 uA} 1700 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 0 0 0 {name=C1 model=cap_mim_m3_1 W=2.09 L=2.09 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 -30 0 0 {name=l21 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 2200 30 0 0 {name=l22 sig_type=std_logic lab=OUT}
@@ -61,12 +61,12 @@ C {devices/lab_pin.sym} 980 300 0 0 {name=l32 sig_type=std_logic lab=VFEED}
 C {devices/lab_pin.sym} 1020 330 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 300 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {copy of M13} 900 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 300 0 0 {name=M15 W=0.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 300 0 0 {name=M15 W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 330 0 1 {name=l35 sig_type=std_logic lab=VLOAD}
 C {devices/lab_pin.sym} 1380 300 0 0 {name=l36 sig_type=std_logic lab=VLOAD}
 C {devices/lab_pin.sym} 1420 270 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 300 0 1 {name=l38 sig_type=std_logic lab=VDD}
-T {The load gates are regenerated here at 0.1 uA, so the high 1/gm and the local decoupling filter the pin ripple.} 1300 360 0 0 0.2 0.2 {}
+T {Regenerates the load gates at 0.1 uA. Its high 1/gm and the local decoupling filter the bias line ripple.} 1300 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 300 0 0 {name=M16 W=10 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l40 sig_type=std_logic lab=VLOAD}
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 180 600 0 0 {name=l48 sig_type=std_logic lab=VFEED}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l50 sig_type=std_logic lab=VSS}
 T {decoupling to VSS} 100 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=M5 W=1 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=M5 W=2 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l51 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l52 sig_type=std_logic lab=VLOAD}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l53 sig_type=std_logic lab=VDD}
@@ -103,12 +103,12 @@ C {devices/lab_pin.sym} 1380 600 0 0 {name=l60 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1420 630 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 600 0 1 {name=l62 sig_type=std_logic lab=VSS}
 T {copy of M6} 1300 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 600 0 0 {name=M8 W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 600 0 0 {name=M8 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l63 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l64 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1820 570 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l66 sig_type=std_logic lab=VDD}
-T {long diode, M3 at 0.45 V} 1700 660 0 0 0.2 0.2 {}
+T {long diode, M3 at 0.35 V} 1700 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 600 0 0 {name=M9 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 630 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2180 600 0 0 {name=l68 sig_type=std_logic lab=IBCSA}

@@ -203,6 +203,5 @@ C {devices/lab_pin.sym} 2320 -70 0 1 {name=l121 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 -100 0 1 {name=l122 sig_type=std_logic lab=VSS}
 T {NOR} 2330 -60 0 0 0.2 0.2 {}
 T {QA rises when SHOUT is above VTH, so it sets HIT} 1500 -650 0 0 0.2 0.2 {}
-C {devices/code_shown.sym} 1500 -900 0 0 {name=NODESET only_toplevel=false value=".nodeset v(HIT)=0 v(HITB)=1.8"}
-T {The latch has a metastable DC solution that Newton finds from any start, so the cell sets HIT low for the operating point} 1500 -950 0 0 0.2 0.2 {}
+T {The SR latch keeps a metastable DC solution whatever the skew, so benches with CLK held low set HIT with .nodeset} 1500 -950 0 0 0.2 0.2 {}
 T {MNL2 and MPL4 are twice the width of their partners, so HIT comes up low at power-up} 1500 -1000 0 0 0.2 0.2 {}

@@ -54,18 +54,18 @@ C {devices/lab_pin.sym} 580 300 0 0 {name=l26 sig_type=std_logic lab=PTAIL}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {tail, second IK} 500 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MP5 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MP5 W=1.26 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 330 0 1 {name=l29 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l30 sig_type=std_logic lab=VFB}
 C {devices/lab_pin.sym} 1020 270 0 1 {name=l31 sig_type=std_logic lab=TAIL_SUPPLY}
 C {devices/lab_pin.sym} 1020 300 0 1 {name=l32 sig_type=std_logic lab=TAIL_SUPPLY}
-T {The cascode sits in its own well with its gate on VFB, so VDD ripple stays off TAIL.} 900 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MN3 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {The cascode sits in its own well with its gate on VFB to keep VDD ripple off TAIL. It is wide so that the tail keeps about 0.2 V at slow and cold, and long so that its current does not follow TAIL.} 900 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MN3 W=16 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 270 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 300 0 0 {name=l34 sig_type=std_logic lab=TAIL_SUPPLY}
 C {devices/lab_pin.sym} 1420 330 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 300 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {holds TAIL_SUPPLY to VSS} 1300 360 0 0 0.2 0.2 {}
+T {filters TAIL_SUPPLY to VSS} 1300 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=MP3 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l37 sig_type=std_logic lab=NFEED}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l38 sig_type=std_logic lab=IBK}
@@ -78,18 +78,18 @@ C {devices/lab_pin.sym} 2180 300 0 0 {name=l42 sig_type=std_logic lab=NFEED}
 C {devices/lab_pin.sym} 2220 330 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2220 300 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {feed diode, first pole} 2100 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MN4 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MN4 W=1 L=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 570 0 1 {name=l45 sig_type=std_logic lab=PTAIL}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l46 sig_type=std_logic lab=NFEED}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {IK into tail diode} 100 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MP6 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four IK into tail diode} 100 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MP6 W=1 L=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l49 sig_type=std_logic lab=PTAIL}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l50 sig_type=std_logic lab=PTAIL}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {The tail gate is regenerated here at IK, so the pin ripple passes two poles before it reaches the pair.} 500 660 0 0 0.2 0.2 {}
+T {Regenerates the tail gate at 4 IK behind two poles that filter the bias line ripple. More current would filter less, less would slow the start-up.} 500 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MP8 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 630 0 1 {name=l53 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l54 sig_type=std_logic lab=PTAIL}

@@ -110,7 +110,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 700 -200 0 0 {name=R2S1 L=192 model=res_hi
 C {devices/lab_pin.sym} 700 -230 0 1 {name=l58 sig_type=std_logic lab=SHOUT}
 C {devices/lab_pin.sym} 700 -170 0 1 {name=l59 sig_type=std_logic lab=R2N1}
 C {devices/lab_pin.sym} 680 -200 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {R2 1.54 M in segments} 710 -160 0 0 0.2 0.2 {}
+T {R2 1.53 M in segments} 710 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -200 0 0 {name=R2S2 L=192 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -230 0 1 {name=l61 sig_type=std_logic lab=R2N1}
 C {devices/lab_pin.sym} 800 -170 0 1 {name=l62 sig_type=std_logic lab=R2N2}
