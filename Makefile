@@ -54,21 +54,21 @@ build/variants/shaper_r2x16.spice: build/xschem/shaper.spice tools/split_resisto
 	$(PYTHON) tools/split_resistors.py $< --pattern 'XR2S[0-9]+' --pieces 2 --output $@
 
 r2-segments: netlist build/variants/shaper_r2x16.spice
-	{ echo "Made by make r2-segments: linearity at typical with R2 in 8 and in 16 segments."; \
-	  echo "== 8 segments (signoff/channel.toml)"; signoff sim signoff/channel.toml linearity --corner typical; \
+	@{ echo "Made by make r2-segments: linearity at typical with R2 in 8 and in 16 segments."; \
+	  echo "== 8 segments (signoff/channel.toml)"; signoff sim signoff/channel.toml linearity --corner typical && \
 	  echo "== 16 segments (runs/r2_segments/channel_r2x16.toml)"; signoff sim runs/r2_segments/channel_r2x16.toml linearity --corner typical; \
-	} 2>&1 | tee runs/r2_segments/result.txt
+	} > runs/r2_segments/result.txt 2>&1; status=$$?; cat runs/r2_segments/result.txt; exit $$status
 
 # CPU time of the first 2 us of the channel bench at the slow corner. Writes runs/cpu_slice/result.txt.
 build/variants/channel_slice.sp: bench/channel.sp
 	@mkdir -p build/variants
-	sed -e '/^\.control/,$$d' -e 's|^\.include fixture|.include bench/fixture|' -e 's|^\.include \.\./spice|.include spice|' $< > $@
+	sed -e '/^\.control/,$$d' -e 's|^\.include cosim|.include bench/cosim|' $< > $@
 	printf '.control\ntran 1n 2u\nmeas tran shout_mean avg v(shout) from=0 to=2u\n.endc\n.end\n' >> $@
 
 cpu-slice: netlist rtl build/variants/channel_slice.sp
-	{ echo "Made by make cpu-slice: the first 2 us of the channel bench at the slow corner, one thread."; \
+	@{ echo "Made by make cpu-slice: the first 2 us of the channel bench at the slow corner, one thread."; \
 	  /usr/bin/time -f "cpu_seconds = %U" signoff sim runs/cpu_slice/channel_slice.toml slice --corner slow; \
-	} 2>&1 | tee runs/cpu_slice/result.txt
+	} > runs/cpu_slice/result.txt 2>&1; status=$$?; cat runs/cpu_slice/result.txt; exit $$status
 
 clean:
 	rm -rf build

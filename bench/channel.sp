@@ -1,10 +1,9 @@
 Whole channel with its sequencer: detector hits in acquisition, then count mode at two DAC codes
 
-.include fixture.spice
-.include ../spice/channel_cosim.spice
+.include cosim.spice
 
 xchannel in out shout hit vth vbl iref vdac clk rst_n start low
-+ low code_in4 low code_in2 low code_in0 low low npulse0
++ low code_in4 low high low code_in0 low low high
 + count7 count6 count5 count4 count3 count2 count1 count0
 + result5 result4 result3 result2 result1 result0 nohit done busy vdd vss channel_cosim
 
@@ -16,27 +15,12 @@ ihit_high vss in pulse(0 {10000*unit} 2u 100p 100p 0.9n 1)
 
 * TEST INPUTS
 * Count mode with two pulses a code: code 5 (about 2.4 ke) from 3.5 us, code 20 (about 9.8 ke) from 10 us.
-* Inputs change while CLK is low, because the clock gates latch their enables then.
-vlow low 0 0
-vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
-rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 50n 0 50.1n {vdd})
-rrst rst_src rst_n 50
 vstart start_src 0 pwl(0 0 3.507u 0 3.5071u {vdd} 9.707u {vdd} 9.7071u 0 10.007u 0 10.0071u {vdd} 16.207u {vdd} 16.2071u 0)
 rstart start_src start 50
-vnpulse0 high_src 0 {vdd}
-rnpulse0 high_src npulse0 50
 vcode4 code4_src 0 pwl(0 0 9.907u 0 9.9071u {vdd})
 rcode4 code4_src code_in4 50
-rcode2 high_src code_in2 50
 vcode0 code0_src 0 pwl(0 {vdd} 9.907u {vdd} 9.9071u 0)
 rcode0 code0_src code_in0 50
-vdac vdac_src 0 {vdac}
-rdac vdac_src vdac 10
-bthreshold vth_src 0 v=v(vbl)+0.1325
-rthreshold vth_src vth 1k
-
-.nodeset v(in)=0.62 v(out)=0.8 v(xchannel.xchannel.xkrum.c)=0.475
 
 .control
 save v(hit) v(done) v(busy) v(xchannel.dac_on) v(xchannel.inj) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(shout) v(vth)

@@ -27,7 +27,7 @@ covers it now, or the pending row that keeps it open.
      - serious
      - R2 is drawn as separate series segments so that the substrate capacitance lands at each inner node, and C2 is
        enlarged to match. The gain is aimed at the middle of the window at typical.
-     - ``linearity`` at every corner; the 8 and 16 segment comparison is recorded under ``runs/``.
+     - ``linearity`` at every corner; ``make r2-segments`` records the gain with 8 and 16 segments at typical.
    * - 3
      - At the low cap corner a 4 fF Cinj gives only 19 ke at code 63, and regular PMOS transmission gates pass poorly
        above 0.8 V at 1.62 V.
@@ -99,7 +99,8 @@ covers it now, or the pending row that keeps it open.
      - serious
      - The sequencer keeps one flag a pulse, cleared before the pulse and set by any decision inside the window.
        It samples HIT from two cycles after the window opens, so a value held from an earlier pulse is never read.
-     - ``channel`` counts at two codes; the count of 20 ke pulses at a 1 ke threshold is pending.
+     - ``count_high`` at slow (row count_held_hit): two 20 ke pulses at a 1 ke threshold, with HIT high between the
+       windows, must count 2.
    * - 15
      - Behind the clock gate a synchronous reset gets no clock edge, so DAC_ON, INJ and STROBE keep their power-up
        values after reset.

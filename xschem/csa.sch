@@ -14,7 +14,7 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {input, gm 200 uS at 10 uA} 100 60 0 0 0.2 0.2 {}
+T {input, gm 194 uS at 9.4 uA} 100 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l5 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 sig_type=std_logic lab=VCN}
