@@ -25,8 +25,8 @@ covers it now, or the pending row that keeps it open.
      - R2 (about 5,000 squares) carries about 57 fF to substrate that the kit lumps at its ends. Lumped, the shaper
        reads about 22% off, and the fast corner leaves 35 mV/ke. Cf moves by -18% and +21% at the cap corners.
      - serious
-     - R2 is drawn as separate series segments so that the substrate capacitance lands at each inner node, and C2 is
-       enlarged to match. The gain is aimed at the middle of the window at typical.
+     - R2 is built from eight series segments so that the substrate capacitance lands at each inner node, and C2 is
+       split into four capacitors, each across a pair of segments. The gain is aimed near the middle of the window.
      - ``linearity`` at every corner; ``make r2-segments`` records the gain with 8 and 16 segments at typical.
    * - 3
      - At the low cap corner a 4 fF Cinj gives only 19 ke at code 63, and regular PMOS transmission gates pass poorly

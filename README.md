@@ -19,9 +19,32 @@ consort-charge is a charge-sensitive readout channel for one pixel of a pixelate
 
 ## Results
 
-The figures below come from one `signoff run signoff/channel.toml` of `make check` (RESULTS_RUN). Every figure is from the schematic netlists of the six leaf cells, with junction areas and estimated wire loads; no block is drawn yet, so nothing here comes from an extracted layout. The worst value over the corners is given.
+The figures below come from one `signoff run signoff/channel.toml` of `make check` (`.ci/run` on a clean clone of commit b9a9004, signoff 1.6c, verdict SIGNOFF OPEN). Every figure is from the schematic netlists of the six leaf cells, with junction areas and estimated wire loads; no block is drawn yet, so nothing here comes from an extracted layout. The worst value over the corners is given.
 
-RESULTS_TABLE
+| Row | Limit | Worst | At | Status |
+|---|---|---|---|---|
+| ENC at 30 fF, 1 nA, with shot noise (estimate from .noise) | at most 200 e | 141.9 e | slow | met |
+| Gain at the shaper peak | 20 to 35 mV/ke | 23.1 to 32.4 mV/ke | slow, fast | met |
+| Peak nonlinearity, 1 to 20 ke | at most 3% | 0.46% | fast | met |
+| Baseline shift, 0 to 5 nA at 70 C | at most 10 mV | 1.34 mV | fast | met |
+| Supply rejection at 1 MHz | at least 30 dB | 45.5 dB | slow | met |
+| Injected charge INL, 5 mismatch samples | at most 2% of full scale | 0.19% | slow_cold | met |
+| Smallest DAC step, 5 mismatch samples | at least 1 e | 351 e | fast | met |
+| Charge at code 63, 5 mismatch samples | at least 20,000 e | 23,948 e | fast | met |
+| Acquisition power | at most 60 uW | 52.5 uW | typical | met |
+| Whole channel with sequencer, wrong or missing hits | 0 | 0 | every corner | met |
+| Charge amplifier peaking, Cdet 0 and 30 fF | at most 1 dB | 0.36 dB | slow | met |
+| Shaper amplifier peaking | at most 1 dB | 0.59 dB | slow | met |
+| Compensation current overshoot, 1 to 3 nA step | at most 10% | 0.005% | slow | met |
+| Start-up from a supply ramp | at most 1000 us | 427 us | slow | met |
+| Count of 20 ke pulses at a 1 ke threshold (project row) | 0 errors | 0 | slow | met |
+| ENC stretch goal | at most 130 e | 141.9 e | slow | missed (stretch) |
+| Return to baseline after 20 ke, stretch goal | at most 1 us | 2.39 us | fast | missed (stretch) |
+| Model agreement, bisection, sequencer bench, reset test, slack, routing | | | | not built yet, pending |
+
+The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 70 C, res and cap high), fast (ff, 1.98 V, 0 C, res and cap low) and slow_cold (ss, 1.62 V, 0 C, res and cap high). The baseline row runs each corner at 70 C. The gain sits 2.6 mV/ke under its upper limit at the fast corner, where the low cap corner makes Cf smaller. With R2 split into 16 segments in place of 8, the gain at typical moves from 27.42 to 27.62 mV/ke (0.7%, `make r2-segments`).
+
+The Krummenacher loop is visible in the baseline bench at 70 C and typical: MKC sinks 5.5 nA at 1 nA of leakage and 9.5 nA at 5 nA, the pair is out of balance by only 0.13 and 0.16 nA, and OUT sits 1.9 mV from VFB.
 
 ## Running it
 
@@ -54,7 +77,18 @@ The project needs these on the machine, as the image provides them:
 
 ## CPU time
 
-CPU_TABLE
+Each ngspice run is single-threaded. The times below are the wall times of the runs in the same `.ci/run`, with eight runs sharing eight cores, so each is close to its CPU time. The whole `signoff run` took 19.5 minutes and 117 CPU-minutes. On two cores it should take about an hour; that was not run.
+
+| Bench | Simulated | Time per run |
+|---|---|---|
+| channel, whole channel with the sequencer at 100 MHz | 16.4 us | 815 to 882 s |
+| count_high, whole channel with the sequencer | 6.7 us | 304 s |
+| startup, CLK static | 1.5 ms | 176 to 207 s |
+| linearity | 20 us | 154 to 162 s |
+| power, whole channel with the sequencer | 2 us | 140 s |
+| injection, one mismatch sample | 128 us | 59 to 85 s |
+
+`make cpu-slice` timed the first 2 us of the channel bench at the slow corner at 112 CPU seconds (`runs/cpu_slice/result.txt`).
 
 ## Layout of the repository
 

@@ -6,11 +6,18 @@ Each note gives what failed, why, and what was changed. They are in the order th
 
 - **Input device in triode.** The drain of M1 sat at 38 mV and gm was 139 uS, because the diode that makes the NMOS cascode gate (M6, L = 4 um) set VCN too low. M6 and M7 were lengthened to 16 um, which puts the drain of M1 at 0.15 V.
 - **PMOS load in triode.** The load carried 8.5 uA instead of 10 uA, because the lvt diode for the PMOS cascode gate (M8, L = 8 um) set VCP too high. M8 was lengthened to 20 um, which leaves 0.44 V across M3.
-- **gm short of 200 uS at 8 uA.** In this kit nfet_01v8 reaches only about 21 to 23 per volt of gm/Id, so 8 uA gives about 180 uS. The input branch was raised to 10 uA, and the block draws 11.2 uA (20 uW) in place of the 14.4 uW budgeted.
+- **gm short of 200 uS at 8 uA.** In this kit nfet_01v8 reaches only about 21 to 23 per volt of gm/Id, so 8 uA gives about 180 uS. The input branch was raised to about 10 uA. After the load was rebuilt (below) it carries 9.4 uA, so gm is 194 uS, and the block draws about 11 uA in place of the 8 uA budgeted. The ENC row still holds with margin.
+- **Supply rejection of 22.8 dB in the whole channel.** The load and cascode gates hung directly on the IBCSA pin, whose 10 fF of wire to VSS kept it about 3% off VDD at 1 MHz, and that moved the 10 uA load by about 20% per volt into OUT. The gates are now rebuilt from the pin current at 0.1 uA behind two local poles (NMOS diode M13 decoupled to VSS, PMOS diode M15 decoupled to VDD). The channel reads 47 dB at typical and 45.5 dB at slow.
+- **PMOS cascode at the edge of triode at slow.** M4 had 0.25 V across it against a 0.23 V saturation voltage, and supply rejection at OUT fell to 39 dB. M3 runs at half the current density (ten units of W = 2 um, L = 4 um), M4 is W = 16 um, L = 1 um, and M8 was re-centred at L = 16 um.
 
 ## Krummenacher network
 
 - **Supply rejection of 27 dB at OUT.** The drain junctions of the tail sources sit in the VDD well and couple VDD into TAIL, and half of that reaches IN through MKB. A tail cascode (MP5, in its own well, gate on VFB) was added, with the NMOS capacitor MN3 on its source, which gave 48.9 dB at OUT with ideal bias.
+- **Tail gate on the bias pin.** The same mechanism moved the 8 nA tail through the IBK pin. The tail gate PTAIL is now rebuilt locally (MP3, MN5, MN4 and MP6, decoupled by MN6 and MP7), and the IK sink on node C is taken from PTAIL, so the ratio of tail to sink current is kept.
+- **OUT 6.9 mV from VFB after that change.** MN4 ran at 0.9 V of Vds against 0.46 V for MN0, which threw off the ratio of tail to sink current. The sink now comes from PTAIL through MP8 and MN0, and OUT sits 1.9 mV from VFB.
+- **Slow start-up of PTAIL.** The rebuilt gate slewed at IK onto about 0.8 pF, and start-up took 343 us. The PTAIL branch runs at 4 IK.
+- **Supply rejection of 43 dB at OUT at slow_cold.** MP1 and MP2 had only 0.115 V across them and TAIL_SUPPLY was filtered too little. MP5 was widened to W = 1.26 um and MN3 to W = 16 um.
+- **Return of 3.3 us after MP5 was shortened to L = 3 um.** The tail current then followed TAIL, and the overshoot after 20 ke grew to 5.7 mV, outside the 5 mV band. MP5 is back at L = 10 um (4.7 mV, 1.27 us at typical).
 - **Offset of OUT after a large hit.** After 20 ke OUT overshot by 7.7 mV for about 10 us, because the return leaves Q/Cc (3.2 mV) on node C and MKC turns it into an offset at OUT. Cc was raised from 1 pF to 2 pF, which halves the offset and makes start-up about 0.3 ms.
 
 ## Shaper
