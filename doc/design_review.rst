@@ -57,7 +57,8 @@ covers it now, or the pending row that keeps it open.
      - serious
      - CLK is static in every deck but ``channel`` and ``power``, the comparator is clocked only in the strobe window
        in test mode, and every deck sets ``.nodeset`` so that no run starts from the transient fallback.
-     - The CPU time of the long runs is kept in the README.
+     - The CPU time of the long runs is kept in the README. A whole ``signoff run`` took 19.5 minutes on 8 cores and
+       54 minutes with ``-j 2`` on two cores.
    * - 8
      - The shot-noise resistor of the noise bench, tied to VSS, pulls about 10 nA out of IN and the operating point
        is lost.

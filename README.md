@@ -77,7 +77,7 @@ The project needs these on the machine, as the image provides them:
 
 ## CPU time
 
-Each ngspice run is single-threaded. The times below are the wall times of the runs in the same `.ci/run`, with eight runs sharing eight cores, so each is close to its CPU time. The whole `signoff run` took 19.5 minutes and 117 CPU-minutes. On two cores it should take about an hour; that was not run.
+Each ngspice run is single-threaded. The times below are the wall times of the runs in the same `.ci/run`, with eight runs sharing eight cores, so each is close to its CPU time. The whole `signoff run` took 19.5 minutes and 117 CPU-minutes. Run again on the same clone with `-j 2` on two cores, it took 54 minutes and ended in the same verdict.
 
 | Bench | Simulated | Time per run |
 |---|---|---|
