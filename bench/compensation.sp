@@ -5,10 +5,21 @@ Leakage compensation loop, leakage step from 1 to 3 nA
 istep vss in pwl(0 0 30u 0 30.1u 2n)
 
 .control
+* THRESHOLD
+op
+let vth_level = v(vbl) + threshold
+alter vthreshold dc = $&vth_level
+
+* NODE C AGAINST LEAKAGE
+* At DC the loop sinks exactly the leakage, so this table turns node C back into the compensation current.
+save v(xchannel.xkrum.c)
+dc ileak 0.5n 4.5n 0.02n
+wrdata compensation_dc.dat v(xchannel.xkrum.c)
+
+* STEP
 set wr_singlescale
-save v(out) v(xchannel.xkrum.c) @m.xchannel.xkrum.xmkc.msky130_fd_pr__nfet_01v8[id]
+save v(out) v(xchannel.xkrum.c)
 tran 20n 200u
-let mkc = abs(@m.xchannel.xkrum.xmkc.msky130_fd_pr__nfet_01v8[id])
-wrdata compensation.dat mkc v(out) v(xchannel.xkrum.c)
+wrdata compensation.dat v(out) v(xchannel.xkrum.c)
 .endc
 .end

@@ -15,8 +15,13 @@ vrst rst_src 0 pwl(0 0 50n 0 50.1n {vdd})
 rrst rst_src rst_n 50
 vdac vdac_src 0 {vdac}
 rdac vdac_src vdac 10
-* VTH follows the VBL pin, as the tester sets it.
-bthreshold vth_src 0 v=v(vbl)+threshold
+* THRESHOLD
+* A static level, as a tester sets it: VBL's operating point, held on a 1 kF bench capacitor behind 1 Mohm, plus
+* the threshold. A first .op and alter cannot be used here, because the co-simulated sequencer comes up with
+* no ports in a second analysis.
+rhold vbl vbl_hold 1meg
+chold vbl_hold 0 1k
+bthreshold vth_src 0 v=v(vbl_hold)+threshold
 rthreshold vth_src vth 1k
 
 .nodeset v(in)=0.62 v(out)=0.8 v(xchannel.xchannel.xkrum.c)=0.475

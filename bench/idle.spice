@@ -19,9 +19,13 @@ rinj low inj 50
 rdac_on low dac_on 50
 vdac vdac_src 0 {vdac}
 rdac vdac_src vdac 10
-bthreshold vth_src 0 v=v(vbl)+0.1325
+* THRESHOLD
+* A static level, as a tester sets it. Each bench moves it to VBL + threshold from a first operating point.
+.param threshold=0.1325
+.csparam threshold={threshold}
+vthreshold vth_src 0 dc {0.45+threshold}
 rthreshold vth_src vth 1k
 
 * START POINT
 * The SR latch of the discriminator has a metastable solution with CLK low, so HIT is set low.
-.nodeset v(in)=0.62 v(out)=0.8 v(xchannel.xkrum.c)=0.475 v(xchannel.xdisc.hit)=0 v(xchannel.xdisc.hitb)=1.8
+.nodeset v(in)=0.62 v(out)=0.8 v(xchannel.xkrum.c)=0.475 v(hit)=0 v(xchannel.xdisc.hitb)=1.8

@@ -13,6 +13,11 @@ ihit6 vss in pulse(0 {14000*unit} 16u 100p 100p 0.9n 1)
 ihit7 vss in pulse(0 {20000*unit} 19u 100p 100p 0.9n 1)
 
 .control
+* THRESHOLD
+op
+let vth_level = v(vbl) + threshold
+alter vthreshold dc = $&vth_level
+
 save v(shout)
 tran 0.5n 20u
 let charges = vector(7)

@@ -4,6 +4,11 @@ Supply rejection from VDD ripple to SHOUT
 .param vdd_ac=1
 
 .control
+* THRESHOLD
+op
+let vth_level = v(vbl) + threshold
+alter vthreshold dc = $&vth_level
+
 save v(shout) v(out)
 ac dec 20 10k 100meg
 meas ac shout_db find vdb(shout) at=1meg

@@ -5,6 +5,11 @@ Closed-loop peaking of the charge amplifier and of the shaper amplifier
 iprobe vss in dc 0 ac 1
 
 .control
+* THRESHOLD
+op
+let vth_level = v(vbl) + threshold
+alter vthreshold dc = $&vth_level
+
 save v(out) v(shout)
 ac dec 40 100k 1g
 * A charge amplifier's transimpedance times frequency is flat between the return and the loop's bandwidth.

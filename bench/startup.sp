@@ -14,6 +14,11 @@ ileak_r vss in_r dc {ileak}
 xramped in_r out_r shout_r hit_r vth vbl_r low iref_r vdac low low low low low low low low vdd_r vss channel
 
 .control
+* THRESHOLD
+op
+let vth_level = v(vbl) + threshold
+alter vthreshold dc = $&vth_level
+
 set wr_singlescale
 save v(out) v(shout) v(xchannel.vfb) v(out_r) v(shout_r)
 tran 100n 1.5m

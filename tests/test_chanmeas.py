@@ -154,6 +154,68 @@ def test_noise_command_refers_noise_to_the_input(tmp_path, capsys):
     assert float(figures["enc_e"]) == pytest.approx(100)
 
 
+def test_crrc_shot_noise_known_value():
+    # 1 nA through CR-RC at 45 ns: ENC^2 = 2 I tp e^2 / (8 q) = 518 e^2, so 22.8 e
+    assert chanmeas.crrc_shot_enc(1e-9, 45e-9) == pytest.approx(22.77, rel=2e-3)
+    assert chanmeas.crrc_shot_enc(4e-9, 45e-9) == pytest.approx(2 * 22.77, rel=2e-3)
+
+
+def test_shot_figures(tmp_path):
+    # 0.5 mV at 25 uV/e is 20 e against 22.77 e
+    shot = write(tmp_path, "shot.dat", "0.5e-3 1e-9\n")
+    peaking = write(tmp_path, "peaking.dat", "45\n")
+    figures = chanmeas.shot_figures(shot, 25e-6, peaking)
+    assert figures["shot_e"] == pytest.approx(20.0)
+    assert figures["shot_ratio"] == pytest.approx(20.0 / 22.77, rel=2e-3)
+
+
+@pytest.mark.parametrize("shot_text, peaking_text", [("0.5e-3\n", "45\n"), ("0.5e-3 1e-9\n", ""), ("0.5e-3 -1e-9\n", "45\n")])
+def test_shot_figures_fail_on_bad_input(tmp_path, shot_text, peaking_text):
+    shot = write(tmp_path, "shot.dat", shot_text)
+    peaking = write(tmp_path, "peaking.dat", peaking_text)
+    with pytest.raises(chanmeas.BadInput):
+        chanmeas.shot_figures(shot, 25e-6, peaking)
+
+
+def listing(mkc, shot):
+    """An integrated-noise listing of 5 mV in total: MKc, R1A (2 mV body, 2 mV head) and the shot resistor."""
+    return f"""onoise_total = 5.000000e-03
+onoise_total.m.xchannel.xkrum.xmkc.msky130_fd_pr__nfet_01v8 = {mkc}
+onoise_total.m.xchannel.xkrum.xmkc.msky130_fd_pr__nfet_01v8.id = {mkc}
+onoise_total.m.xchannel.xkrum.xmkc.msky130_fd_pr__nfet_01v8.1overf = 1.000000e-04
+onoise_total.r.xchannel.xshaper.xr1a.x0.rbody = 2.000000e-03
+onoise_total.r.xchannel.xshaper.xr1a.x0.rhead = 2.000000e-03
+onoise_total_rshot = {shot}
+onoise_total_rshot_thermal = {shot}
+onoise_total_rshot_1overf = 0.000000e+00
+""".splitlines()
+
+
+def test_noise_budget_groups_by_device():
+    # 9 + (4 + 4) + 8 = 25 (mV squared)
+    total, shares = chanmeas.noise_budget(listing(3e-3, 2.828427e-3))
+    assert total == pytest.approx(5e-3)
+    assert shares == [("xchannel.xkrum.xmkc", pytest.approx(0.36)), ("xchannel.xshaper.xr1a", pytest.approx(0.32)),
+                      ("rshot", pytest.approx(0.32, rel=1e-5))]
+
+
+def test_noise_budget_largest_first_in_both_orders():
+    _, shares = chanmeas.noise_budget(listing(2.828427e-3, 3e-3))
+    assert shares[0] == ("rshot", pytest.approx(0.36))
+    assert shares[-1] == ("xchannel.xkrum.xmkc", pytest.approx(0.32, rel=1e-5))
+
+
+def test_noise_budget_fails_when_sources_do_not_add_up():
+    with pytest.raises(chanmeas.BadInput):
+        chanmeas.noise_budget(listing(3e-3, 4e-3))
+
+
+@pytest.mark.parametrize("text", ["", "onoise_total.m.x.msky130 = 1e-3\n", "onoise_total = abc\n", "onoise_total 5e-3\n"])
+def test_noise_budget_fails_on_bad_listing(text):
+    with pytest.raises(chanmeas.BadInput):
+        chanmeas.noise_budget(text.splitlines())
+
+
 def test_noise_command_fails_without_gain(tmp_path):
     spectrum = write(tmp_path, "noise.dat", "0 10e-9\n1e6 10e-9\n")
     assert chanmeas.main(["noise", str(spectrum), "--gain-file", str(tmp_path / "absent.dat")]) == 1
@@ -205,21 +267,47 @@ def test_overshoot_of_a_falling_step_keeps_sign():
     assert chanmeas.overshoot_pct(times, values, 20.0)[0] == pytest.approx(10.0)
 
 
-def test_compensation_file_void_when_out_does_not_return(tmp_path):
-    lines = [f"{n * 1e-6} {(5 if n >= 30 else 5) * 1e-9 + (2e-9 if n >= 30 else 0)} {0.8 + (0.01 if n >= 30 else 0)} {0.4 + (0.01 if n >= 30 else 0)}"
-             for n in range(100)]
-    path = write(tmp_path, "compensation.dat", "\n".join(lines) + "\n")
+# Node C at 0.40 V sinks 1 nA of leakage and 10 mV more adds 1 nA: a straight table from 0 to 5 nA
+SWEEP = "".join(f"{leak * 1e-9} {0.39 + 0.01 * leak}\n" for leak in range(6))
+
+
+def test_interpolate_inside_and_outside():
+    table = [(0.0, 0.0), (1.0, 10.0), (3.0, 30.0)]
+    assert chanmeas.interpolate(table, 2.0) == pytest.approx(20.0)
     with pytest.raises(chanmeas.BadInput):
-        chanmeas.compensation_figures(path, 29.5e-6)
+        chanmeas.interpolate(table, 3.5)
 
 
-def test_compensation_file_of_a_clean_step(tmp_path):
-    lines = [f"{n * 1e-6} {(7e-9 if n >= 30 else 5e-9) + (0.2e-9 if n == 40 else 0)} 0.8 {0.41 if n >= 30 else 0.40}"
-             for n in range(100)]
+def test_compensation_void_when_out_does_not_return(tmp_path):
+    lines = [f"{n * 1e-6} {0.8 + (0.01 if n >= 30 else 0)} {0.42 if n >= 30 else 0.40}" for n in range(100)]
     path = write(tmp_path, "compensation.dat", "\n".join(lines) + "\n")
-    figures = chanmeas.compensation_figures(path, 29.5e-6)
+    sweep = write(tmp_path, "compensation_dc.dat", SWEEP)
+    with pytest.raises(chanmeas.BadInput):
+        chanmeas.compensation_figures(path, sweep, 29.5e-6)
+
+
+def test_compensation_of_a_clean_step(tmp_path):
+    # 1 to 3 nA: node C from 0.40 to 0.42 V, with one sample 2 mV over, which is 0.2 nA or 10% of the step
+    lines = [f"{n * 1e-6} 0.8 {(0.42 if n >= 30 else 0.40) + (0.002 if n == 40 else 0)}" for n in range(100)]
+    path = write(tmp_path, "compensation.dat", "\n".join(lines) + "\n")
+    figures = chanmeas.compensation_figures(path, write(tmp_path, "compensation_dc.dat", SWEEP), 29.5e-6)
     assert figures["overshoot_pct"] == pytest.approx(10.0)
     assert figures["mkc_step_na"] == pytest.approx(2.0)
+
+
+def test_compensation_of_the_wrong_sign_fails(tmp_path):
+    lines = [f"{n * 1e-6} 0.8 {0.40 if n >= 30 else 0.42}" for n in range(100)]
+    path = write(tmp_path, "compensation.dat", "\n".join(lines) + "\n")
+    with pytest.raises(chanmeas.BadInput):
+        chanmeas.compensation_figures(path, write(tmp_path, "compensation_dc.dat", SWEEP), 29.5e-6)
+
+
+def test_compensation_needs_a_rising_sweep(tmp_path):
+    lines = [f"{n * 1e-6} 0.8 0.41" for n in range(100)]
+    path = write(tmp_path, "compensation.dat", "\n".join(lines) + "\n")
+    falling = write(tmp_path, "compensation_dc.dat", "0 0.45\n1e-9 0.44\n2e-9 0.43\n")
+    with pytest.raises(chanmeas.BadInput):
+        chanmeas.compensation_figures(path, falling, 29.5e-6)
 
 
 def test_startup_void_when_out_is_far_from_vfb(tmp_path):

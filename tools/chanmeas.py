@@ -155,6 +155,14 @@ def integrated_rms(frequencies, densities):
     return math.sqrt(power)
 
 
+def crrc_shot_enc(current, peaking_time):
+    """ENC in electrons of a white parallel current noise 2qI through a CR-RC shaper of the given peaking time.
+    ENC^2 q^2 = 2qI tp e^2/8, the parallel noise term of a first-order CR-RC shaper."""
+    if current <= 0 or peaking_time <= 0:
+        raise BadInput("shot noise needs a positive current and peaking time")
+    return math.sqrt(2 * ELECTRON * current * peaking_time * math.e ** 2 / 8) / ELECTRON
+
+
 def enc_electrons(noise_rms_volts, volts_per_electron):
     """Equivalent noise charge from the output noise and the peak gain."""
     if volts_per_electron <= 0:
@@ -162,6 +170,47 @@ def enc_electrons(noise_rms_volts, volts_per_electron):
     if noise_rms_volts < 0:
         raise BadInput("output noise is negative")
     return noise_rms_volts / volts_per_electron
+
+
+def noise_budget(lines):
+    """Shares of the output noise power by device, from ngspice's integrated noise listing
+    ('onoise_total... = value' lines, one per source and per noise kind). Returns the total and a list of
+    (device, share) pairs, largest first. The shares must add up to the total, or a source was counted twice."""
+    total = None
+    devices = {}
+    for line in lines:
+        if not line.startswith("onoise_total"):
+            continue
+        name, equals, value = line.partition("=")
+        if not equals:
+            raise BadInput(f"unparsed line '{line.strip()}'")
+        try:
+            value = float(value)
+        except ValueError:
+            raise BadInput(f"not a number in '{line.strip()}'") from None
+        name = name.strip()[len("onoise_total"):].lstrip("._")
+        if not name:
+            total = value
+            continue
+        if name.endswith(("_thermal", "_1overf")):
+            continue
+        parts = name.split(".")
+        if parts[0] == "m":
+            if not parts[-1].startswith("msky130"):
+                continue
+            device = ".".join(parts[1:-1])
+        elif parts[0] == "r" and len(parts) > 2:
+            device = ".".join(parts[1:-2])
+        else:
+            device = name
+        devices[device] = devices.get(device, 0.0) + value * value
+    if total is None or total <= 0:
+        raise BadInput("no total output noise in the listing")
+    power = sum(devices.values())
+    if abs(power - total * total) > 0.01 * total * total:
+        raise BadInput(f"the sources add up to {math.sqrt(power):.4g} V, not the total {total:.4g} V")
+    shares = sorted(((device, part / (total * total)) for device, part in devices.items()), key=lambda pair: -pair[1])
+    return total, shares
 
 
 # FIGURES
@@ -194,6 +243,19 @@ def noise_figures(path, volts_per_electron):
     return {"noise_uv": noise * 1e6, "enc_e": enc_electrons(noise, volts_per_electron)}
 
 
+def shot_figures(path, volts_per_electron, peaking_path):
+    """The leakage's own integrated noise at the output (V) and its current (A), against the CR-RC value at the
+    measured peaking time (ns)."""
+    rows = read_columns(path, 2)
+    peaking = read_columns(peaking_path, 1)
+    if len(rows) != 1 or len(peaking) != 1:
+        raise BadInput(f"{path}, {peaking_path}: expected one line each")
+    noise, current = rows[0]
+    measured = enc_electrons(noise, volts_per_electron)
+    expected = crrc_shot_enc(current, peaking[0][0] * 1e-9)
+    return {"shot_e": measured, "shot_crrc_e": expected, "shot_ratio": measured / expected}
+
+
 def recovery_figures(path, hit_time, band=5e-3):
     """time, OUT, SHOUT: return time after the hit in us, both outputs back within band of their values before it."""
     rows = read_columns(path, 3)
@@ -219,17 +281,36 @@ def startup_figures(path, band=5e-3, offset=20e-3):
             "out_minus_vfb_mv": 1e3 * (settled_out - vfb)}
 
 
-def compensation_figures(path, step_time, band=5e-3):
-    """time, MKc current, OUT, node C: overshoot of the compensation current after a leakage step."""
-    rows = read_columns(path, 4)
+def interpolate(table, x):
+    """Linear interpolation in a table of (x, y) pairs whose x rise strictly. Outside the table is an error."""
+    xs = [row[0] for row in table]
+    if any(b <= a for a, b in zip(xs, xs[1:])):
+        raise BadInput("the table's abscissae must rise")
+    if not xs[0] <= x <= xs[-1]:
+        raise BadInput(f"{x:.6g} lies outside the table, {xs[0]:.6g} to {xs[-1]:.6g}")
+    for (x0, y0), (x1, y1) in zip(table, table[1:]):
+        if x <= x1:
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+def compensation_figures(path, dc_path, step_time, band=5e-3):
+    """Overshoot of the compensation current after a leakage step, from nets alone.
+    dc_path: leakage (A) and node C (V) from a DC sweep, where the loop sinks exactly the leakage.
+    path: time, OUT and node C from the transient. Node C is read back through the DC table as the leakage
+    that MKc is sinking at that instant, so the compensation current is known without probing the device."""
+    sweep = read_columns(dc_path, 2)
+    table = [(row[1], row[0]) for row in sweep]
+    if any(b[0] <= a[0] for a, b in zip(table, table[1:])):
+        raise BadInput(f"{dc_path}: node C must rise with the leakage")
+    rows = read_columns(path, 3)
     times = [row[0] for row in rows]
-    overshoot, initial, settled = overshoot_pct(times, [row[1] for row in rows], step_time)
-    out_before = [row[2] for row in rows if row[0] < step_time][-1]
-    if abs(rows[-1][2] - out_before) > band:
-        raise BadInput(f"{path}: OUT ends {1e3 * (rows[-1][2] - out_before):.1f} mV from where it started, so the loop did not settle")
-    c_before = [row[3] for row in rows if row[0] < step_time][-1]
-    if settled <= initial or rows[-1][3] <= c_before:
-        raise BadInput(f"{path}: the compensation current or node C moved the wrong way")
+    currents = [interpolate(table, row[2]) for row in rows]
+    overshoot, initial, settled = overshoot_pct(times, currents, step_time)
+    out_before = [row[1] for row in rows if row[0] < step_time][-1]
+    if abs(rows[-1][1] - out_before) > band:
+        raise BadInput(f"{path}: OUT ends {1e3 * (rows[-1][1] - out_before):.1f} mV from where it started, so the loop did not settle")
+    if settled <= initial:
+        raise BadInput(f"{path}: the compensation current moved the wrong way")
     return {"overshoot_pct": overshoot, "mkc_step_na": 1e9 * (settled - initial)}
 
 
@@ -242,10 +323,17 @@ def main(argv=None):
     commands.add_parser("startup").add_argument("file")
     compensation = commands.add_parser("compensation")
     compensation.add_argument("file")
+    compensation.add_argument("--dc-file", required=True, help="leakage and node C from a DC sweep")
     compensation.add_argument("--step", type=float, required=True, help="time of the leakage step in s")
+    budget = commands.add_parser("budget")
+    budget.add_argument("file")
+    budget.add_argument("--gain-file", required=True, help="file holding the peak gain in V per electron")
+    budget.add_argument("--top", type=int, default=12, help="number of devices listed")
     noise = commands.add_parser("noise")
     noise.add_argument("file")
     noise.add_argument("--gain-file", required=True, help="file holding the peak gain in V per electron")
+    noise.add_argument("--shot-file", help="file holding the leakage's integrated output noise in V and its current in A")
+    noise.add_argument("--peaking-file", help="file holding the peaking time in ns, needed with --shot-file")
     args = parser.parse_args(argv)
     try:
         if args.command == "linearity":
@@ -256,13 +344,30 @@ def main(argv=None):
             figures = recovery_figures(args.file, hit_time=1e-6)
         elif args.command == "startup":
             figures = startup_figures(args.file)
+        elif args.command == "budget":
+            try:
+                with open(args.file) as stream:
+                    listing = stream.read().splitlines()
+            except OSError as error:
+                raise BadInput(f"cannot read {args.file}: {error.strerror}") from None
+            gain = read_columns(args.gain_file, 1)
+            total, shares = noise_budget(listing)
+            print(f"enc_e = {enc_electrons(total, gain[0][0]):.6g}")
+            for device, share in shares[:args.top]:
+                label = device.removeprefix("xchannel.").replace(".", "_")
+                print(f"share_pct_{label} = {100 * share:.3g}")
+            return 0
         elif args.command == "compensation":
-            figures = compensation_figures(args.file, args.step)
+            figures = compensation_figures(args.file, args.dc_file, args.step)
         else:
             gain = read_columns(args.gain_file, 1)
             if len(gain) != 1:
                 raise BadInput(f"{args.gain_file}: expected one gain")
             figures = noise_figures(args.file, gain[0][0])
+            if args.shot_file:
+                if not args.peaking_file:
+                    raise BadInput("--shot-file needs --peaking-file")
+                figures.update(shot_figures(args.shot_file, gain[0][0], args.peaking_file))
     except BadInput as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

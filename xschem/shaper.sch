@@ -42,18 +42,28 @@ C {devices/lab_pin.sym} 380 -800 0 1 {name=l18 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 420 -830 0 1 {name=l19 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 420 -800 0 1 {name=l20 sig_type=std_logic lab=TAIL}
 T {lvt, wide for gm} 430 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -600 0 0 {name=MNMA W=2 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -600 0 0 {name=MNMA W=2 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -630 0 1 {name=l21 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 180 -600 0 1 {name=l22 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 220 -570 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 -570 0 1 {name=l23 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 220 -600 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {mirror diode} 230 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -600 0 0 {name=MNMB W=2 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror diode, lvt for headroom} 230 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -600 0 0 {name=MNMB W=2 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -630 0 1 {name=l25 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 380 -600 0 1 {name=l26 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 420 -570 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 -570 0 1 {name=l27 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 420 -600 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {mirror} 430 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 -600 0 0 {name=RSA L=70 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 -630 0 1 {name=l90 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 700 -570 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 -600 0 1 {name=l92 sig_type=std_logic lab=VSS}
+T {64 k degeneration. The mirror was a third of the channel's noise, and 64 mV across it cuts its noise current about threefold. The lvt diode gives the drop back.} 710 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 -600 0 0 {name=RSB L=70 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 -630 0 1 {name=l93 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 900 -570 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 -600 0 1 {name=l95 sig_type=std_logic lab=VSS}
+T {copy of RSA} 910 -560 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 1100 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -800 0 0 {name=MPL W=2 L=2 mult=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -770 0 1 {name=l29 sig_type=std_logic lab=SHOUT}
