@@ -11,15 +11,16 @@ let vth_level = v(vbl) + threshold
 alter vthreshold dc = $&vth_level
 
 * NODE C AGAINST LEAKAGE
+* Node C is spelled as the extracted core names it, because signoff renames probes only at the deck's own level.
 * At DC the loop sinks exactly the leakage, so this table turns node C back into the compensation current.
-save v(xchannel.xkrum.c)
+save v(xchannel.xfront.xkrum_c)
 dc ileak 0.5n 4.5n 0.02n
-wrdata compensation_dc.dat v(xchannel.xkrum.c)
+wrdata compensation_dc.dat v(xchannel.xfront.xkrum_c)
 
 * STEP
 set wr_singlescale
-save v(out) v(xchannel.xkrum.c)
+save v(out) v(xchannel.xfront.xkrum_c)
 tran 20n 200u
-wrdata compensation.dat v(out) v(xchannel.xkrum.c)
+wrdata compensation.dat v(out) v(xchannel.xfront.xkrum_c)
 .endc
 .end

@@ -24,4 +24,4 @@ chold vbl_hold 0 1k
 bthreshold vth_src 0 v=v(vbl_hold)+threshold
 rthreshold vth_src vth 1k
 
-.nodeset v(in)=0.62 v(out)=0.8 v(xchannel.xchannel.xkrum.c)=0.475
+.nodeset v(in)=0.62 v(out)=0.8 v(xchannel.xchannel.xfront.xkrum_c)=0.475

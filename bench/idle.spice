@@ -28,4 +28,4 @@ rthreshold vth_src vth 1k
 
 * START POINT
 * The SR latch of the discriminator has a metastable solution with CLK low, so HIT is set low.
-.nodeset v(in)=0.62 v(out)=0.8 v(xchannel.xkrum.c)=0.475 v(hit)=0 v(xchannel.xdisc.hitb)=1.8
+.nodeset v(in)=0.62 v(out)=0.8 v(xchannel.xfront.xkrum_c)=0.475 v(hit)=0 v(xchannel.xdisc.hitb)=1.8

@@ -2,6 +2,9 @@ Currents of the Krummenacher network against leakage, on the schematic
 
 .include idle.spice
 
+* This bench runs with the core as a schematic, where node C has its schematic name.
+.nodeset v(xchannel.xfront.xkrum.c)=0.475
+
 .control
 * THRESHOLD
 op

@@ -19,8 +19,8 @@ covers it now, or the pending row that keeps it open.
        At 1 MHz about 0.25 fF from VDD to IN uses the whole 30 dB, so supply rejection reads 19 to 26 dB.
      - serious
      - MKa and MKb sit in their own n-well tied to the tail node, MKb has a minimum drain, resistor bodies go to VSS.
-       IN is to be shielded with VSS metal in the layout.
-     - ``psrr`` at every corner on the schematic with junction areas; the extracted core is pending.
+       IN is shielded with VSS metal in the drawn core.
+     - ``psrr`` at every corner with the extracted core.
    * - 2
      - R2 (about 5,000 squares) carries about 57 fF to substrate that the kit lumps at its ends. Lumped, the shaper
        reads about 22% off, and the fast corner leaves 35 mV/ke. Cf moves by -18% and +21% at the cap corners.
@@ -64,7 +64,7 @@ covers it now, or the pending row that keeps it open.
        is lost.
      - moderate
      - The resistor of 2kT/(q Ileak) at the corner's temperature returns through 10 nF.
-     - ``noise``; the check against the analytic shot-noise ENC is pending.
+     - ``noise``, row noise_shot_check (finding 16).
    * - 9
      - StrongARM kickback of 3 to 5 fC moves SHOUT and shifts the threshold by about 1 ke.
      - moderate
@@ -91,9 +91,11 @@ covers it now, or the pending row that keeps it open.
      - ENC and gain are bound to the extracted core, but every bench runs the schematics. Wiring of 1.3 fF between
        IN and OUT at cap high takes the gain from 22 to 19.9 mV/ke while the schematic still reads 22.
      - serious
-     - The charge amplifier and the Krummenacher network are to be drawn as one core cell with its own analog
-       configuration, and noise and linearity are to run on its extracted netlist at every corner.
-     - Pending until the core is drawn.
+     - The charge amplifier and the Krummenacher network are drawn as one core cell, ``frontend``, with its own
+       analog configuration, and every bench of the channel runs its extracted netlist. The wiring adds about
+       0.75 fF from IN to OUT, and the shaper's gain was raised to keep the corners inside the window.
+     - ``noise`` and ``linearity`` on the extracted core at every corner; ``signoff/frontend.toml`` (DRC, LVS,
+       loop_stability).
    * - 14
      - HIT is held by the SR latch between strobe windows. A sequencer that counts rising edges of HIT sees one
        count for many 20 ke pulses at a 1 ke threshold, since HIT never falls.
@@ -109,3 +111,49 @@ covers it now, or the pending row that keeps it open.
      - Every sequencer flip-flop has an asynchronous reset.
      - ``channel`` checks BUSY, DAC_ON and INJ after a reset applied with the gate closed; the Icarus reset test with
        the gate is pending.
+   * - 16
+     - The shot-noise resistor of the noise bench names ``temper`` in its value, so ngspice makes it a behavioural
+       resistor, which makes no noise. ENC read 123.6 e at typical and 141.9 e at slow without the leakage's noise.
+     - serious
+     - The resistor is a constant 2kT/(q Ileak) at 27 C with tc1 = 1/300.15 K, so it gives 2q Ileak at every
+       corner's temperature and appears in ngspice's per-source list.
+     - ``noise``, row noise_shot_check: the leakage's own ENC, from the per-source integrated noise, against the
+       CR-RC value at the measured peaking time, within 10%.
+   * - 17
+     - The shaper amplifier's NMOS mirror (W = 2 um, L = 0.5 um) was 33% of the output noise and its input pair 9%,
+       which kept ENC above the 130 e stretch row at slow.
+     - moderate
+     - The mirror is lvt with 64 kohm of source degeneration, which cuts its share to about 6%.
+     - ``noise`` at every corner (rows enc and enc_stretch); ``make noise-budget`` records the shares by device on
+       the schematics.
+   * - 18
+     - Peaking time was not printed, and spread from 30 ns (fast) to 59 ns (slow) at 20 ke.
+     - moderate
+     - The noise bench prints the peaking time at 1 ke and the recovery bench at 20 ke. The time constants were
+       re-centred on 45 ns at typical for the extracted core.
+     - ``noise`` at every corner, row peaking_time (31.5 to 58.5 ns at 1 ke).
+   * - 19
+     - VTH followed VBL through an ideal B source, so the threshold carried VBL's ripple and noise.
+     - minor
+     - VTH is a static level. The idle benches set it from VBL's operating point with a first ``.op`` and
+       ``alter``. The co-simulated benches hold VBL's operating point on a bench capacitor, because the
+       co-simulated sequencer does not survive a second analysis.
+     - ``psrr``, ``channel``, ``count_high``.
+   * - 20
+     - A ``.nodeset`` named a node that does not exist and was ignored in every idle bench.
+     - minor
+     - HIT is set at the channel's pin, and node C is named as the extracted core names it.
+     - The logs of the idle benches show no such warning.
+   * - 21
+     - Once the core is extracted its devices are renumbered, so ``@m`` probes inside it void the baseline and
+       compensation runs at every corner.
+     - serious
+     - The benches of ``signoff/channel.toml`` probe nets only. The compensation current is read back from node C
+       through a DC sweep of node C against leakage. The device currents are a recorded run on the schematics.
+     - ``baseline`` and ``compensation`` on the extracted core at every corner; ``make krummenacher-currents``.
+   * - 22
+     - A schematic fault planted inside the drawn core is never simulated once its layout stands in for it.
+     - moderate
+     - The circuit fault is planted in the bias block, which stays a schematic. The layout fault is planted in the
+       layout script and caught by LVS.
+     - The fault entries of ``signoff/channel.toml`` and ``signoff/frontend.toml``.

@@ -1,17 +1,17 @@
-* Readout channel: every analog block with the bias, and estimated wire loads
+* Readout channel: every analog block with the bias, and estimated wire loads outside the drawn core
 
 .subckt channel IN OUT SHOUT HIT VTH VBL CLKC IREF VDAC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 INJ DAC_ON VDD VSS
 
 * BLOCKS
 xbias IREF ibcsa ibk ibsh ibd ibdac VFB VBL VDD VSS bias
-xcsa IN OUT VDD VSS ibcsa csa
-xkrum IN OUT VFB VDD VSS ibk krummenacher
+xfront IN OUT VFB VDD VSS ibcsa ibk frontend
 xshaper OUT SHOUT VBL VDD VSS ibsh shaper
 xdisc SHOUT VTH CLKC HIT VDD VSS ibd discriminator
 xdac VDAC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 INJ DAC_ON IN VDD VSS ibdac injection_dac
 
 * WIRE LOADS
-* IN is short and shielded with VSS metal, so its load goes to VSS alone.
+* Estimates for the wiring outside the drawn core, whose own wiring comes from its extraction. IN joins the
+* bump and the injection capacitor to the core, shielded with VSS metal, and OUT runs from the core to R1.
 cw_in IN VSS 2f
 cw_out OUT VSS 5f
 cw_shout SHOUT VSS 10f

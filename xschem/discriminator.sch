@@ -31,24 +31,24 @@ C {devices/lab_pin.sym} -20 -1000 0 1 {name=l10 sig_type=std_logic lab=IBD}
 C {devices/lab_pin.sym} 20 -1030 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -1000 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {tail 1 uA} 30 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -1000 0 0 {name=MPIA W=8 L=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -1000 0 0 {name=MPIA W=16 L=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -970 0 1 {name=l13 sig_type=std_logic lab=KA}
 C {devices/lab_pin.sym} 180 -1000 0 1 {name=l14 sig_type=std_logic lab=SHOUT}
 C {devices/lab_pin.sym} 220 -1030 0 1 {name=l15 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 220 -1000 0 1 {name=l16 sig_type=std_logic lab=TAIL}
-T {area for offset} 230 -960 0 0 0.2 0.2 {}
+T {area for 2.7 mV offset sigma} 230 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -800 0 0 {name=MPKA W=8 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -770 0 1 {name=l17 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 180 -800 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 -830 0 1 {name=l19 sig_type=std_logic lab=KA}
 C {devices/lab_pin.sym} 220 -800 0 1 {name=l20 sig_type=std_logic lab=KA}
 T {cascode, keeps kickback off SHOUT} 230 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -1000 0 0 {name=MPIB W=8 L=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -1000 0 0 {name=MPIB W=16 L=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -970 0 1 {name=l21 sig_type=std_logic lab=KB}
 C {devices/lab_pin.sym} 380 -1000 0 1 {name=l22 sig_type=std_logic lab=VTH}
 C {devices/lab_pin.sym} 420 -1030 0 1 {name=l23 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 420 -1000 0 1 {name=l24 sig_type=std_logic lab=TAIL}
-T {area for offset} 430 -960 0 0 0.2 0.2 {}
+T {area for 2.7 mV offset sigma} 430 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=MPKB W=8 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -770 0 1 {name=l25 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 380 -800 0 1 {name=l26 sig_type=std_logic lab=VSS}
@@ -93,18 +93,18 @@ C {devices/lab_pin.sym} -20 -500 0 1 {name=l48 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 20 -530 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l50 sig_type=std_logic lab=VDD}
 T {clocked tail} 30 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=MPSA W=2 L=0.3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=MPSA W=4 L=0.6 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -470 0 1 {name=l51 sig_type=std_logic lab=YA}
 C {devices/lab_pin.sym} 180 -500 0 1 {name=l52 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 220 -530 0 1 {name=l53 sig_type=std_logic lab=TS}
 C {devices/lab_pin.sym} 220 -500 0 1 {name=l54 sig_type=std_logic lab=VDD}
-T {PMOS inputs for 0.5 V levels} 230 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=MPSB W=2 L=0.3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {PMOS for 0.25 V inputs, area halves latch offset} 230 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=MPSB W=4 L=0.6 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=l55 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} 380 -500 0 1 {name=l56 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 420 -530 0 1 {name=l57 sig_type=std_logic lab=TS}
 C {devices/lab_pin.sym} 420 -500 0 1 {name=l58 sig_type=std_logic lab=VDD}
-T {PMOS inputs for 0.5 V levels} 430 -460 0 0 0.2 0.2 {}
+T {PMOS for 0.25 V inputs, area halves latch offset} 430 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPRA W=1 L=0.15 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l59 sig_type=std_logic lab=QA}
 C {devices/lab_pin.sym} 180 -300 0 1 {name=l60 sig_type=std_logic lab=QB}

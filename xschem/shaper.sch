@@ -65,12 +65,12 @@ C {devices/lab_pin.sym} 900 -570 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 -600 0 1 {name=l95 sig_type=std_logic lab=VSS}
 T {copy of RSA} 910 -560 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 1100 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -800 0 0 {name=MPL W=2 L=2 mult=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -800 0 0 {name=MPL W=2 L=2 mult=10 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -770 0 1 {name=l29 sig_type=std_logic lab=SHOUT}
 C {devices/lab_pin.sym} 1080 -800 0 1 {name=l30 sig_type=std_logic lab=IBSH}
 C {devices/lab_pin.sym} 1120 -830 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 -800 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {4 uA pull-up, eight units} 1130 -760 0 0 0.2 0.2 {}
+T {5 uA pull-up, ten units. Eight slewed on 20 ke at the fast corner once the comparator input pair grew.} 1130 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -600 0 0 {name=MNO W=2 L=0.5 mult=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -630 0 1 {name=l33 sig_type=std_logic lab=SHOUT}
 C {devices/lab_pin.sym} 1080 -600 0 1 {name=l34 sig_type=std_logic lab=O1}
@@ -87,19 +87,19 @@ C {devices/lab_pin.sym} 1400 -730 0 1 {name=l40 sig_type=std_logic lab=ZC}
 C {devices/lab_pin.sym} 1400 -670 0 1 {name=l41 sig_type=std_logic lab=SHOUT}
 T {Miller, 20 fF} 1410 -660 0 0 0.2 0.2 {}
 T {SHAPING NETWORK} 0 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -200 0 0 {name=R1A L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -200 0 0 {name=R1A L=126 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -230 0 1 {name=l42 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 0 -170 0 1 {name=l43 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} -20 -200 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {R1 300 k in two} 10 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 -200 0 0 {name=R1B L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {R1 252 k in two} 10 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 -200 0 0 {name=R1B L=126 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -230 0 1 {name=l45 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 100 -170 0 1 {name=l46 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 80 -200 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=C1 model=cap_mim_m3_1 W=7.8 L=7.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=C1 model=cap_mim_m3_1 W=8.22 L=8.22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -230 0 1 {name=l48 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 200 -170 0 1 {name=l49 sig_type=std_logic lab=X}
-T {C1 126 fF} 210 -160 0 0 0.2 0.2 {}
+T {C1 140 fF} 210 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -400 0 0 {name=C2A model=cap_mim_m3_1 W=7.48 L=7.48 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -430 0 1 {name=l50 sig_type=std_logic lab=R2N2}
 C {devices/lab_pin.sym} 300 -370 0 1 {name=l51 sig_type=std_logic lab=SHOUT}
@@ -116,39 +116,39 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -400 0 0 {name=C2D model=cap_mim_m3_1 W=7.
 C {devices/lab_pin.sym} 600 -430 0 1 {name=l56 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 600 -370 0 1 {name=l57 sig_type=std_logic lab=R2N6}
 T {} 610 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 -200 0 0 {name=R2S1 L=192 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 -200 0 0 {name=R2S1 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -230 0 1 {name=l58 sig_type=std_logic lab=SHOUT}
 C {devices/lab_pin.sym} 700 -170 0 1 {name=l59 sig_type=std_logic lab=R2N1}
 C {devices/lab_pin.sym} 680 -200 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {R2 1.53 M in segments} 710 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 -200 0 0 {name=R2S2 L=192 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {R2 1.44 M in segments} 710 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 -200 0 0 {name=R2S2 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -230 0 1 {name=l61 sig_type=std_logic lab=R2N1}
 C {devices/lab_pin.sym} 800 -170 0 1 {name=l62 sig_type=std_logic lab=R2N2}
 C {devices/lab_pin.sym} 780 -200 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 -200 0 0 {name=R2S3 L=192 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 -200 0 0 {name=R2S3 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 -230 0 1 {name=l64 sig_type=std_logic lab=R2N2}
 C {devices/lab_pin.sym} 900 -170 0 1 {name=l65 sig_type=std_logic lab=R2N3}
 C {devices/lab_pin.sym} 880 -200 0 1 {name=l66 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -200 0 0 {name=R2S4 L=192 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -200 0 0 {name=R2S4 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 -230 0 1 {name=l67 sig_type=std_logic lab=R2N3}
 C {devices/lab_pin.sym} 1000 -170 0 1 {name=l68 sig_type=std_logic lab=R2N4}
 C {devices/lab_pin.sym} 980 -200 0 1 {name=l69 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -200 0 0 {name=R2S5 L=192 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -200 0 0 {name=R2S5 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 -230 0 1 {name=l70 sig_type=std_logic lab=R2N4}
 C {devices/lab_pin.sym} 1100 -170 0 1 {name=l71 sig_type=std_logic lab=R2N5}
 C {devices/lab_pin.sym} 1080 -200 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -200 0 0 {name=R2S6 L=192 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -200 0 0 {name=R2S6 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -230 0 1 {name=l73 sig_type=std_logic lab=R2N5}
 C {devices/lab_pin.sym} 1200 -170 0 1 {name=l74 sig_type=std_logic lab=R2N6}
 C {devices/lab_pin.sym} 1180 -200 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -200 0 0 {name=R2S7 L=192 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -200 0 0 {name=R2S7 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -230 0 1 {name=l76 sig_type=std_logic lab=R2N6}
 C {devices/lab_pin.sym} 1300 -170 0 1 {name=l77 sig_type=std_logic lab=R2N7}
 C {devices/lab_pin.sym} 1280 -200 0 1 {name=l78 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -200 0 0 {name=R2S8 L=192 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -200 0 0 {name=R2S8 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 -230 0 1 {name=l79 sig_type=std_logic lab=R2N7}
 C {devices/lab_pin.sym} 1400 -170 0 1 {name=l80 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 1380 -200 0 1 {name=l81 sig_type=std_logic lab=VSS}
 T {R2 is split so that its substrate capacitance sits at the inner nodes as on silicon} 700 -100 0 0 0.2 0.2 {}
 T {C2 is split across the pairs of R2 segments, so the substrate capacitance of R2 does not bend the response at high frequency} 700 -60 0 0 0.2 0.2 {}
-T {Both time constants are set near 38 ns because the finite loop gain of the amplifier delays the peak to about 45 ns} 700 -20 0 0 0.2 0.2 {}
+T {Both time constants are set near 35 ns because the finite loop gain of the amplifier and the rise of the extracted core delay the peak to about 45 ns. G = R2/R1 is 5.7, centred in the gain window once the core wiring adds to Cf.} 700 -20 0 0 0.2 0.2 {}

@@ -30,12 +30,17 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Peak at 67 ns and 3.6 dB on the stability figure.** A single lumped C2 across the segmented R2 already gave 0.95 dB and a 51 ns peak with an ideal amplifier, and the amplifier's loop gain was low between 3.5 and 35 MHz. C2 was split into four capacitors, each across a pair of R2 segments, and the amplifier became a two-stage Miller design with a zero resistor at 6.5 uA. Both time constants are near 38 ns, because the finite loop gain delays the peak to about 45 ns. G is now 5.1, with the gain per OUT step kept at 2.0.
 - **Folded cascode rejected.** A folded-cascode amplifier with cascode compensation had a lightly damped pole pair near 110 to 140 MHz and read 4 to 10 dB. It was dropped for the Miller design.
 - **Open-loop gain of 51 to 58 dB.** The lvt inputs at L = 0.35 to 0.5 um had too little output resistance. The input pair went to W = 20 um, L = 1 um.
+- **Shaper amplifier a third of the channel's noise.** The per-device integrated noise at SHOUT put the NMOS mirror of the first stage (W = 2 um, L = 0.5 um) at 32% of the output noise power, more than its input pair, and ENC at slow was 143.9 e. Raising the tail current did not help, because both the pair and the mirror sit in moderate inversion and their gm rise together. The mirror is now lvt with 64 kohm of res_high_po in each source. Its share fell to about 6% and ENC at slow to 125.6 e on the schematics, and the lvt device returns the headroom that the resistors take, so the drain of the diode side sits lower than before (0.60 V against 0.62 V at typical).
+- **Gain of 21.2 mV/ke and peaking time of 58.9 ns at slow on the extracted core.** The core's wiring adds 0.75 fF from IN to OUT, which adds to Cf, and about 10 fF on IN, which slows the charge amplifier's rise. The shaper's gain was raised from 5.1 to 5.7 (C1 from 126 to 140 fF, R1 from 300 to 252 kohm) and both time constants were cut by about 8% (R2 from 1.53 to 1.44 Mohm). The peak at typical is back near 45 ns, and the gain at slow near 23 mV/ke.
+- **Nonlinearity of 3.6% at fast.** After the gain was raised, the 20 ke pulse at fast overshot its line by 10%. The output stage slewed on the rising edge, because the eight-unit pull-up of 4 uA could not drive the comparator's enlarged input pair at 30 mV/ns, and the loop overshot when it caught up. With ten units (5 uA) the same pulse lies within 1.3% of the line. Twelve units gave 0.1% but would have left too little of the power budget.
 
 ## Discriminator
 
 - **Slow recovery of the preamplifier.** Cross-coupled loads took about 100 ns to recover from 40 mV of overdrive. They were replaced with res_high_po loads.
 - **Kickback of 3 to 4 mV at SHOUT.** The StrongARM swing reached SHOUT through the preamplifier and through the tail well once cascodes with bodies on the tail were added. The cascode bodies were moved to their own sources and 20 fF placed on each preamplifier output, giving under 1 mV.
 - **Operating point on the metastable state of the SR latch.** With CLK held low, the operating point put HIT and HITB at 0.87 to 0.90 V and the latch drew about 20 uA. A bistable latch always has a third DC solution, and ngspice's gmin stepping converged to it whatever the size skew and even with a `.nodeset` on HIT. The latch was skewed (MNL2 and MPL4 twice the width of their partners) so that it powers up with HIT low, and the channel benches set `.options gminsteps=0`, so that ngspice falls back to source stepping. That ramps the supplies like a power-up, and HIT settles at 0 V with the latch at its normal current.
+- **Decisions at random within a few mV of the trip point.** In the discriminator bench the latch chose either way with 2 mV of overdrive, and trapezoidal integration at a 1 ns step left a false hysteresis of -7.5 mV between rising and falling ramps. Both came from the integration, not the circuit. Gear integration at a 0.1 ns step made every decision right, while the trapezoidal rule at 0.1 ns still got 24 of 32 wrong. The bench runs Gear with `trtol=1` at a 1 ns step, which gives the same trip point and decisions. The channel benches still use the defaults, so their decisions within a few mV of the threshold are not to be trusted.
+- **Offset sigma of 6.4 mV.** Thirty mismatch samples at typical put the clocked trip point from -17.9 to +9.1 mV off VTH. The preamplifier's input pair (W = 8 um, L = 1 um) gave 5.4 mV of it, and the StrongARM inputs (W = 2 um, L = 0.3 um, on a preamplifier gain near 4) about 3.4 mV. The pair went to W = 16 um, L = 2 um (2.7 mV) and the StrongARM inputs to W = 4 um, L = 0.6 um (1.7 mV), which leaves 3.2 mV in total and at most 8.6 mV in the same 30 samples. The latch now draws about 2.8 uW more at 100 MHz. Its kickback spikes at SHOUT reach about 11 mV peak to peak through 20 kohm but decay within 2 ns, and 0.4 mV is left at the next clock edge. The larger pair loads SHOUT more. The shaper's loop peaking, taken as the stability bench takes it, moved from 0.57 to 0.61 dB at slow and from 0.08 to 0.22 dB at fast, and fell at typical and slow_cold.
 
 ## Bias
 
@@ -49,3 +54,18 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Fast 22 mV step when INJ fell.** The channel charge of the injection switch was dumped onto the bottom plate. The switch is now turned off slowly.
 - **Return ramp of 0.45 us.** A mirror ratio of 8 was too fast for the 0.5 to 1 us window. The ratio is now 12 (about 8.3 nA).
 - **INL of 2.8% and 8.7% in one mismatch sample at the slow corners.** Mismatch in a W = 0.42 um, L = 1 um return device left the ramp unfinished before the next code. The device is now L = 4 um, and the bench steps every 2 us.
+
+## Drawn core
+
+- **Netlist without its subcircuits.** xschem could not find the csa and krummenacher symbols from the core's schematic, because the kit's xschemrc resets XSCHEM_LIBRARY_PATH after `--tcl` has run. The Makefile writes an rc file that sources the kit's, appends `xschem/` and sets `top_is_subckt`, which also gives a real `.subckt frontend` for LVS.
+- **Node C shorted to VSS.** The kit's MIM generator brings its bottom plate up to metal4 along its right edge, even with `bconnect 0`, and the top-plate strip of Cc left eastward across it. The top plates now leave northward.
+- **Pair dummies failed LVS.** A dummy with both diffusions on IN and its gate on TAIL is not dropped as a shorted device. Each dummy is tied wholly to the strip beside it.
+- **MIM spacing (capm.11).** The Cc plates were 1 um apart and the IN via stack was 1.24 um from Cf. The plates are now 2 um apart and Cf was raised by 0.4 um.
+- **Loop peaking of 1.05 dB once extracted.** Nearly all of it came from capacitance on TAIL, the pair's well and long stubs; on the schematic 10 fF more on TAIL adds about 1 dB. TAIL now runs on a short track just above the pair, with MP5 beside it, which takes TAIL from 11 to 7 fF and the worst case to 0.77 dB. About 3.2 fF of it is the pair's own well.
+- **OUT at 40 fF.** A full-height spine gave OUT 8.7 fF to VFB and 3.9 fF to VDD. The load and its cascode moved into the row beside the input device and OUT joins on a short spine, which gives 18 fF.
+
+## Benches
+
+- **Leakage shot noise missing from ENC.** The shot-noise resistor was written as 2k(temper + 273.15)/(q ileak). A value that names `temper` makes ngspice build a behavioural resistor, which is silent, so the resistor was absent from the per-source noise list and ENC read 123.6 e at typical instead of 125.4 e. The resistor is now a constant 51.7 Mohm (its value at 27 C) with tc1 = 1/300.15 K, which scales it with the absolute temperature, and the noise bench checks its own contribution against the CR-RC value.
+- **Co-simulated sequencer dead after a first operating point.** With `op` and `alter` ahead of the transient, ngspice reported the d_cosim instance with 0 of its 14 inputs and 26 outputs, and BUSY never rose. A second analysis in the same run finds Icarus with no ports. The co-simulated benches hold VBL's operating point on a 1 kF bench capacitor behind 1 Mohm instead, which the transient's own operating point charges. A first version with 1e15 ohm and 1 nF read 0 V, because the node was too weakly tied to be solved.
+- **Device probes void on the extracted core.** The baseline and compensation decks read MKa, MKb and MKc currents, which the extraction renumbers. The compensation current is now read back from node C through a DC sweep of node C against leakage in the same deck, and the device currents are a recorded run on the schematics (`make krummenacher-currents`).
