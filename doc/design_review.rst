@@ -76,7 +76,9 @@ covers it now, or the pending row that keeps it open.
      - moderate
      - VBL is 0.45 V from IREF through res_high_po and is brought out, so VTH follows it. The shaper and comparator
        inputs are lvt PMOS.
-     - ``channel``; the discriminator range rows are pending.
+     - ``channel``; ``discriminator`` at slow_cold and fast with five mismatch samples at VBL + 1 ke, + 12 ke and
+       + 0.45 V (rows discriminator_trip and discriminator_decisions); ``threshold`` with 30 samples at every corner
+       (row threshold_offset).
    * - 11
      - A fast return edge of the injection bottom plate drives SHOUT about 0.5 V below VBL.
      - minor

@@ -119,6 +119,7 @@ set stubs {}
 set in_drops {}
 set in_gates {}
 set channels {}
+set row_spans {}
 set row_right 0
 
 # Places one MOSFET with its guard ring, ties dummies and queues a stub for each terminal.
@@ -205,7 +206,7 @@ proc place {name kind params nets x y} {
 # Places a row from x and y, then books its channel. A local net gets its own short track just above
 # the devices that it joins instead of one in the channel. Returns the bottom of the next row.
 proc row {devices order x y {local {}}} {
-    global gap stubs channels pitch row_right
+    global gap stubs channels pitch row_right row_spans
     set top $y
     set outlines {}
     foreach entry $devices {
@@ -231,13 +232,14 @@ proc row {devices order x y {local {}}} {
         dict set heights $net [expr {$height + [u 0.5]}]
     }
     set bottom [expr {$top + [u 0.6]}]
+    lappend row_spans [list $y $top]
     lappend channels [list $order $bottom $stubs $heights]
     set stubs {}
     return [expr {$bottom + [llength $order] * $pitch + [u 0.8]}]
 }
 
 proc route {order bottom stubs heights} {
-    global pitch spine_x spine_y track_at
+    global pitch spine_x spine_y track_at vload_tracks
     set y [expr {$bottom + [u 0.3]}]
     foreach net $order {
         set track($net) $y
@@ -267,6 +269,7 @@ proc route {order bottom stubs heights} {
         if {![info exists span($net)]} { error "track $net has no terminal" }
         set xs [lsort -integer $span($net)]
         if {![dict exists $track_at $net]} { dict set track_at $net [list [lindex $xs 0] $track($net)] }
+        if {$net eq "VLOAD"} { lappend vload_tracks [list [lindex $xs end] $track($net)] }
         rect metal1 [expr {[lindex $xs 0] - 40}] [expr {$track($net) - 30}] \
             [expr {[lindex $xs end] + 40}] [expr {$track($net) + 30}]
     }
@@ -321,7 +324,7 @@ set y [row {
     {XMP2 pfet_01v8 {w 1 l 8} {sd {TAIL_SUPPLY VDD} g PTAIL b VDD}}
     {XMP8 pfet_01v8 {w 1 l 8} {sd {NBIAS VDD} g PTAIL b VDD}}
     {XMN0 nfet_01v8 {w 1 l 8} {sd {NBIAS VSS} g NBIAS b VSS}}
-} {OUT VSS Y VCP VLOAD C NBIAS TAIL_SUPPLY PTAIL VDD} [u 0.8] $y]
+} {OUT VLOAD VCP Y VDD PTAIL VSS C NBIAS TAIL_SUPPLY} [u 0.8] $y]
 
 # ROW C: TAIL AND FEED MIRRORS
 set y [row {
@@ -331,7 +334,7 @@ set y [row {
     {XMP3 pfet_01v8 {w 1 l 8} {sd {NFEED VDD} g IBK b VDD}}
     {XMN5 nfet_01v8 {w 1 l 8} {sd {NFEED VSS} g NFEED b VSS}}
     {XMN6 nfet_01v8 {w 8 l 8} {sd {VSS VSS} g NFEED b VSS}}
-} {VSS NFEED PTAIL IBK VDD} [u 0.8] $y]
+} {NFEED VSS VDD PTAIL IBK} [u 0.8] $y]
 
 # ROW D: CHARGE AMPLIFIER BIAS
 set y [row {
@@ -342,31 +345,31 @@ set y [row {
     {XM14 nfet_01v8 {w 1 l 8} {sd {VLOAD VSS} g VFEED b VSS}}
     {XM18 nfet_01v8 {w 10 l 10} {sd {VSS VSS} g VFEED b VSS}}
     {XM11 nfet_01v8 {w 4 l 4} {sd {VSS VSS} g VCN b VSS}}
-} {VSS VFEED IBCSA VLOAD VCN VDD} [u 0.8] $y]
+} {IBCSA VLOAD VDD VSS VFEED VCN} [u 0.8] $y]
 
 # ROW E: LOAD GATE AND CASCODE BIAS
 set y [row {
     {XM15 pfet_01v8_lvt {w 1 l 20} {sd {VLOAD VDD} g VLOAD b VDD}}
-    {XM16 pfet_01v8_lvt {w 10 l 10} {sd {VDD VDD} g VLOAD b VDD}}
-    {XM17 pfet_01v8_lvt {w 10 l 10} {sd {VDD VDD} g VLOAD b VDD}}
+    {XM16 pfet_01v8_lvt {w 14 l 14} {sd {VDD VDD} g VLOAD b VDD}}
+    {XM17 pfet_01v8_lvt {w 14 l 14} {sd {VDD VDD} g VLOAD b VDD}}
     {XM5 pfet_01v8_lvt {w 2 l 16} {sd {VCN VDD} g VLOAD b VDD}}
     {XM6 nfet_01v8 {w 0.42 l 16} {sd {VCN VSS} g VCN b VSS}}
-} {VSS VCN VLOAD VDD} [u 0.8] $y]
+} {VLOAD VDD VSS VCN} [u 0.8] $y]
 
 # ROW F: CASCODE GATE, IK MIRROR AND DECOUPLING
 set y [row {
     {XM7 nfet_01v8 {w 0.42 l 16} {sd {VCP VSS} g VCN b VSS}}
     {XM8 pfet_01v8_lvt {w 0.42 l 16} {sd {VCP VDD} g VCP b VDD}}
-    {XM10 pfet_01v8_lvt {w 4 l 4} {sd {VDD VDD} g VCP b VDD}}
+    {XM10 pfet_01v8_lvt {w 8 l 8} {sd {VDD VDD} g VCP b VDD}}
     {XMP0 pfet_01v8 {w 1 l 8 nf 2 m 5} {sd {VDD IBK VDD} g IBK b VDD}}
     {XMP4 pfet_01v8 {w 4 l 4} {sd {VDD VDD} g IBK b VDD}}
     {XMN2 nfet_01v8 {w 4 l 4} {sd {VSS VSS} g NBIAS b VSS}}
     {XMN3 nfet_01v8 {w 8 l 8 nf 2} {sd {VSS VSS VSS} g TAIL_SUPPLY b VSS}}
-} {VSS VCN VCP IBK NBIAS TAIL_SUPPLY VDD} [u 0.8] $y]
+} {VCP IBK VDD VSS VCN NBIAS TAIL_SUPPLY} [u 0.8] $y]
 
 # SPINES
 # OUT joins its two channels at the left edge, away from the supply spines.
-set spine_nets {VSS C VDD IBK TAIL_SUPPLY PTAIL NBIAS VLOAD VCN VCP}
+set spine_nets {VSS C VCN NBIAS TAIL_SUPPLY VDD IBK PTAIL VCP}
 set index 0
 foreach net $spine_nets {
     set spine_x($net) [expr {$row_right + [u 2.0] + $index * [u 1.2]}]
@@ -376,7 +379,13 @@ foreach net $spine_nets {
 set spine_x(OUT) [u 0.3]
 set spine_y(OUT) {}
 lappend spine_nets OUT
+# VLOAD joins its rows at the left edge too, because its devices sit at the left ends of their rows and
+# every micron of it over the substrate moves the charge amplifier's load with the supply.
+set spine_x(VLOAD) [u -0.9]
+set spine_y(VLOAD) {}
+lappend spine_nets VLOAD
 set track_at [dict create]
+set vload_tracks {}
 
 foreach channel $channels {
     route {*}$channel
@@ -433,6 +442,49 @@ foreach net $spine_nets {
     set ys [lsort -integer $spine_y($net)]
     rect metal2 [expr {$spine_x($net) - 30}] [expr {[lindex $ys 0] - 40}] \
         [expr {$spine_x($net) + 30}] [expr {[lindex $ys end] + 40}]
+}
+
+# SUPPLY-SIDE SHIELD
+# The spines of VDD and the nets that follow it run over an n-well tied to VDD, so their capacitance goes
+# to VDD and not to the substrate. VLOAD, the load gate of the charge amplifier, must follow VDD within
+# about 1% at 1 MHz, and 20 fF of it to the substrate cost 13 dB of supply rejection.
+set shield_nets {VDD IBK PTAIL VCP}
+set well_ys {}
+foreach net $shield_nets { lappend well_ys {*}$spine_y($net) }
+set well_ys [lsort -integer $well_ys]
+set well_x1 [expr {$spine_x(VDD) - [u 0.6]}]
+set tap_x [expr {$spine_x(VCP) + [u 1.2]}]
+set well_x2 [expr {$tap_x + [u 0.7]}]
+set tap_ys {}
+rect nwell $well_x1 [expr {[lindex $well_ys 0] - [u 1.0]}] $well_x2 [expr {[lindex $well_ys end] + [u 1.0]}]
+foreach span $row_spans {
+    lassign $span row_bottom row_top
+    set ty [expr {($row_bottom + $row_top) / 2}]
+    if {$ty < [lindex $well_ys 0] || $ty > [lindex $well_ys end]} { continue }
+    rect nsubdiff [expr {$tap_x - 61}] [expr {$ty - 61}] [expr {$tap_x + 61}] [expr {$ty + 61}]
+    rect nsubdiffcont [expr {$tap_x - 17}] [expr {$ty - 17}] [expr {$tap_x + 17}] [expr {$ty + 17}]
+    rect locali [expr {$tap_x - 33}] [expr {$ty - 33}] [expr {$tap_x + 33}] [expr {$ty + 33}]
+    rect mcon [expr {$tap_x - 17}] [expr {$ty - 17}] [expr {$tap_x + 17}] [expr {$ty + 17}]
+    rect metal1 [expr {$spine_x(VDD) - 32}] [expr {$ty - 30}] [expr {$tap_x + 30}] [expr {$ty + 30}]
+    via1 $spine_x(VDD) $ty h
+    lappend spine_y(VDD) $ty
+    lappend tap_ys $ty
+}
+
+# VLOAD SHIELD
+# The left spine of VLOAD runs over an n-well that joins the wells of the PMOS devices at the left ends of
+# rows B to E, and each VLOAD track lies on local interconnect tied to that well, so VLOAD couples to VDD
+# and not to the substrate.
+set vload_ys [lsort -integer $spine_y(VLOAD)]
+set well_bottom [lindex [lindex $row_spans 1] 0]
+set well_top [expr {[lindex $vload_ys end] + [u 1.0]}]
+rect nwell [u -2.4] $well_bottom [u 0.8] $well_top
+foreach entry $vload_tracks {
+    lassign $entry right ty
+    set tx [u -1.9]
+    rect nsubdiff [expr {$tx - 61}] [expr {$ty - 61}] [expr {$tx + 61}] [expr {$ty + 61}]
+    rect nsubdiffcont [expr {$tx - 17}] [expr {$ty - 17}] [expr {$tx + 17}] [expr {$ty + 17}]
+    rect locali [expr {$tx - 33}] [expr {$ty - 120}] [expr {$right + 120}] [expr {$ty + 120}]
 }
 
 # PORTS
