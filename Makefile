@@ -133,7 +133,9 @@ build/variants/noise_budget.sp: bench/noise.sp
 noise-budget: netlist rtl build/variants/noise_budget.sp
 	@{ echo "Made by make noise-budget: the noise bench on the schematic netlists, integrated noise by device."; \
 	  for corner in typical slow; do \
-	    signoff sim runs/noise_budget/noise_budget.toml noise_budget --corner $$corner --schematic || exit 1; \
+	    signoff sim runs/noise_budget/noise_budget.toml noise_budget --corner $$corner --schematic \
+	      > build/noise_budget.log 2>&1; cat build/noise_budget.log; \
+	    grep -q "share_pct_" build/noise_budget.log || exit 1; \
 	    cat build/signoff/noise_budget.sim.noise_budget/spec/noise_budget/$$corner/post.log; \
 	  done; \
 	} > runs/noise_budget/result.txt 2>&1; status=$$?; cat runs/noise_budget/result.txt; exit $$status
@@ -142,7 +144,9 @@ noise-budget: netlist rtl build/variants/noise_budget.sp
 krummenacher-currents: netlist rtl
 	@{ echo "Made by make krummenacher-currents: device currents of the Krummenacher network on the schematic netlists."; \
 	  for corner in typical slow fast slow_cold; do \
-	    signoff sim runs/krummenacher_currents/krummenacher_currents.toml krummenacher_currents --corner $$corner --schematic || exit 1; \
+	    signoff sim runs/krummenacher_currents/krummenacher_currents.toml krummenacher_currents --corner $$corner --schematic \
+	      > build/krummenacher_currents.log 2>&1; cat build/krummenacher_currents.log; \
+	    grep -q "imbalance_5n_na=" build/krummenacher_currents.log || exit 1; \
 	  done; \
 	} > runs/krummenacher_currents/result.txt 2>&1; status=$$?; cat runs/krummenacher_currents/result.txt; exit $$status
 

@@ -11,11 +11,11 @@ op
 let vth_level = v(vbl) + threshold
 alter vthreshold dc = $&vth_level
 
-save v(out) v(xchannel.vfb) @m.xchannel.xkrum.xmkc.msky130_fd_pr__nfet_01v8[id]
-+ @m.xchannel.xkrum.xmka.msky130_fd_pr__pfet_01v8_lvt[id] @m.xchannel.xkrum.xmkb.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(out) v(xchannel.vfb) @m.xchannel.xfront.xkrum.xmkc.msky130_fd_pr__nfet_01v8[id]
++ @m.xchannel.xfront.xkrum.xmka.msky130_fd_pr__pfet_01v8_lvt[id] @m.xchannel.xfront.xkrum.xmkb.msky130_fd_pr__pfet_01v8_lvt[id]
 dc ileak 0 5n 1n
-let mkc_na = abs(@m.xchannel.xkrum.xmkc.msky130_fd_pr__nfet_01v8[id]) * 1e9
-let imbalance_na = (abs(@m.xchannel.xkrum.xmka.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xchannel.xkrum.xmkb.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e9
+let mkc_na = abs(@m.xchannel.xfront.xkrum.xmkc.msky130_fd_pr__nfet_01v8[id]) * 1e9
+let imbalance_na = (abs(@m.xchannel.xfront.xkrum.xmka.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xchannel.xfront.xkrum.xmkb.msky130_fd_pr__pfet_01v8_lvt[id])) * 1e9
 meas dc mkc_1n_na find mkc_na at=1n
 meas dc mkc_5n_na find mkc_na at=5n
 meas dc imbalance_1n_na find imbalance_na at=1n

@@ -110,22 +110,45 @@ proc instance {cell name x y} {
 }
 
 # ROWS AND CHANNELS
-# Devices sit in rows, and a channel of metal1 tracks, one a net, runs above each row. Every terminal
-# rises to its track on a metal2 stub, and nets that leave a channel meet metal2 spines on the right.
+# Devices sit in rows, and a channel of metal1 tracks, one a net, runs above each row. Terminals reach
+# their tracks on metal2 stubs, and nets that leave a channel meet metal2 spines, on the left for the nets
+# that follow VDD and on the right for the others. Every stub of row A rises. Above row A a stub on a
+# supply net rises and any other drops to the channel below, so those channels hold a supply group at the
+# bottom and a ground group at the top, with a VDD and a VSS rail between them. This keeps the bias nodes
+# that are referred to VSS off the wiring that follows VDD, which would otherwise set the supply rejection.
 set generated [dict create]
 set gap [u 1.5]
+set wide_gap [u 3.0]
 set pitch [u 0.7]
+set supply_nets {VDD Y VCP VLOAD PTAIL IBK IBCSA}
+set split 0
 set stubs {}
+set drops {}
 set in_drops {}
 set in_gates {}
 set channels {}
-set row_spans {}
 set row_right 0
 
-# Places one MOSFET with its guard ring, ties dummies and queues a stub for each terminal.
+# Queues a stub from a strip, a gate contact or the guard ring to the track of its net.
+proc stub {net x ys along} {
+    global stubs drops split supply_nets
+    if {$split && $net ni $supply_nets} {
+        lappend drops [list $net $x $ys $along]
+    } else {
+        lappend stubs [list $net $x $ys $along]
+    }
+}
+
+# Places one MOSFET with its guard ring, ties dummies and queues a stub for each terminal. Above row A an
+# NMOS takes its gate contacts and its ring's metal1 on the bottom side, where its ground nets leave.
 proc place {name kind params nets x y} {
-    global stubs in_drops in_gates
-    lassign [generate sky130_fd_pr__$kind guard 1 viagt 100 topc 1 botc 0 {*}$params] cell layers
+    global in_drops in_gates split supply_nets
+    if {$split && [string match nfet* $kind]} {
+        set contacts {viagt 0 viagb 100 topc 0 botc 1}
+    } else {
+        set contacts {viagt 100 topc 1 botc 0}
+    }
+    lassign [generate sky130_fd_pr__$kind guard 1 {*}$contacts {*}$params] cell layers
     set all {}
     dict for {layer rects} $layers {
         if {$layer ne "checkpaint"} { lappend all {*}$rects }
@@ -140,6 +163,7 @@ proc place {name kind params nets x y} {
     set strip_nets [dict get $nets sd]
     set gate_nets [dict get $nets g]
 
+    # A strip's via sits at the end that faces its track.
     set index 0
     foreach column $strips {
         lassign $column cx rects
@@ -149,13 +173,18 @@ proc place {name kind params nets x y} {
         foreach r $rects {
             set ylo [expr {[lindex $r 1] + $oy}]
             set yhi [expr {[lindex $r 3] + $oy}]
+            set ymid [expr {($ylo + $yhi) / 2}]
             if {$net eq "IN"} {
                 lappend in_drops [list $cx [expr {$ylo - 12}]]
+            } elseif {!$split} {
+                lappend ys $ymid
+            } elseif {$net in $supply_nets} {
+                lappend ys [expr {max($ymid, $yhi - 20)}]
             } else {
-                lappend ys [expr {($ylo + $yhi) / 2}]
+                lappend ys [expr {min($ymid, $ylo + 20)}]
             }
         }
-        if {$ys ne ""} { lappend stubs [list $net $cx $ys v] }
+        if {$ys ne ""} { stub $net $cx $ys v }
         incr index
     }
 
@@ -187,36 +216,61 @@ proc place {name kind params nets x y} {
         } else {
             set ys {}
             foreach r $rects { lappend ys [expr {([lindex $r 1] + [lindex $r 3]) / 2 + $oy}] }
-            lappend stubs [list $net $cx $ys h]
+            stub $net $cx $ys h
         }
         incr index
     }
 
-    # The guard ring's metal1 along its top side carries the body net.
+    # The guard ring carries the body net on the side whose metal1 the kit drew.
     set guard [layer_rects $layers {psubdiffcont nsubdiffcont}]
     set left [lindex [lsort -integer -index 0 $guard] 0]
-    set top [lindex [lsort -integer -index 3 $guard] end]
+    if {[string match *viagb* $contacts]} {
+        set side [lindex [lsort -integer -index 1 $guard] 0]
+    } else {
+        set side [lindex [lsort -integer -index 3 $guard] end]
+    }
     set gx [expr {[lindex $left 2] + 14 + $ox}]
-    set gy [expr {([lindex $top 1] + [lindex $top 3]) / 2 + $oy}]
-    lappend stubs [list [dict get $nets b] $gx [list $gy] h]
+    set gy [expr {([lindex $side 1] + [lindex $side 3]) / 2 + $oy}]
+    stub [dict get $nets b] $gx [list $gy] h
 
-    return [list [expr {$x + $bx2 - $bx1}] [expr {$y + $by2 - $by1}]]
+    return [list [expr {$x + $bx2 - $bx1}] [expr {$y + $by2 - $by1}] \
+        [expr {[string match pfet* $kind] && [dict get $nets b] eq "VDD"}]]
 }
 
-# Places a row from x and y, then books its channel. A local net gets its own short track just above
-# the devices that it joins instead of one in the channel. Returns the bottom of the next row.
+# Places a row from x and y, hands its dropped stubs to the channel below, then books its own channel.
+# A local net gets its own short track just above the devices that it joins instead of one in the
+# channel. Returns the bottom of the next row.
 proc row {devices order x y {local {}}} {
-    global gap stubs channels pitch row_right row_spans
+    global gap wide_gap split stubs drops channels pitch row_right
     set top $y
     set outlines {}
+    set previous {}
+    set closed {}
     foreach entry $devices {
         lassign $entry name kind params nets space
-        lassign [place $name $kind $params $nets $x $y] right device_top
-        lappend outlines [list $x $right $device_top]
+        set polarity [string range $kind 0 3]
+        if {$split && $previous ne "" && $polarity ne [lindex $previous 0]} { set x [expr {$x + $wide_gap - $gap}] }
+        lassign [place $name $kind $params $nets $x $y] right device_top supply_well
+        lappend outlines [list $x $right $device_top $supply_well]
+
+        # The supply well closes the gap between two of its devices up to the channel's well.
+        if {$split && $previous ne "" && [lindex $previous 3] && $supply_well} {
+            lappend closed [list [expr {[lindex $previous 1] - [u 0.1]}] [expr {$x + [u 0.1]}]]
+        }
+        set previous [list $polarity $right $device_top $supply_well]
         set x [expr {$right + ($space eq "" ? $gap : [u $space])}]
         set top [expr {max($top, $device_top)}]
     }
     set row_right [expr {max($row_right, $right)}]
+    foreach gap_span $closed {
+        lassign $gap_span gx1 gx2
+        rect nwell $gx1 $y $gx2 [expr {$top + [u 0.3]}]
+    }
+    if {$drops ne ""} {
+        lset channels end 2 [concat [lindex $channels end 2] $drops]
+        set drops {}
+    }
+    if {$channels ne ""} { lset channels end 5 $outlines }
     set heights [dict create]
     foreach net $local {
         set xs {}
@@ -232,46 +286,107 @@ proc row {devices order x y {local {}}} {
         dict set heights $net [expr {$height + [u 0.5]}]
     }
     set bottom [expr {$top + [u 0.6]}]
-    lappend row_spans [list $y $top]
-    lappend channels [list $order $bottom $stubs $heights]
+    lappend channels [list $order $bottom $stubs $heights $outlines {}]
     set stubs {}
     return [expr {$bottom + [llength $order] * $pitch + [u 0.8]}]
 }
 
-proc route {order bottom stubs heights} {
-    global pitch spine_x spine_y track_at vload_tracks
+# VDD and VSS may take several tracks. The VDD tracks span the supply group and the VSS tracks the
+# ground group, and a stub of either joins the nearest one on its side. The supply group lies over an
+# n-well tied to VDD, which reaches down over the devices below, so that the nets that follow the supply
+# couple to VDD and not to the substrate.
+proc route {order bottom stubs heights outlines above} {
+    global pitch spine_x spine_y track_at supply_nets well_x
     set y [expr {$bottom + [u 0.3]}]
+    set nets {}
     foreach net $order {
-        set track($net) $y
+        lappend rails($net) $y
+        if {$net ni $nets} {
+            set track($net) $y
+            lappend nets $net
+        }
         set y [expr {$y + $pitch}]
     }
     dict for {net height} $heights {
         set track($net) $height
-        lappend order $net
+        lappend nets $net
     }
+
+    set supply_reach {}
+    set ground_reach {}
+    set drawn {}
     foreach stub $stubs {
         lassign $stub net cx ys along
         if {![info exists track($net)]} { error "no track for $net in channel at $bottom" }
         set ty $track($net)
+        if {$net in {VDD VSS}} {
+            set ty [lindex $rails($net) [expr {[lindex $ys 0] < $ty ? 0 : "end"}]]
+        }
         if {$along ne "none"} {
             foreach sy $ys { via1 $cx $sy $along }
         }
         via1 $cx $ty h
-        rect metal2 [expr {$cx - 20}] [expr {[lindex $ys 0] - 32}] [expr {$cx + 20}] [expr {$ty + 32}]
-        lappend span($net) $cx
-    }
-    foreach net $order {
-        if {[info exists spine_x($net)]} {
-            lappend span($net) $spine_x($net)
-            via1 $spine_x($net) $track($net) h
-            lappend spine_y($net) $track($net)
+        set ends [lsort -integer [concat $ys $ty]]
+        set y1 [expr {[lindex $ends 0] - 32}]
+        set y2 [expr {[lindex $ends end] + 32}]
+        foreach other $drawn {
+            lassign $other onet ox oy1 oy2
+            if {$onet ne $net && abs($ox - $cx) < 74 && $oy1 < $y2 && $y1 < $oy2} {
+                error "stubs of $net and $onet meet at x [expr {$cx / 200.0}] um"
+            }
         }
+        lappend drawn [list $net $cx $y1 $y2]
+        rect metal2 [expr {$cx - 20}] $y1 [expr {$cx + 20}] $y2
+        lappend span($net) $cx
+        if {$net in $supply_nets} { lappend supply_reach $cx } else { lappend ground_reach $cx }
+    }
+    set supply_reach [lsort -integer $supply_reach]
+    set ground_reach [lsort -integer $ground_reach]
+    if {"VDD" in $nets && $supply_reach ne ""} { lappend span(VDD) [lindex $supply_reach end] }
+    if {"VSS" in $nets && $ground_reach ne ""} { lappend span(VSS) [lindex $ground_reach 0] }
+
+    foreach net $nets {
+        if {[info exists spine_x($net)]} { lappend span($net) $spine_x($net) }
         if {![info exists span($net)]} { error "track $net has no terminal" }
         set xs [lsort -integer $span($net)]
+        if {[info exists rails($net)]} { set tys $rails($net) } else { set tys [list $track($net)] }
+        foreach ty $tys {
+            if {[info exists spine_x($net)]} {
+                via1 $spine_x($net) $ty h
+                lappend spine_y($net) $ty
+            }
+            rect metal1 [expr {[lindex $xs 0] - 40}] [expr {$ty - 30}] [expr {[lindex $xs end] + 40}] [expr {$ty + 30}]
+        }
         if {![dict exists $track_at $net]} { dict set track_at $net [list [lindex $xs 0] $track($net)] }
-        if {$net eq "VLOAD"} { lappend vload_tracks [list [lindex $xs end] $track($net)] }
-        rect metal1 [expr {[lindex $xs 0] - 40}] [expr {$track($net) - 30}] \
-            [expr {[lindex $xs end] + 40}] [expr {$track($net) + 30}]
+    }
+
+    # supply well
+    if {$supply_reach eq ""} { return }
+    set well_bottom [expr {$bottom - [u 0.4]}]
+    set well_right [expr {[lindex $supply_reach end] + [u 1.0]}]
+    foreach outline $outlines {
+        lassign $outline ox1 ox2 otop supply_well
+        if {$ox1 > $well_right} { continue }
+        if {$supply_well} {
+            rect nwell $ox1 [expr {$otop - [u 0.3]}] $ox2 $well_bottom
+            set well_right [expr {max($well_right, $ox2)}]
+        } elseif {$otop + [u 0.6] < $well_bottom} {
+            rect nwell $ox1 [expr {$otop + [u 0.4]}] $ox2 $well_bottom
+        }
+    }
+    set well_top [expr {[lindex $rails(VDD) end] + $pitch / 2}]
+    rect nwell $well_x $well_bottom $well_right $well_top
+
+    # Where the ground group does not reach, the well rises to meet the PMOS devices of the row above.
+    if {$above eq ""} { return }
+    set reach_right [expr {$ground_reach eq "" ? $well_right : [lindex $ground_reach 0] - [u 2.0]}]
+    set row_bottom [expr {$bottom + [llength $order] * $pitch + [u 0.8]}]
+    foreach outline $above {
+        lassign $outline ox1 ox2 otop supply_well
+        if {!$supply_well} { set reach_right [expr {min($reach_right, $ox1 - [u 0.6])}] }
+    }
+    if {$reach_right > $well_x + [u 1.3]} {
+        rect nwell $well_x $well_top $reach_right [expr {$row_bottom + [u 0.3]}]
     }
 }
 
@@ -313,83 +428,92 @@ set y [row {
     {XPAIR pfet_01v8_lvt {w 0.42 l 1 nf 4} {sd {IN IN TAIL C C} g {tie VFB OUT tie} b TAIL}}
     {XMP5 pfet_01v8_lvt {w 1.26 l 10} {sd {TAIL TAIL_SUPPLY} g VFB b TAIL_SUPPLY}}
     {XM2 nfet_01v8 {w 5 l 0.5 nf 2} {sd {X OUT X} g VCN b VSS}}
-} {OUT VSS X C TAIL_SUPPLY VFB VCN} $x $row_y {TAIL}]
+} {VSS X VFB VCN C OUT TAIL_SUPPLY NBIAS VSS} $x $row_y {TAIL}]
+
+# SUPPLY SPINES
+set supply_spines {IBK PTAIL VCP VLOAD VDD}
+set index 0
+foreach net $supply_spines {
+    set spine_x($net) [expr {[u 1.2] + $index * [u 1.2]}]
+    set spine_y($net) {}
+    incr index
+}
+set well_x [u 0.6]
+set left_x [expr {[u 1.2] + $index * [u 1.2]}]
+set split 1
 
 # ROW B: PMOS LOAD AND CASCODE, IK SINK BESIDE THE TAIL UNITS
 set y [row {
     {XM4 pfet_01v8_lvt {w 8 l 1 nf 2} {sd {Y OUT Y} g VCP b VDD}}
     {XM3 pfet_01v8_lvt {w 2 l 4 nf 2 m 5} {sd {VDD Y VDD} g VLOAD b VDD}}
-    {XMN1 nfet_01v8 {w 1 l 8} {sd {C VSS} g NBIAS b VSS}}
-    {XMP1 pfet_01v8 {w 1 l 8} {sd {TAIL_SUPPLY VDD} g PTAIL b VDD}}
-    {XMP2 pfet_01v8 {w 1 l 8} {sd {TAIL_SUPPLY VDD} g PTAIL b VDD}}
-    {XMP8 pfet_01v8 {w 1 l 8} {sd {NBIAS VDD} g PTAIL b VDD}}
+    {XMP1 pfet_01v8 {w 1 l 8} {sd {VDD TAIL_SUPPLY} g PTAIL b VDD}}
+    {XMP2 pfet_01v8 {w 1 l 8} {sd {VDD TAIL_SUPPLY} g PTAIL b VDD}}
+    {XMP8 pfet_01v8 {w 1 l 8} {sd {VDD NBIAS} g PTAIL b VDD}}
     {XMN0 nfet_01v8 {w 1 l 8} {sd {NBIAS VSS} g NBIAS b VSS}}
-} {OUT VLOAD VCP Y VDD PTAIL VSS C NBIAS TAIL_SUPPLY} [u 0.8] $y]
+    {XMN1 nfet_01v8 {w 1 l 8} {sd {C VSS} g NBIAS b VSS}}
+} {VDD Y VCP VLOAD PTAIL VDD VSS NFEED VSS} $left_x $y]
 
 # ROW C: TAIL AND FEED MIRRORS
 set y [row {
     {XMP6 pfet_01v8 {w 1 l 8 nf 2 m 2} {sd {VDD PTAIL VDD} g PTAIL b VDD}}
     {XMN4 nfet_01v8 {w 1 l 8 nf 2 m 2} {sd {VSS PTAIL VSS} g NFEED b VSS}}
     {XMP7 pfet_01v8_lvt {w 10 l 10} {sd {VDD VDD} g PTAIL b VDD}}
-    {XMP3 pfet_01v8 {w 1 l 8} {sd {NFEED VDD} g IBK b VDD}}
+    {XMP3 pfet_01v8 {w 1 l 8} {sd {VDD NFEED} g IBK b VDD}}
     {XMN5 nfet_01v8 {w 1 l 8} {sd {NFEED VSS} g NFEED b VSS}}
     {XMN6 nfet_01v8 {w 8 l 8} {sd {VSS VSS} g NFEED b VSS}}
-} {NFEED VSS VDD PTAIL IBK} [u 0.8] $y]
+} {VDD PTAIL IBK VDD VSS VFEED VCN VSS} $left_x $y]
 
 # ROW D: CHARGE AMPLIFIER BIAS
 set y [row {
     {XM0 pfet_01v8_lvt {w 1 l 4} {sd {IBCSA VDD} g IBCSA b VDD}}
     {XM9 pfet_01v8_lvt {w 4 l 4} {sd {VDD VDD} g IBCSA b VDD}}
-    {XM12 pfet_01v8_lvt {w 0.5 l 20} {sd {VFEED VDD} g IBCSA b VDD}}
+    {XM12 pfet_01v8_lvt {w 0.5 l 20} {sd {VDD VFEED} g IBCSA b VDD}}
     {XM13 nfet_01v8 {w 1 l 8} {sd {VFEED VSS} g VFEED b VSS}}
-    {XM14 nfet_01v8 {w 1 l 8} {sd {VLOAD VSS} g VFEED b VSS}}
+    {XM14 nfet_01v8 {w 1 l 8} {sd {VSS VLOAD} g VFEED b VSS}}
     {XM18 nfet_01v8 {w 10 l 10} {sd {VSS VSS} g VFEED b VSS}}
     {XM11 nfet_01v8 {w 4 l 4} {sd {VSS VSS} g VCN b VSS}}
-} {IBCSA VLOAD VDD VSS VFEED VCN} [u 0.8] $y]
+    {XM6 nfet_01v8 {w 0.42 l 16} {sd {VCN VSS} g VCN b VSS}}
+} {VDD IBCSA VLOAD VDD VSS VCN VSS} $left_x $y]
 
 # ROW E: LOAD GATE AND CASCODE BIAS
 set y [row {
     {XM15 pfet_01v8_lvt {w 1 l 20} {sd {VLOAD VDD} g VLOAD b VDD}}
     {XM16 pfet_01v8_lvt {w 14 l 14} {sd {VDD VDD} g VLOAD b VDD}}
     {XM17 pfet_01v8_lvt {w 14 l 14} {sd {VDD VDD} g VLOAD b VDD}}
-    {XM5 pfet_01v8_lvt {w 2 l 16} {sd {VCN VDD} g VLOAD b VDD}}
-    {XM6 nfet_01v8 {w 0.42 l 16} {sd {VCN VSS} g VCN b VSS}}
-} {VLOAD VDD VSS VCN} [u 0.8] $y]
+    {XM5 pfet_01v8_lvt {w 2 l 16} {sd {VDD VCN} g VLOAD b VDD}}
+} {VDD VLOAD VDD VSS VCN NBIAS TAIL_SUPPLY VSS} $left_x $y]
 
 # ROW F: CASCODE GATE, IK MIRROR AND DECOUPLING
 set y [row {
-    {XM7 nfet_01v8 {w 0.42 l 16} {sd {VCP VSS} g VCN b VSS}}
     {XM8 pfet_01v8_lvt {w 0.42 l 16} {sd {VCP VDD} g VCP b VDD}}
     {XM10 pfet_01v8_lvt {w 8 l 8} {sd {VDD VDD} g VCP b VDD}}
     {XMP0 pfet_01v8 {w 1 l 8 nf 2 m 5} {sd {VDD IBK VDD} g IBK b VDD}}
     {XMP4 pfet_01v8 {w 4 l 4} {sd {VDD VDD} g IBK b VDD}}
     {XMN2 nfet_01v8 {w 4 l 4} {sd {VSS VSS} g NBIAS b VSS}}
+    {XM7 nfet_01v8 {w 0.42 l 16} {sd {VSS VCP} g VCN b VSS}}
     {XMN3 nfet_01v8 {w 8 l 8 nf 2} {sd {VSS VSS VSS} g TAIL_SUPPLY b VSS}}
-} {VCP IBK VDD VSS VCN NBIAS TAIL_SUPPLY} [u 0.8] $y]
+} {VDD VCP IBK VDD} $left_x $y]
 
-# SPINES
-# OUT joins its two channels at the left edge, away from the supply spines.
-set spine_nets {VSS C VCN NBIAS TAIL_SUPPLY VDD IBK PTAIL VCP}
+# GROUND SPINES
+set ground_spines {VSS C TAIL_SUPPLY VCN NBIAS}
 set index 0
-foreach net $spine_nets {
+foreach net $ground_spines {
     set spine_x($net) [expr {$row_right + [u 2.0] + $index * [u 1.2]}]
     set spine_y($net) {}
     incr index
 }
-set spine_x(OUT) [u 0.3]
-set spine_y(OUT) {}
-lappend spine_nets OUT
-# VLOAD joins its rows at the left edge too, because its devices sit at the left ends of their rows and
-# every micron of it over the substrate moves the charge amplifier's load with the supply.
-set spine_x(VLOAD) [u -0.9]
-set spine_y(VLOAD) {}
-lappend spine_nets VLOAD
+set spine_nets [concat $supply_spines $ground_spines]
 set track_at [dict create]
-set vload_tracks {}
 
 foreach channel $channels {
     route {*}$channel
 }
+
+# The supply well under the left spines joins the channel wells and the first device of each row.
+set ys {}
+foreach net $supply_spines { lappend ys {*}$spine_y($net) }
+set ys [lsort -integer $ys]
+rect nwell $well_x [expr {[lindex $ys 0] - [u 0.6]}] [expr {$left_x + [u 0.2]}] [expr {[lindex $ys end] + [u 0.6]}]
 
 # IN track, the drops onto it, and the VSS shield
 set in_right $in_left
@@ -442,49 +566,6 @@ foreach net $spine_nets {
     set ys [lsort -integer $spine_y($net)]
     rect metal2 [expr {$spine_x($net) - 30}] [expr {[lindex $ys 0] - 40}] \
         [expr {$spine_x($net) + 30}] [expr {[lindex $ys end] + 40}]
-}
-
-# SUPPLY-SIDE SHIELD
-# The spines of VDD and the nets that follow it run over an n-well tied to VDD, so their capacitance goes
-# to VDD and not to the substrate. VLOAD, the load gate of the charge amplifier, must follow VDD within
-# about 1% at 1 MHz, and 20 fF of it to the substrate cost 13 dB of supply rejection.
-set shield_nets {VDD IBK PTAIL VCP}
-set well_ys {}
-foreach net $shield_nets { lappend well_ys {*}$spine_y($net) }
-set well_ys [lsort -integer $well_ys]
-set well_x1 [expr {$spine_x(VDD) - [u 0.6]}]
-set tap_x [expr {$spine_x(VCP) + [u 1.2]}]
-set well_x2 [expr {$tap_x + [u 0.7]}]
-set tap_ys {}
-rect nwell $well_x1 [expr {[lindex $well_ys 0] - [u 1.0]}] $well_x2 [expr {[lindex $well_ys end] + [u 1.0]}]
-foreach span $row_spans {
-    lassign $span row_bottom row_top
-    set ty [expr {($row_bottom + $row_top) / 2}]
-    if {$ty < [lindex $well_ys 0] || $ty > [lindex $well_ys end]} { continue }
-    rect nsubdiff [expr {$tap_x - 61}] [expr {$ty - 61}] [expr {$tap_x + 61}] [expr {$ty + 61}]
-    rect nsubdiffcont [expr {$tap_x - 17}] [expr {$ty - 17}] [expr {$tap_x + 17}] [expr {$ty + 17}]
-    rect locali [expr {$tap_x - 33}] [expr {$ty - 33}] [expr {$tap_x + 33}] [expr {$ty + 33}]
-    rect mcon [expr {$tap_x - 17}] [expr {$ty - 17}] [expr {$tap_x + 17}] [expr {$ty + 17}]
-    rect metal1 [expr {$spine_x(VDD) - 32}] [expr {$ty - 30}] [expr {$tap_x + 30}] [expr {$ty + 30}]
-    via1 $spine_x(VDD) $ty h
-    lappend spine_y(VDD) $ty
-    lappend tap_ys $ty
-}
-
-# VLOAD SHIELD
-# The left spine of VLOAD runs over an n-well that joins the wells of the PMOS devices at the left ends of
-# rows B to E, and each VLOAD track lies on local interconnect tied to that well, so VLOAD couples to VDD
-# and not to the substrate.
-set vload_ys [lsort -integer $spine_y(VLOAD)]
-set well_bottom [lindex [lindex $row_spans 1] 0]
-set well_top [expr {[lindex $vload_ys end] + [u 1.0]}]
-rect nwell [u -2.4] $well_bottom [u 0.8] $well_top
-foreach entry $vload_tracks {
-    lassign $entry right ty
-    set tx [u -1.9]
-    rect nsubdiff [expr {$tx - 61}] [expr {$ty - 61}] [expr {$tx + 61}] [expr {$ty + 61}]
-    rect nsubdiffcont [expr {$tx - 17}] [expr {$ty - 17}] [expr {$tx + 17}] [expr {$ty + 17}]
-    rect locali [expr {$tx - 33}] [expr {$ty - 120}] [expr {$right + 120}] [expr {$ty + 120}]
 }
 
 # PORTS

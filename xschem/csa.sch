@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 1820 330 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l40 sig_type=std_logic lab=VLOAD}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l42 sig_type=std_logic lab=VDD}
-T {VLOAD decoupling to VDD, large because 10 fF of wiring to the substrate already moves the 10 uA load by about 1 uA per volt of ripple at 1 MHz} 1700 360 0 0 0.2 0.2 {}
+T {VLOAD decoupling to VDD. Large against the load gates' extracted capacitance to VSS, because 1% of supply ripple left on VLOAD moves the 10 uA load by about 1 uA per volt at 1 MHz.} 1700 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 300 0 0 {name=M17 W=14 L=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 330 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2180 300 0 0 {name=l44 sig_type=std_logic lab=VLOAD}
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 220 930 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 900 0 0 {name=l72 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 220 870 0 1 {name=l73 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 900 0 1 {name=l74 sig_type=std_logic lab=VDD}
-T {VCP decoupling to VDD, large for the same reason} 100 960 0 0 0.2 0.2 {}
+T {VCP decoupling to VDD, large against the extracted capacitance to VSS for the same reason} 100 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M11 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 870 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l76 sig_type=std_logic lab=VCN}

@@ -63,6 +63,10 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **MIM spacing (capm.11).** The Cc plates were 1 um apart and the IN via stack was 1.24 um from Cf. The plates are now 2 um apart and Cf was raised by 0.4 um.
 - **Loop peaking of 1.05 dB once extracted.** Nearly all of it came from capacitance on TAIL, the pair's well and long stubs; on the schematic 10 fF more on TAIL adds about 1 dB. TAIL now runs on a short track just above the pair, with MP5 beside it, which takes TAIL from 11 to 7 fF and the worst case to 0.77 dB. About 3.2 fF of it is the pair's own well.
 - **OUT at 40 fF.** A full-height spine gave OUT 8.7 fF to VFB and 3.9 fF to VDD. The load and its cascode moved into the row beside the input device and OUT joins on a short spine, which gives 18 fF.
+- **Supply rejection of 24 to 26 dB once extracted.** The schematics gave 43 to 46 dB. The load gate VLOAD had 17.8 fF of wiring to the substrate and the cascode gate VCP 18.6 fF, against about 1.2 pF of MOS decoupling to VDD, so VLOAD stopped following VDD and the 10 uA load moved with the ripple. Deleting every wiring capacitor between signal nets still left 26 dB, so the coupling named first (VCN beside VDD) was not the cause. A first repair reordered the tracks, ran VLOAD on a left spine over a VDD well and on local interconnect tied to it, and doubled the VLOAD and VCP decoupling (M16 and M17 at 14 x 14 um, M10 at 8 x 8 um), which gave 32.5 dB at slow. The layout now runs every supply-referred track, spine and stub over an n-well tied to VDD with VDD rails beside it, and the ground-referred nets as their own group over plain substrate with VSS rails. Supply-referred terminals rise to the channel above and all others drop to the channel below, so no stub crosses a track of the other kind. VLOAD now has 1.75 fF to VSS, and supply rejection is 42.5 to 45.4 dB.
+- **Fringe coupling reaches about 8 um in Magic's model.** A well just under the tracks left half of an exposed track's fringe on the substrate. The wells reach down over the devices below and close the gaps between the PMOS devices.
+- **OUT shorted to X during that rework.** Rising stubs of row A and dropping stubs of row B crossed in the channel between them, and LVS caught it. The routing step now stops the build when stubs of two nets come within 0.37 um.
+- **Charge amplifier peaking of 0.95 dB at slow, 30 fF, on the extracted core.** The schematic reads 0.46 dB. TAIL carries 3.3 fF to VSS, most of it the pair's own well, and about 3 fF to VFB, node C and IN, which puts a pole in the Krummenacher return near the frequency where its conductance equals the admittance of Cf. Capacitance from TAIL to OUT helps and capacitance to ground hurts. A 9 fF MIM from OUT to TAIL took the peaking to 0.41 dB, but it turned the pair into a faster small-signal return and cut the gain at slow by 8%, so it was removed. A Cf 20% larger gave only 0.09 dB. The row is met with 0.05 dB to spare at slow, and the crossing at ss with res and cap low reads just over 1 dB (see `runs/crossings`).
 
 ## Benches
 
