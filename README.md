@@ -1,6 +1,6 @@
 # consort-charge
 
-consort-charge is a charge-sensitive readout channel for one pixel of a pixelated X-ray sensor, in SKY130. A cascoded NMOS charge amplifier integrates the hit on a 10 fF MIM capacitor, a Krummenacher network returns its output to baseline at a constant 4 nA and sinks up to 5 nA of detector leakage, a CR-RC shaper with gain forms a pulse that peaks near 45 ns, and a latched discriminator compares it with the threshold pin VTH at 100 MHz. For production test, a 6-bit resistor-string DAC steps a 5 fF injection capacitor, and a SystemVerilog sequencer fires injections, counts hits and bisects the DAC code to the 50% point. The channel runs from 1.62 to 1.98 V at 0 to 70 C.
+consort-charge is a charge-sensitive readout channel for one pixel of a pixelated X-ray sensor, in SKY130. A cascoded NMOS charge amplifier integrates the hit on a 10 fF MIM capacitor, a Krummenacher network returns its output to baseline at a constant 4 nA and sinks up to 5 nA of detector leakage, a CR-RC shaper with gain forms a pulse that peaks near 45 ns, and a latched discriminator compares it with the threshold pin VTH at 100 MHz. For production test, a 6-bit resistor-string DAC steps a 5 fF injection capacitor, and a SystemVerilog sequencer fires injections, counts hits and bisects the DAC code to the 50% point. The charge amplifier and the Krummenacher network are drawn as one core cell, `frontend`, and every bench simulates its extracted netlist. The channel runs from 1.62 to 1.98 V at 0 to 70 C.
 
 ```
  VDAC  CODE[5:0] INJ DAC_ON
@@ -19,32 +19,77 @@ consort-charge is a charge-sensitive readout channel for one pixel of a pixelate
 
 ## Results
 
-The figures below come from one `signoff run signoff/channel.toml` of `make check` (`.ci/run` on a clean clone of commit b9a9004, signoff 1.6c, verdict SIGNOFF OPEN). Every figure is from the schematic netlists of the six leaf cells, with junction areas and estimated wire loads; no block is drawn yet, so nothing here comes from an extracted layout. The worst value over the corners is given.
+The figures below come from one run of `.ci/run` (that is, `make check`) on a clean clone of commit 6812cfc with an empty HOME, signoff 1.6c, verdict SIGNOFF OPEN for `signoff/channel.toml` and SIGNOFF PASS for `signoff/frontend.toml`. The charge amplifier and the Krummenacher network are the drawn core `frontend`, and every bench simulates its extracted netlist. The shaper, discriminator, injection DAC and bias block are schematics with junction areas and estimated wire loads. signoff's own table labels every row "on the schematic" in this kind of configuration, while its notes of the same run list only the bias, shaper, discriminator and injection DAC as simulated from their SPICE netlists, so the column below names what was simulated. The worst value over the corners is given.
 
-| Row | Limit | Worst | At | Status |
-|---|---|---|---|---|
-| ENC at 30 fF, 1 nA, with shot noise (estimate from .noise) | at most 200 e | 141.9 e | slow | met |
-| Gain at the shaper peak | 20 to 35 mV/ke | 23.1 to 32.4 mV/ke | slow, fast | met |
-| Peak nonlinearity, 1 to 20 ke | at most 3% | 0.46% | fast | met |
-| Baseline shift, 0 to 5 nA at 70 C | at most 10 mV | 1.34 mV | fast | met |
-| Supply rejection at 1 MHz | at least 30 dB | 45.5 dB | slow | met |
-| Injected charge INL, 5 mismatch samples | at most 2% of full scale | 0.19% | slow_cold | met |
-| Smallest DAC step, 5 mismatch samples | at least 1 e | 351 e | fast | met |
-| Charge at code 63, 5 mismatch samples | at least 20,000 e | 23,948 e | fast | met |
-| Acquisition power | at most 60 uW | 52.5 uW | typical | met |
-| Whole channel with sequencer, wrong or missing hits | 0 | 0 | every corner | met |
-| Charge amplifier peaking, Cdet 0 and 30 fF | at most 1 dB | 0.36 dB | slow | met |
-| Shaper amplifier peaking | at most 1 dB | 0.59 dB | slow | met |
-| Compensation current overshoot, 1 to 3 nA step | at most 10% | 0.005% | slow | met |
-| Start-up from a supply ramp | at most 1000 us | 427 us | slow | met |
-| Count of 20 ke pulses at a 1 ke threshold (project row) | 0 errors | 0 | slow | met |
-| ENC stretch goal | at most 130 e | 141.9 e | slow | missed (stretch) |
-| Return to baseline after 20 ke, stretch goal | at most 1 us | 2.39 us | fast | missed (stretch) |
-| Model agreement, bisection, sequencer bench, reset test, slack, routing | | | | not built yet, pending |
+| Row | Limit | Worst | At | Netlist of the core | Status |
+|---|---|---|---|---|---|
+| ENC at 30 fF, 1 nA, with shot noise (estimate from .noise) | at most 200 e | 126.0 e | slow | extracted | met |
+| Gain at the shaper peak | 20 to 35 mV/ke | 22.39 to 30.76 mV/ke | slow_cold, fast | extracted | met |
+| Peak nonlinearity, 1 to 20 ke | at most 3% | 1.44% | fast | extracted | met |
+| Baseline shift, 0 to 5 nA at 70 C | at most 10 mV | 1.23 mV | typical | extracted | met |
+| Supply rejection at 1 MHz | at least 30 dB | 42.5 dB | slow | extracted | met |
+| Injected charge INL, 5 mismatch samples | at most 2% of full scale | 0.19% | slow_cold | extracted | met |
+| Smallest DAC step, 5 mismatch samples | at least 1 e | 351 e | fast | extracted | met |
+| Charge at code 63, 5 mismatch samples | at least 20,000 e | 23,948 e | fast | extracted | met |
+| Acquisition power | at most 60 uW | 57.5 uW | typical | extracted | met |
+| Whole channel with sequencer, wrong or missing hits | 0 | 0 | every corner | extracted | met |
+| Charge amplifier peaking, Cdet 0 and 30 fF | at most 1 dB | 0.953 dB | slow, 30 fF | extracted | met |
+| Shaper amplifier peaking | at most 1 dB | 0.43 dB | slow | extracted | met |
+| Compensation current overshoot, 1 to 3 nA step | at most 10% | 0.005% | slow | extracted | met |
+| Start-up from a supply ramp | at most 1000 us | 444 us | slow | extracted | met |
+| Core loop peaking, core alone (`signoff/frontend.toml`) | at most 1 dB | 0.78 dB | slow, 30 fF | extracted | met |
+| Count of 20 ke pulses at a 1 ke threshold (project row) | 0 errors | 0 | slow | extracted | met |
+| Leakage shot noise against the CR-RC value (project row) | 0.9 to 1.1 | 0.927 | fast | extracted | met |
+| Peaking time at 1 ke (project row) | 31.5 to 58.5 ns | 36.3 to 56.7 ns | fast, slow | extracted | met |
+| Baseline shift, 30 mismatch samples (project row) | at most 10 mV | 1.86 mV | fast | extracted | met |
+| Discriminator trip point, VBL + 1 ke, + 12 ke, + 0.45 V, 5 samples (project row) | within 10 mV | 3.99 mV | fast | schematic | met |
+| Discriminator decisions at 2 mV, same levels (project row) | 0 errors | 0 | slow_cold, fast | schematic | met |
+| Threshold seen by a hit, 30 mismatch samples (project row) | within 500 e | 482 e | slow_cold | extracted | met |
+| ENC stretch goal | at most 130 e | 126.0 e | slow | extracted | met (stretch) |
+| Return to baseline after 20 ke, stretch goal | at most 1 us | 1.58 us | fast | extracted | missed (stretch) |
+| Model agreement, bisection, sequencer bench, reset test, slack, routing | | | | | not built yet, pending |
 
-The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 70 C, res and cap high), fast (ff, 1.98 V, 0 C, res and cap low) and slow_cold (ss, 1.62 V, 0 C, res and cap high). The baseline row runs each corner at 70 C. The gain sits 2.6 mV/ke under its upper limit at the fast corner, where the low cap corner makes Cf smaller. With R2 split into 16 segments in place of 8, the gain at typical moves from 27.42 to 27.62 mV/ke (0.7%, `make r2-segments`).
+The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 70 C, res and cap high), fast (ff, 1.98 V, 0 C, res and cap low) and slow_cold (ss, 1.62 V, 0 C, res and cap high). The baseline rows run each corner at 70 C. The planted faults (the Krummenacher pair's well drawn on VDD, and the bias block's VBL filter returned to VDD) are both caught in that run. The charge amplifier's peaking at slow is the thinnest margin, and the threshold row at slow_cold the next. The threshold row leaves out the latch's own offset (1.7 mV sigma at typical), so about 3 sigma of the channels would read more than 500 e, which the tester's threshold scan on the injection DAC sees channel by channel.
 
-The Krummenacher loop is visible in the baseline bench at 70 C and typical: MKC sinks 5.5 nA at 1 nA of leakage and 9.5 nA at 5 nA, the pair is out of balance by only 0.13 and 0.16 nA, and OUT sits 1.9 mV from VFB.
+### Peaking time
+
+From the same run, the noise bench (1 ke) and the recovery bench (20 ke), measured from the start of the charge:
+
+| Corner | 1 ke | 20 ke |
+|---|---|---|
+| typical | 45.3 ns | 44.1 ns |
+| slow | 56.7 ns | 56.1 ns |
+| fast | 36.3 ns | 30.1 ns |
+| slow_cold | 53.7 ns | 53.1 ns |
+
+The spread follows the res and cap corners, which move both time constants together. At fast the 20 ke pulse peaks early because the shaper's output stage slews on its rising edge and the peak flattens.
+
+### Noise budget
+
+`make noise-budget` (`runs/noise_budget/result.txt`) lists the integrated output noise by device, on the schematics, where the devices keep their names. ENC there is 105.8 e at typical and 120.5 e at slow, against 111.4 e and 126.0 e with the extracted core.
+
+| Device | Share at typical | Share at slow |
+|---|---|---|
+| MKc, Krummenacher sink | 32.5% | 32.4% |
+| M1, charge amplifier input | 15.7% | 13.2% |
+| MPIA, shaper input pair | 7.3% | 7.7% |
+| Leakage shot noise | 3.8% | 3.7% |
+| MP5, tail cascode | 3.8% | 3.8% |
+| MKb | 3.2% | 3.7% |
+| RSA and RSB, shaper mirror degeneration | 5.7% | 5.6% |
+
+### Corner crossings
+
+`make crossings` (`runs/crossings/result.txt`) ran the shortest bench of each block once at the crossings of the specification's ranges, with the extracted core and no mismatch. Every row holds there except one.
+
+| Crossing | ENC | Gain | Nonlinearity | Supply rejection | Charge amplifier peaking |
+|---|---|---|---|---|---|
+| slow_cold (ss, 1.62 V, 0 C) | 112.7 e | 22.39 mV/ke | 0.37% | 43.0 dB | 0.84 dB |
+| fast and hot at low supply (ff, 1.62 V, 70 C) | 109.5 e | 30.50 mV/ke | 0.54% | 42.3 dB | 0.96 dB |
+| ss with res and cap low (1.62 V, 70 C) | 114.0 e | 33.12 mV/ke | 2.13% | 46.8 dB | **1.014 dB, missed** |
+| ff with res and cap high (1.98 V, 0 C) | 116.0 e | 22.17 mV/ke | 0.32% | 42.4 dB | 0.68 dB |
+
+The miss is listed in `signoff/pending` (crossing_slow_rc_low). The capacitance of the Krummenacher pair's own well on TAIL peaks the loop there, and the two fixes tried so far cost gain (see the drawn core in `doc/failures.md`).
 
 ## Running it
 
@@ -61,6 +106,10 @@ Longer records are make targets whose results are committed under `runs/`:
 |---|---|
 | `make r2-segments` | gain at typical with R2 in 8 and in 16 segments (`runs/r2_segments/result.txt`) |
 | `make cpu-slice` | CPU time of the first 2 us of the channel bench at the slow corner (`runs/cpu_slice/result.txt`) |
+| `make crossings` | the shortest bench of each block at slow_cold and at the crossings of the specification's ranges (`runs/crossings/result.txt`) |
+| `make noise-budget` | integrated output noise by device at typical and slow, on the schematics (`runs/noise_budget/result.txt`) |
+| `make krummenacher-currents` | currents of MKa, MKb and MKc against leakage, on the schematics (`runs/krummenacher_currents/result.txt`) |
+| `make doc/frontend_layout.png` | the picture of the drawn core, from its GDS with KLayout |
 
 ## Tools
 
@@ -71,35 +120,41 @@ The project needs these on the machine, as the image provides them:
 | `signoff` | the sign-off command: runs every bench at every corner and holds each figure to the specification |
 | ngspice 45 with XSPICE d_cosim | every bench; the sequencer is co-simulated through Icarus |
 | xschem | netlists the leaf cells with the PDK's xschemrc |
+| Magic and Netgen | build the drawn core from `layout/frontend.tcl`; signoff's DRC, LVS and extraction |
+| KLayout | signoff's DRC, and the layout picture |
 | Icarus Verilog 13 | compiles the sequencer for d_cosim |
 | Python 3 with pytest | measurement code in `tools/` and its tests |
 | SKY130 PDK (sky130A) in `$PDK_ROOT` | device models and the sky130_fd_sc_hd transistor netlists |
 
 ## CPU time
 
-Each ngspice run is single-threaded. The times below are the wall times of the runs in the same `.ci/run`, with eight runs sharing eight cores, so each is close to its CPU time. The whole `signoff run` took 19.5 minutes and 117 CPU-minutes. Run again on the same clone with `-j 2` on two cores, it took 54 minutes and ended in the same verdict.
+Each ngspice run is single-threaded. The whole `.ci/run` of commit 6812cfc took 20.3 minutes of wall time on 8 cores, with up to eight runs sharing the cores. The times below are the spans of single runs in that CI run, so each is close to its CPU time.
 
 | Bench | Simulated | Time per run |
 |---|---|---|
-| channel, whole channel with the sequencer at 100 MHz | 16.4 us | 815 to 882 s |
-| count_high, whole channel with the sequencer | 6.7 us | 304 s |
-| startup, CLK static | 1.5 ms | 176 to 207 s |
-| linearity | 20 us | 154 to 162 s |
-| power, whole channel with the sequencer | 2 us | 140 s |
-| injection, one mismatch sample | 128 us | 59 to 85 s |
+| channel, whole channel with the sequencer at 100 MHz | 16.4 us | about 870 s |
+| count_high, whole channel with the sequencer | 6.7 us | 328 s |
+| compensation, with its DC sweep of node C | 200 us | 205 s |
+| startup, CLK static | 1.5 ms | 170 s |
+| linearity | 20 us | 141 s |
+| power, whole channel with the sequencer | 2 us | 139 s |
+| injection, one mismatch sample | 128 us | 61 s |
+| discriminator, one level and sample | clocked ramps | 9 s |
+| threshold, one sample | DC and 120 ns | 4 s |
 
-`make cpu-slice` timed the first 2 us of the channel bench at the slow corner at 112 CPU seconds (`runs/cpu_slice/result.txt`).
+`make cpu-slice` timed the first 2 us of the channel bench at the slow corner at 108 CPU seconds (`runs/cpu_slice/result.txt`). `make crossings` took 1975 CPU seconds over its four corners (`runs/crossings/result.txt`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: csa, krummenacher, shaper, discriminator, injection_dac, bias |
+| `xschem/` | leaf cells: csa, krummenacher, shaper, discriminator, injection_dac, bias, and `frontend`, the drawn core that holds csa and krummenacher |
+| `layout/` | the Magic script that draws `frontend` |
 | `spice/` | `channel` (the analog blocks with wire loads) and `channel_cosim` (with the sequencer, its bridges and the kit's clock gates) |
 | `bench/` | one ngspice deck per bench, with the shared fixture |
 | `rtl/` | the test sequencer |
-| `tools/` | line fits, settling, overshoot and ENC from the noise spectrum, used as the benches' post scripts |
-| `tests/` | unit tests of `tools/` |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `doc/` | the design review table and the failure notes |
+| `tools/` | line fits, settling, overshoot, ENC and the noise budget from ngspice's noise listing, used as the benches' post scripts; the layout picture |
+| `tests/` | unit tests of `tools/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the channel's and the drawn core's configurations, the copies of the locked limits and the pending list |
+| `doc/` | the design review table, the failure notes and the picture of the drawn core |
 | `runs/` | recorded longer runs |
