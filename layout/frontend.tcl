@@ -494,6 +494,29 @@ set y [row {
     {XMN3 nfet_01v8 {w 8 l 8 nf 2} {sd {VSS VSS VSS} g TAIL_SUPPLY b VSS}}
 } {VDD VCP IBK VDD} $left_x $y]
 
+# CT, OUT TO TAIL, ABOVE THE PAIR AND THE TAIL CASCODE
+# The plates sit in the free space between TAIL's own track and the channel of row A, with TAIL's vias in
+# the gap between the pair and the tail cascode and 1.5 um clear of the bottom plate (capm.11). The top
+# plate takes TAIL, so that the plate's capacitance to the substrate lands on OUT, which the amplifier drives.
+lassign [lindex $channels 0 4] - - pair_outline tail_outline
+set tail_x [expr {([lindex $pair_outline 1] + [lindex $tail_outline 0]) / 2}]
+set tail_y [dict get [lindex $channels 0 3] TAIL]
+lassign [generate sky130_fd_pr__cap_mim_m3_1 w 1.3 l 1.3] ct ct_layers
+lassign [extent [dict get $ct_layers metal3]] px1 py1 px2 py2
+lassign [extent [dict get $ct_layers mimcapcontact]] tx1 ty1 tx2 ty2
+set ox [expr {$tail_x + 60 + [u 1.5] - $px1}]
+set oy [expr {$tail_y + [u 1.2] - $py1}]
+instance $ct XCT $ox $oy
+set tx [expr {($tx1 + $tx2) / 2 + $ox}]
+set ty [expr {($ty1 + $ty2) / 2 + $oy}]
+rect metal4 [expr {$tail_x - 60}] [expr {$ty - 60}] [expr {$tx + 60}] [expr {$ty + 60}]
+via3 $tail_x $ty
+via2 $tail_x $ty
+set out_x [expr {$px2 + $ox + [u 0.8]}]
+rect metal3 [expr {$px2 + $ox - 20}] [expr {$ty - 40}] [expr {$out_x + 48}] [expr {$ty + 40}]
+via2 $out_x $ty
+lset channels 0 2 [concat [lindex $channels 0 2] [list [list TAIL $tail_x [list $ty] none] [list OUT $out_x [list $ty] none]]]
+
 # GROUND SPINES
 set ground_spines {VSS C TAIL_SUPPLY VCN NBIAS}
 set index 0

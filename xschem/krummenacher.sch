@@ -132,3 +132,7 @@ C {devices/lab_pin.sym} 980 900 0 0 {name=l78 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 1020 930 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 900 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {decoupling to VSS} 900 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CT model=cap_mim_m3_1 W=1.3 L=1.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 -30 0 0 {name=l81 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2600 30 0 0 {name=l82 sig_type=std_logic lab=OUT}
+T {OUT to TAIL, about 4 fF, damps the return loop that the well capacitance of TAIL peaks} 2500 60 0 0 0.2 0.2 {}

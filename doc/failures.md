@@ -66,7 +66,7 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Supply rejection of 24 to 26 dB once extracted.** The schematics gave 43 to 46 dB. The load gate VLOAD had 17.8 fF of wiring to the substrate and the cascode gate VCP 18.6 fF, against about 1.2 pF of MOS decoupling to VDD, so VLOAD stopped following VDD and the 10 uA load moved with the ripple. Deleting every wiring capacitor between signal nets still left 26 dB, so the coupling named first (VCN beside VDD) was not the cause. A first repair reordered the tracks, ran VLOAD on a left spine over a VDD well and on local interconnect tied to it, and doubled the VLOAD and VCP decoupling (M16 and M17 at 14 x 14 um, M10 at 8 x 8 um), which gave 32.5 dB at slow. The layout now runs every supply-referred track, spine and stub over an n-well tied to VDD with VDD rails beside it, and the ground-referred nets as their own group over plain substrate with VSS rails. Supply-referred terminals rise to the channel above and all others drop to the channel below, so no stub crosses a track of the other kind. VLOAD now has 1.75 fF to VSS, and supply rejection is 42.5 to 45.4 dB.
 - **Fringe coupling reaches about 8 um in Magic's model.** A well just under the tracks left half of an exposed track's fringe on the substrate. The wells reach down over the devices below and close the gaps between the PMOS devices.
 - **OUT shorted to X during that rework.** Rising stubs of row A and dropping stubs of row B crossed in the channel between them, and LVS caught it. The routing step now stops the build when stubs of two nets come within 0.37 um.
-- **Charge amplifier peaking of 0.95 dB at slow, 30 fF, on the extracted core.** The schematic reads 0.46 dB. TAIL carries 3.3 fF to VSS, most of it the pair's own well, and about 3 fF to VFB, node C and IN, which puts a pole in the Krummenacher return near the frequency where its conductance equals the admittance of Cf. Capacitance from TAIL to OUT helps and capacitance to ground hurts. A 9 fF MIM from OUT to TAIL took the peaking to 0.41 dB, but it turned the pair into a faster small-signal return and cut the gain at slow by 8%, so it was removed. A Cf 20% larger gave only 0.09 dB. The row is met with 0.05 dB to spare at slow, and the crossing at ss with res and cap low reads just over 1 dB (see `runs/crossings`).
+- **Charge amplifier peaking of 0.95 dB at slow, 30 fF, on the extracted core.** The schematic reads 0.46 dB. TAIL carries 3.3 fF to VSS, most of it the pair's own well, and about 3 fF to VFB, node C and IN, which puts a pole in the Krummenacher return near the frequency where its conductance equals the admittance of Cf. Capacitance from TAIL to OUT helps and capacitance to ground hurts. A 9 fF MIM from OUT to TAIL took the peaking to 0.41 dB, but it turned the pair into a faster small-signal return and cut the gain at slow by 8%, so it was removed. A Cf 20% larger gave only 0.09 dB. The row was then met with 0.05 dB to spare at slow, and the crossing at ss with res and cap low read 1.014 dB (see `runs/crossings`). The peak sits at 1.6 MHz, below the flat band, so it belongs to the return loop and not to the amplifier's own loop. A sweep of an OUT to TAIL capacitor added to the extracted netlist gave 0.79 dB at 3 fF and 0.64 dB at 5 fF at that crossing, and 3 fF moved the gain at slow_cold by only 0.2% (22.34 against 22.39 mV/ke), so the 9 fF of the first try was far more than needed. The core now holds CT, a 1.3 x 1.3 um MIM (about 4 fF) from OUT to TAIL between TAIL's own track and the channel of row A, with its top plate on TAIL. On the extraction the peaking reads 0.79 dB at that crossing and 0.67 dB at slow, and the core's own loop 0.50 dB.
 
 ## Benches
 
