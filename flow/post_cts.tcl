@@ -1,0 +1,8 @@
+# Port delays are set against the built tree, so the SDC is read again here before repair.
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
