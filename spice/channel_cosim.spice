@@ -32,8 +32,9 @@ xbuf_dac_on dac_on_a VSS VSS VDD VDD dac_on sky130_fd_sc_hd__buf_1
 xbuf_hit HIT VSS VSS VDD VDD hit_buffered sky130_fd_sc_hd__buf_1
 
 * BRIDGES
-* Every delay and edge is set here, because XSPICE's defaults add 1 ns to each.
-.model seq_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p)
+* Every delay and edge is set here, because XSPICE's defaults add 1 ns to each. The input bridge has one
+* threshold, because a level between two thresholds reaches Icarus as x, and 0 to x to 1 is two clock edges.
+.model seq_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/test_sequencer.vvp"]
 

@@ -1,0 +1,334 @@
+#!/usr/bin/env python3
+"""Parameters of the channel model from block runs at one corner, and the model against the transistors."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import modelmeas  # noqa: E402
+from modelmeas import BadInput  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "bench" / "model"
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+STEP_NS = 0.5                          # model and fit grid
+
+# TIMING OF THE DECKS
+SMALL_HIT, LARGE_HIT = 0.5e-6, 2.0e-6
+SMALL_CHARGE, LARGE_CHARGE = 1000, 20000
+INJECTION_RISE = 5.0e-6
+SEQUENCER_STEP = 3.0e-6                # 300 cycles at 100 MHz
+DAC_CODES = [0, 4, 8, 16, 32, 48, 63]
+DAC_PERIOD, DAC_RISE, DAC_HIGH = 2.5e-6, 0.5e-6, 0.5e-6
+PEAK_HIT = 300e-9
+PEAK_CHARGE = 10000
+THRESHOLD_CHARGE = 5000
+TRIP_FIRST_EDGE, CLOCK_PERIOD = 2.05e-9, 10e-9
+TRIP_RISING, TRIP_FALLING = (52e-9, 502e-9), (502e-9, 902e-9)
+TRIP_PULSES = [1003.25e-9 + 500e-9 * index for index in range(12)]
+TRIP_STEP = 3e-3                       # overdrive from one pulse to the next, from -2 steps
+
+
+class BenchFailure(Exception):
+    pass
+
+
+# DECKS
+
+def expand(path, seen=()):
+    """A deck's lines with every .include inlined, relative to the including file, and $ROOT named."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise BenchFailure(f"{path} includes itself")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchFailure(f"cannot read {path}: {error.strerror}") from None
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match:
+            lines += expand(path.parent / match.group(1).strip("'\""), seen + (path,))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def kit_cells(lines):
+    """Subcircuits of the kit's standard cells that the lines instantiate, from the kit's own netlist."""
+    names = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", "\n".join(lines))))
+    if not names:
+        return []
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise BenchFailure(f"cannot read {library}: {error.strerror}") from None
+    cells = []
+    for name in names:
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not match:
+            raise BenchFailure(f"{name} is not in {library}")
+        cells.append(match.group(0))
+    return cells
+
+
+def write_deck(run, name, parameters=None):
+    """The deck bench/model/NAME.sp for this corner: the corner's header and cells after its title line, the kit
+    cells that it uses, and later .param lines for what this run sets."""
+    lines = expand(DECKS / f"{name}.sp")
+    body = lines[1:]
+    control = next((n for n, line in enumerate(body) if line.strip().lower() == ".control"), len(body))
+    overrides = [f".param {key}={value:.9g}" for key, value in (parameters or {}).items()]
+    deck = ([lines[0], f".include {run['header']}", f".include {run['netlist']}"] + kit_cells(body)
+            + body[:control] + overrides + body[control:])
+    path = run["dir"] / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+# RUNNING
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def execute(run, label, command, log):
+    """Run a tool in the run folder with its output in a log, and count its CPU time under label."""
+    before = child_cpu()
+    with open(run["dir"] / log, "w") as stream:
+        try:
+            finished = subprocess.run(command, cwd=run["dir"], stdout=stream, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise BenchFailure(f"{label}: cannot start {command[0]}: {error.strerror}") from None
+    run["cpu"][label] = run["cpu"].get(label, 0.0) + child_cpu() - before
+    text = (run["dir"] / log).read_text(errors="replace")
+    if finished.returncode != 0:
+        raise BenchFailure(f"{label}: {command[0]} exited with {finished.returncode}, see {log}")
+    return text
+
+
+def spice(run, name, parameters=None, outputs=()):
+    """Simulate one deck. An error line, an aborted analysis, a transient fallback for the operating point or a
+    missing output fails it."""
+    deck = write_deck(run, name, parameters)
+    for output in outputs:
+        (run["dir"] / output).unlink(missing_ok=True)
+    text = execute(run, name, ["ngspice", "-b", str(deck)], f"{name}.log")
+    for line in text.splitlines():
+        if (re.match(r"\s*error\b", line, re.IGNORECASE) or "Transient op" in line
+                or re.search(r"aborted|timestep too small", line, re.IGNORECASE)):
+            raise BenchFailure(f"{name}: '{line.strip()}' in {name}.log")
+    for output in outputs:
+        if not (run["dir"] / output).is_file():
+            raise BenchFailure(f"{name}: ngspice wrote no {output}")
+
+
+def model(run, label, arguments):
+    """Run the compiled model testbench with plusargs and return what it printed."""
+    plusargs = [f"+{key}={value:.9g}" if isinstance(value, float) else f"+{key}={value}"
+                for key, value in arguments.items()]
+    return execute(run, label, ["vvp", "-n", "model_tb.vvp"] + plusargs, f"{label}.log")
+
+
+def compile_model(run):
+    sources = [ROOT / "model" / "channel_model.sv", ROOT / "rtl" / "test_sequencer.sv", DECKS / "model_tb.sv"]
+    execute(run, "model_compile", ["iverilog", "-g2012", "-o", "model_tb.vvp"] + [str(s) for s in sources],
+            "model_compile.log")
+
+
+# BLOCK RUNS
+
+def frontend_parameters(run):
+    """Charge amplifier and shaper from the frontend deck, SHOUT's baseline against VBL, and the return after
+    an injection at code 63."""
+    spice(run, "frontend", outputs=["frontend.dat"])
+    times, out, shout, vbl, node_in = modelmeas.trace(run["dir"] / "frontend.dat", 5)
+    figures = {"baseline_mv": 1e3 * (modelmeas.level_before(times, shout, SMALL_HIT)
+                                     - modelmeas.level_before(times, vbl, SMALL_HIT))}
+    run["in_level"] = modelmeas.level_before(times, node_in, SMALL_HIT)
+
+    # Pulses on the fit grid, from 20 ns before each hit
+    step = STEP_NS * 1e-9
+    pulses = {}
+    for hit, charge in ((SMALL_HIT, SMALL_CHARGE), (LARGE_HIT, LARGE_CHARGE)):
+        grid, out_grid = modelmeas.uniform(times, out, hit - 20e-9, hit + 1.4e-6, step)
+        _, shout_grid = modelmeas.uniform(times, shout, hit - 20e-9, hit + 1.4e-6, step)
+        pulses[charge] = (grid - hit, out_grid - modelmeas.level_before(times, out, hit),
+                          shout_grid - modelmeas.level_before(times, shout, hit))
+
+    # Return of the pair
+    moments, out_small, shout_small = pulses[SMALL_CHARGE]
+    tau = modelmeas.small_signal_tau(moments, -out_small)
+    moments_large, out_large, _ = pulses[LARGE_CHARGE]
+    rate = modelmeas.return_rate(moments_large, -out_large, tau)
+    vlin = rate * tau
+    figures["out_rise_ns"] = 1e9 * modelmeas.rise_time(moments, -out_small)
+    figures["out_step_uv_per_e"] = 1e6 * np.max(-out_small) / SMALL_CHARGE
+    figures["return_tau_ns"] = 1e9 * tau
+
+    # Shaper, then the charge amplifier as the shaper sees it
+    # Both fits cover four peaking times from 20 ns before the hit: the pulse and the start of its undershoot.
+    peaking = modelmeas.pulse_peak(moments, shout_small, 0.0, 300e-9)[1]
+    window = moments <= 4 * peaking
+    shaper = modelmeas.shaper_fit([(pulse[1][window], pulse[2][window]) for pulse in pulses.values()], STEP_NS)
+    after = window & (moments >= 0)
+    csa = modelmeas.csa_fit([(charge, pulse[1][after]) for charge, pulse in pulses.items()], shaper, rate, vlin,
+                            STEP_NS)
+    figures.update({
+        "csa_gain_uv_per_e": csa["gain_uv_per_e"],
+        "csa_rise_ns": csa["rise_ns"],
+        "ik_na": modelmeas.ik_from_rate(rate, csa["gain_uv_per_e"]),
+        "vlin_mv": 1e3 * vlin,
+        "shaper_gain": shaper["gain"],
+        "tau_diff_ns": shaper["tau_diff_ns"],
+        "tau_int_ns": shaper["tau_int_ns"],
+        "shaper_lag_ns": shaper["lag_ns"],
+        "shaper_fit_rms_pct": 100 * shaper["rms_error"],
+        "csa_fit_rms_pct": 100 * csa["rms_error"],
+        "peaking_1ke_ns": 1e9 * peaking,
+    })
+
+    # Return after code 63, against the sequencer's step
+    next_step = INJECTION_RISE + SEQUENCER_STEP
+    figures["settle_code63_us"] = 1e6 * modelmeas.settling(times, [out, shout], INJECTION_RISE, 5e-3)
+    figures["next_step_out_mv"] = 1e3 * modelmeas.deviation_at(times, out, INJECTION_RISE, next_step)
+    figures["next_step_shout_mv"] = 1e3 * modelmeas.deviation_at(times, shout, INJECTION_RISE, next_step)
+    return figures
+
+
+def dac_parameters(run):
+    """Charge per code and offset of the injection DAC from a line through a few codes, and its release ramp."""
+    spice(run, "injection_dac", {"vhold": run["in_level"]}, outputs=["injection_dac.dat"])
+    times, integral = modelmeas.trace(run["dir"] / "injection_dac.dat", 2)
+    charge = integral * 1e-12 / modelmeas.ELECTRON
+    rises = [index * DAC_PERIOD + DAC_RISE for index in range(len(DAC_CODES))]
+    charges = modelmeas.injected_charges(times, charge, rises)
+    slope, offset = modelmeas.line_fit(DAC_CODES, charges)
+    release = modelmeas.release_time(times, charge, rises[-1] + DAC_HIGH, charges[-1])
+    return {"dac_e_per_code": slope, "dac_offset_e": offset, "release_ns": 1e9 * release,
+            "dac_code63_e": charges[-1]}
+
+
+def comparator_offset(run, threshold, peaking):
+    """The discriminator against VTH at the bisection threshold, in mV: its trip point on slow ramps, and the
+    overdrive at which shaped pulses of the channel's peaking time start to hit. The second is the model's
+    offset, because it holds the preamplifier's lag and the kickback onto SHOUT that a pulse meets."""
+    spice(run, "discriminator", {"level": threshold, "tp": peaking}, outputs=["discriminator.dat"])
+    times, shout, vth, hit = modelmeas.trace(run["dir"] / "discriminator.dat", 4)
+    static = modelmeas.trip_offset(times, shout, vth, hit, run["vdd"], TRIP_FIRST_EDGE, CLOCK_PERIOD,
+                                   TRIP_RISING, TRIP_FALLING)
+    overdrives = [TRIP_STEP * (index - 2) for index in range(len(TRIP_PULSES))]
+    pulsed = modelmeas.pulse_trip(times, hit, run["vdd"], TRIP_PULSES, overdrives, 300e-9)
+    return 1e3 * static, 1e3 * pulsed
+
+
+# MODEL AND TRANSISTORS
+
+MODEL_PARAMETERS = ["csa_gain_uv_per_e", "csa_rise_ns", "ik_na", "vlin_mv", "shaper_gain", "tau_diff_ns",
+                    "tau_int_ns", "baseline_mv", "offset_mv", "dac_e_per_code", "dac_offset_e", "release_ns"]
+
+
+def model_peak(run, parameters):
+    arguments = {key: parameters[key] for key in MODEL_PARAMETERS if key in parameters}
+    arguments.update({"tb_run": "peak", "tb_charge_e": float(PEAK_CHARGE), "tb_hit_at_ns": PEAK_HIT * 1e9})
+    (run["dir"] / "model_peak.dat").unlink(missing_ok=True)
+    model(run, "model_peak", arguments)
+    times, _, shout = modelmeas.trace(run["dir"] / "model_peak.dat", 3)
+    return modelmeas.pulse_peak(times * 1e-9, shout, PEAK_HIT, 500e-9)[0]
+
+
+def transistor_peak(run):
+    spice(run, "peak", {"charge": float(PEAK_CHARGE)}, outputs=["peak.dat"])
+    times, _, shout = modelmeas.trace(run["dir"] / "peak.dat", 3)
+    return modelmeas.pulse_peak(times, shout, PEAK_HIT, 500e-9)[0]
+
+
+def model_code(run, parameters, threshold):
+    arguments = {key: parameters[key] for key in MODEL_PARAMETERS}
+    arguments.update({"tb_run": "bisect", "tb_threshold_v": threshold})
+    return modelmeas.model_bisection(model(run, "model_bisection", arguments))
+
+
+def transistor_code(run, threshold, model_length):
+    spice(run, "bisection", {"threshold": threshold}, outputs=["bisection.dat"])
+    rows = np.array(modelmeas.read_columns(run["dir"] / "bisection.dat", 10))
+    code, nohit = modelmeas.bisection_code(list(rows[-1]), run["vdd"])
+    busy, done = (modelmeas.first_rise(rows[:, 0], rows[:, column], 0.5 * run["vdd"]) for column in (1, 2))
+    modelmeas.same_sequence(done - busy, model_length, CLOCK_PERIOD)
+    return code, nohit, done - busy
+
+
+# MAIN
+
+def environment():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+               if not os.environ.get(name)]
+    if missing:
+        raise BenchFailure(f"not set: {', '.join(missing)}; run this bench through signoff")
+    run = {"dir": Path(os.environ["SIGNOFF_DIR"]), "header": Path(os.environ["SIGNOFF_HEADER"]),
+           "netlist": Path(os.environ["SIGNOFF_NETLIST"]), "cpu": {}}
+    try:
+        run["vdd"] = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchFailure("SIGNOFF_VDD is not a number") from None
+    for key in ("header", "netlist"):
+        if not run[key].is_file():
+            raise BenchFailure(f"missing {run[key]}")
+    run["dir"].mkdir(parents=True, exist_ok=True)
+    return run
+
+
+def main():
+    started = time.time()
+    try:
+        run = environment()
+        compile_model(run)
+        parameters = frontend_parameters(run)
+        parameters.update(dac_parameters(run))
+
+        # Threshold near 5 ke from the model's own peak per electron. The offset does not move a peak.
+        parameters["offset_mv"] = 0.0
+        peak_model = model_peak(run, parameters)
+        threshold = THRESHOLD_CHARGE * peak_model / PEAK_CHARGE
+        parameters["trip_static_mv"], parameters["offset_mv"] = comparator_offset(
+            run, threshold, 1e-9 * parameters["peaking_1ke_ns"])
+
+        peak_transistors = transistor_peak(run)
+        code_model, nohit_model, length_model = model_code(run, parameters, threshold)
+        code_transistors, nohit_transistors, length_transistors = transistor_code(run, threshold, length_model)
+        if nohit_model or nohit_transistors:
+            raise BenchFailure(f"NOHIT is set (model {int(nohit_model)}, transistors {int(nohit_transistors)}) "
+                               f"at a threshold of {1e3 * threshold:.1f} mV")
+    except (BenchFailure, BadInput) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+
+    figures = dict(parameters)
+    figures.update({
+        "threshold_mv": 1e3 * threshold,
+        "model_peak_mv": 1e3 * peak_model,
+        "transistor_peak_mv": 1e3 * peak_transistors,
+        "peak_error_pct": modelmeas.peak_error_pct(peak_model, peak_transistors),
+        "model_code": code_model,
+        "transistor_code": code_transistors,
+        "code_error": abs(code_transistors - code_model),
+        "sequence_us": 1e6 * length_transistors,
+    })
+    figures.update({f"cpu_{label}_s": seconds for label, seconds in run["cpu"].items()})
+    figures["wall_s"] = time.time() - started
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -73,3 +73,9 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Leakage shot noise missing from ENC.** The shot-noise resistor was written as 2k(temper + 273.15)/(q ileak). A value that names `temper` makes ngspice build a behavioural resistor, which is silent, so the resistor was absent from the per-source noise list and ENC read 123.6 e at typical instead of 125.4 e. The resistor is now a constant 51.7 Mohm (its value at 27 C) with tc1 = 1/300.15 K, which scales it with the absolute temperature, and the noise bench checks its own contribution against the CR-RC value.
 - **Co-simulated sequencer dead after a first operating point.** With `op` and `alter` ahead of the transient, ngspice reported the d_cosim instance with 0 of its 14 inputs and 26 outputs, and BUSY never rose. A second analysis in the same run finds Icarus with no ports. The co-simulated benches hold VBL's operating point on a 1 kF bench capacitor behind 1 Mohm instead, which the transient's own operating point charges. A first version with 1e15 ohm and 1 nF read 0 V, because the node was too weakly tied to be solved.
 - **Device probes void on the extracted core.** The baseline and compensation decks read MKa, MKb and MKc currents, which the extraction renumbers. The compensation current is now read back from node C through a DC sweep of node C against leakage in the same deck, and the device currents are a recorded run on the schematics (`make krummenacher-currents`).
+
+## Sequencer and model
+
+- **Extra clock edges in the co-simulated sequencer.** The input bridge had thresholds at 30% and 70% of VDD and reported x in between. Icarus counts 0 to x to 1 as two rising edges, so wherever a time point landed on a clock edge the sequencer counted an extra cycle. In a small deck INJ rose 300 ns early and the bisection read code 63 for 16, and in the whole channel at slow DONE rose at 10.4 us in place of about 18.2 us. The count benches still passed, because their counts came out right. The bridge now has one threshold at half of VDD, and the model bench compares the length from BUSY to DONE with the model's.
+- **Model peak 9% low with OUT read plainly.** The model's Krummenacher return starts when the charge lands, while the drawn core's return starts late and the shaper's amplifier adds a third pole of about 10 ns. The charge gain and rise of the model are therefore fitted to OUT as the fitted shaper sees it, from the 1 and 20 ke pulses of the frontend block run, and the third pole is folded into the rise. The model then reads 0.7% to 1.3% above the transistors at 10 ke.
+- **Model one code low in the bisection.** With the comparator's static trip point (about 0.4 mV) as its offset, the model came out one code low at typical and slow. A shaped pulse must overdrive the comparator by 13 to 17 mV before it trips (preamplifier lag and kickback), and the model bench now measures that overdrive with shaped pulses and uses it as the offset.
