@@ -14,17 +14,17 @@ ihit_low vss in pulse(0 {2500*unit} 0.5u 100p 100p 0.9n 1)
 ihit_high vss in pulse(0 {10000*unit} 2u 100p 100p 0.9n 1)
 
 * TEST INPUTS
-* Count mode with two pulses a code: code 5 (about 2.4 ke) from 3.5 us, code 20 (about 9.8 ke) from 10 us.
-vstart start_src 0 pwl(0 0 3.507u 0 3.5071u {vdd} 9.707u {vdd} 9.7071u 0 10.007u 0 10.0071u {vdd} 16.207u {vdd} 16.2071u 0)
+* Count mode with two pulses a code: code 5 (about 2.4 ke) from 3.5 us, code 20 (about 9.8 ke) from 10.6 us.
+vstart start_src 0 pwl(0 0 3.507u 0 3.5071u {vdd} 10.307u {vdd} 10.3071u 0 10.607u 0 10.6071u {vdd} 17.407u {vdd} 17.4071u 0)
 rstart start_src start 50
-vcode4 code4_src 0 pwl(0 0 9.907u 0 9.9071u {vdd})
+vcode4 code4_src 0 pwl(0 0 10.507u 0 10.5071u {vdd})
 rcode4 code4_src code_in4 50
-vcode0 code0_src 0 pwl(0 {vdd} 9.907u {vdd} 9.9071u 0)
+vcode0 code0_src 0 pwl(0 {vdd} 10.507u {vdd} 10.5071u 0)
 rcode0 code0_src code_in0 50
 
 .control
 save v(hit) v(done) v(busy) v(xchannel.dac_on) v(xchannel.inj) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(shout) v(vth)
-tran 1n 16.4u
+tran 1n 17.6u
 
 * RESET
 * Reset is applied with the sequencer clock gated off, so only an asynchronous reset clears the outputs.
@@ -47,8 +47,8 @@ let errors_by_code = vector(2)
 let expected = vector(2)
 let expected[1] = 2
 let when = vector(2)
-let when[0] = 9.8u
-let when[1] = 16.3u
+let when[0] = 10.4u
+let when[1] = 17.5u
 let index = 0
 repeat 2
   let at = when[index]

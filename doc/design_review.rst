@@ -159,3 +159,27 @@ covers it now, or the pending row that keeps it open.
      - The circuit fault is planted in the bias block, which stays a schematic. The layout fault is planted in the
        layout script and caught by LVS.
      - The fault entries of ``signoff/channel.toml`` and ``signoff/frontend.toml``.
+   * - 23
+     - A model built from Q/Cf and the shaper's nominal gain reads about 10% above the transistors at 10 ke, because
+       R1 loads OUT (C_T/(Cf gm R1) is about 14%), so the agreement row would fail at every corner.
+     - serious
+     - The model bench takes every parameter from block runs with their real loads: the extracted frontend with
+       the shaper on OUT, and the shaper driven from the frontend. The 10 ke peak of the channel is never fitted.
+     - ``model`` at every corner, rows model_agreement and bisection.
+   * - 24
+     - A circuit fault that moves a figure of the model cannot be caught by the agreement rows, since the model
+       reads the same faulty netlist and moves with it.
+     - serious
+     - The model's parameters are printed by a short bench of their own at typical, and the project row
+       return_current bounds the return current IK that the bias block sets.
+     - The fault bias_ik_stack_short of ``signoff/channel.toml``.
+   * - 25
+     - Six bisection steps of the whole channel at 300 cycles are about 18 us, 10 to 17 minutes a corner, which with
+       the channel bench and the fault reruns could take CI past 30 minutes on 8 cores.
+     - serious
+     - Every fault is aimed at a short bench at typical (supply rejection, the model's parameters, the logic
+       testbench). The model bench measures how long OUT and SHOUT take to settle within 5 mV after an injection at
+       code 63. With the return ramp from cycle 150 that was 3.19 us at slow, longer than the 3 us step, so the
+       ramp now starts at cycle 125, just after the last sample, and a step is 330 cycles: 2.86 us against 3.3 us
+       at slow. No step is shorter than the return needs.
+     - The CPU table of the README and the time of the whole CI run.

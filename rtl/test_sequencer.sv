@@ -2,11 +2,11 @@
 `timescale 1ns / 1ps
 
 module test_sequencer #(
-    parameter int STEP_CYCLES  = 300,  // one injection a step
+    parameter int STEP_CYCLES  = 330,  // one injection a step, return included
     parameter int INJECT_AT    = 100,  // DAC settling before the edge
     parameter int STROBE_FIRST = 102,
     parameter int STROBE_LAST  = 120,
-    parameter int RELEASE_AT   = 150   // return ramp starts here
+    parameter int RELEASE_AT   = 125   // return ramp starts here, after the last sample
 ) (
     input  logic       clk,            // gated, runs from START to the end of HOLD
     input  logic       rst_n,          // asynchronous, works with the clock stopped

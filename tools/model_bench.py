@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Parameters of the channel model from block runs at one corner, and the model against the transistors."""
 
+import argparse
 import os
 import re
 import resource
@@ -24,7 +25,7 @@ STEP_NS = 0.5                          # model and fit grid
 SMALL_HIT, LARGE_HIT = 0.5e-6, 2.0e-6
 SMALL_CHARGE, LARGE_CHARGE = 1000, 20000
 INJECTION_RISE = 5.0e-6
-SEQUENCER_STEP = 3.0e-6                # 300 cycles at 100 MHz
+SEQUENCER_STEP = 3.3e-6                # 330 cycles at 100 MHz
 DAC_CODES = [0, 4, 8, 16, 32, 48, 63]
 DAC_PERIOD, DAC_RISE, DAC_HIGH = 2.5e-6, 0.5e-6, 0.5e-6
 PEAK_HIT = 300e-9
@@ -287,7 +288,11 @@ def environment():
     return run
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--parameters-only", action="store_true",
+                        help="block runs and the model's parameters, without the comparison with the channel")
+    arguments = parser.parse_args(argv)
     started = time.time()
     try:
         run = environment()
@@ -301,6 +306,13 @@ def main():
         threshold = THRESHOLD_CHARGE * peak_model / PEAK_CHARGE
         parameters["trip_static_mv"], parameters["offset_mv"] = comparator_offset(
             run, threshold, 1e-9 * parameters["peaking_1ke_ns"])
+
+        if arguments.parameters_only:
+            for name, value in parameters.items():
+                print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+            print(f"threshold_mv = {1e3 * threshold:.6g}")
+            print(f"model_peak_mv = {1e3 * peak_model:.6g}")
+            return 0
 
         peak_transistors = transistor_peak(run)
         code_model, nohit_model, length_model = model_code(run, parameters, threshold)

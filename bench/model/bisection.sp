@@ -17,10 +17,10 @@ rstart start_src start 50
 .control
 set wr_singlescale
 save v(busy) v(done) v(nohit) v(result5) v(result4) v(result3) v(result2) v(result1) v(result0)
-* Six steps of 3 us, seven when the bisection tries code 0. The run stops once DONE is high. ngspice has
+* Six steps of 3.3 us, seven when the bisection tries code 0. The run stops once DONE is high. ngspice has
 * been seen to report this stop as "Too many iterations without convergence".
 stop when v(done) > $&done_level
-tran 1n 21.5u
+tran 1n 23.8u
 wrdata bisection.dat v(busy) v(done) v(nohit) v(result5) v(result4) v(result3) v(result2) v(result1) v(result0)
 .endc
 .end

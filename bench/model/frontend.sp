@@ -31,12 +31,12 @@ ihit_small vss in pulse(0 {1000*unit} 0.5u 100p 100p 0.9n 1)
 ihit_large vss in pulse(0 {20000*unit} 2u 100p 100p 0.9n 1)
 
 * INJECTION AT CODE 63
-* As the sequencer drives it: DAC_ON and the code 1 us ahead of INJ, which stays high for 500 ns.
+* As the sequencer drives it: DAC_ON and the code 1 us ahead of INJ, which stays high for 250 ns.
 vlow low 0 0
 vdac_src vdac_ref 0 {vdac}
 rdac vdac_ref vdac 10
 vcode code_src 0 pwl(0 0 4u 0 4.0001u {vdd})
-vinj inj_src 0 pwl(0 0 5u 0 5.0001u {vdd} 5.5u {vdd} 5.5001u 0)
+vinj inj_src 0 pwl(0 0 5u 0 5.0001u {vdd} 5.25u {vdd} 5.2501u 0)
 rcode5 code_src code5 50
 rcode4 code_src code4 50
 rcode3 code_src code3 50

@@ -79,3 +79,4 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Extra clock edges in the co-simulated sequencer.** The input bridge had thresholds at 30% and 70% of VDD and reported x in between. Icarus counts 0 to x to 1 as two rising edges, so wherever a time point landed on a clock edge the sequencer counted an extra cycle. In a small deck INJ rose 300 ns early and the bisection read code 63 for 16, and in the whole channel at slow DONE rose at 10.4 us in place of about 18.2 us. The count benches still passed, because their counts came out right. The bridge now has one threshold at half of VDD, and the model bench compares the length from BUSY to DONE with the model's.
 - **Model peak 9% low with OUT read plainly.** The model's Krummenacher return starts when the charge lands, while the drawn core's return starts late and the shaper's amplifier adds a third pole of about 10 ns. The charge gain and rise of the model are therefore fitted to OUT as the fitted shaper sees it, from the 1 and 20 ke pulses of the frontend block run, and the third pole is folded into the rise. The model then reads 0.7% to 1.3% above the transistors at 10 ke.
 - **Model one code low in the bisection.** With the comparator's static trip point (about 0.4 mV) as its offset, the model came out one code low at typical and slow. A shaped pulse must overdrive the comparator by 13 to 17 mV before it trips (preamplifier lag and kickback), and the model bench now measures that overdrive with shaped pulses and uses it as the offset.
+- **Sequencer step too short for code 63 at slow.** With the release ramp from cycle 150 of a 300-cycle step, OUT and SHOUT took 3.19 us at slow and 3.10 us at slow_cold to settle within 5 mV after an injection at code 63 (38 ke there), and SHOUT still sat 8.5 mV high when the next step injected, about 0.6 of a code. The ramp now starts at cycle 125, just after the last decision is sampled, and a step is 330 cycles. The model bench at slow reads 2.86 us and 1.4 mV. The channel and count_high decks were retimed for the longer step.
