@@ -7,7 +7,8 @@ CELLS := csa krummenacher shaper discriminator injection_dac bias frontend
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist layout rtl test signoff check channel r2-segments cpu-slice crossings noise-budget krummenacher-currents clean
+.PHONY: all netlist layout rtl test signoff check channel r2-segments cpu-slice crossings noise-budget krummenacher-currents \
+	logic flow scurve pulses enc-cdet dac-codes power-blocks plots clean
 
 all: netlist layout rtl
 
@@ -52,6 +53,15 @@ rtl: build/rtl/test_sequencer.vvp
 build/rtl/test_sequencer.vvp: rtl/test_sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# LOGIC BENCHES
+logic:
+	sh tb/run_bench.sh sequencer
+	sh tb/run_bench.sh reset
+
+# ROUTED SEQUENCER
+flow:
+	flow/run.sh
 
 # MEASUREMENT CODE
 test:
@@ -149,6 +159,104 @@ krummenacher-currents: netlist rtl
 	    grep -q "imbalance_5n_na=" build/krummenacher_currents.log || exit 1; \
 	  done; \
 	} > runs/krummenacher_currents/result.txt 2>&1; status=$$?; cat runs/krummenacher_currents/result.txt; exit $$status
+
+# S-CURVES ON THE MODEL
+# The model's parameters come from the block runs at typical (bench model_parameters), and its noise from the
+# ENC of the noise bench at typical. Writes runs/scurve/result.txt.
+MODEL_PARAMETERS := csa_gain_uv_per_e csa_rise_ns ik_na vlin_mv shaper_gain tau_diff_ns tau_int_ns baseline_mv \
+	offset_mv dac_e_per_code dac_offset_e release_ns
+SC_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+build/scurve/scurve_tb.vvp: model/scurve_tb.sv model/channel_model.sv rtl/test_sequencer.sv tb/clock_gates.sv
+	@mkdir -p build/scurve
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s scurve_tb -o $@ $(filter %.sv,$^) \
+	  -l $(SC_CELLS)/primitives.v -l $(SC_CELLS)/sky130_fd_sc_hd.v
+
+scurve: netlist layout rtl build/scurve/scurve_tb.vvp
+	@rm -rf build/scurve/parameters build/scurve/noise
+	signoff sim signoff/channel.toml model_parameters --corner typical --samples 0 --out build/scurve/parameters \
+	  > build/scurve/parameters.log 2>&1 || { cat build/scurve/parameters.log; exit 1; }
+	signoff sim signoff/channel.toml noise --corner typical --samples 0 --out build/scurve/noise \
+	  > build/scurve/noise.log 2>&1 || { cat build/scurve/noise.log; exit 1; }
+	sed -n 's/^model_parameters typical: //p' build/scurve/parameters.log | tr -d ' ' | tr ',' '\n' \
+	  | grep -E '^($(shell echo $(MODEL_PARAMETERS) | tr ' ' '|'))=' | sed 's/^/+/' > build/scurve/plusargs.txt
+	test $$(wc -l < build/scurve/plusargs.txt) -eq $(words $(MODEL_PARAMETERS))
+	sed -n 's/^noise typical: .*enc_e=\([0-9.e+-]*\).*/+enc_e=\1/p' build/scurve/noise.log > build/scurve/enc.txt
+	test -s build/scurve/enc.txt
+	vvp -n build/scurve/scurve_tb.vvp $$(cat build/scurve/plusargs.txt build/scurve/enc.txt) +seed=1 \
+	  > build/scurve/run.txt 2>&1
+	grep -q '^== points' build/scurve/run.txt
+	@{ echo "Made by make scurve: the real-number model with the sequencer in count mode, 128 pulses a code,"; \
+	  echo "parameters from the block runs at typical (extracted core) and noise sized from the ENC of .noise at typical."; \
+	  echo "The noise is one normal draw in electrons per pulse, so the width is an estimate."; \
+	  echo "== parameters"; cat build/scurve/plusargs.txt build/scurve/enc.txt; \
+	  cat build/scurve/run.txt; \
+	  $(PYTHON) tools/scurve.py build/scurve/run.txt; \
+	} > runs/scurve/result.txt; status=$$?; cat runs/scurve/result.txt; exit $$status
+
+# DATASHEET RUNS
+# Shaper output at 1, 5 and 20 ke and a 5 ke hit during the return from 20 ke, at the four corners.
+# Writes runs/pulses/result.txt; the waveforms stay in build/pulses for the plots.
+DATASHEET_CORNERS := typical slow fast slow_cold
+
+pulses: netlist layout rtl
+	@rm -rf build/pulses && mkdir -p build/pulses
+	@{ echo "Made by make pulses: the whole channel with CLK static, extracted core, no mismatch."; \
+	  for corner in $(DATASHEET_CORNERS); do \
+	    signoff sim runs/pulses/pulses.toml pulses --corner $$corner --samples 0 --out build/pulses/$$corner \
+	      > build/pulses/$$corner.log 2>&1; cat build/pulses/$$corner.log; \
+	    grep -q "peak_5ke_after_20ke_mv=" build/pulses/$$corner.log || exit 1; \
+	  done; \
+	} > runs/pulses/result.txt 2>&1; status=$$?; cat runs/pulses/result.txt; exit $$status
+
+# ENC against detector capacitance at typical and slow. Writes runs/enc_cdet/result.txt.
+enc-cdet: netlist layout rtl
+	@rm -rf build/enc_cdet && mkdir -p build/enc_cdet
+	@{ echo "Made by make enc-cdet: the noise bench with the detector at 0 to 60 fF, extracted core, estimate from .noise."; \
+	  for corner in typical slow; do \
+	    signoff sim signoff/channel.toml noise --corner $$corner --samples 0 --at cdet=0,15f,30f,45f,60f \
+	      --out build/enc_cdet/$$corner > build/enc_cdet/$$corner.log 2>&1; cat build/enc_cdet/$$corner.log; \
+	    test $$(grep -c "enc_e=" build/enc_cdet/$$corner.log) -ge 5 || exit 1; \
+	  done; \
+	} > runs/enc_cdet/result.txt 2>&1; status=$$?; cat runs/enc_cdet/result.txt; exit $$status
+
+# Injected charge at every code, nominal devices, at the four corners. Writes runs/dac/result.txt.
+dac-codes: netlist layout rtl
+	@rm -rf build/dac && mkdir -p build/dac
+	@{ echo "Made by make dac-codes: the injection bench without mismatch; code and charge in electrons follow each corner."; \
+	  for corner in $(DATASHEET_CORNERS); do \
+	    signoff sim signoff/channel.toml injection --corner $$corner --samples 0 --out build/dac/$$corner \
+	      > build/dac/$$corner.log 2>&1; cat build/dac/$$corner.log; \
+	    data=build/dac/$$corner/spec/injection/$$corner/injection.dat; test -s $$data || exit 1; \
+	    echo "== charge by code, $$corner"; cat $$data; \
+	  done; \
+	} > runs/dac/result.txt 2>&1; status=$$?; cat runs/dac/result.txt; exit $$status
+
+# Acquisition power by block at typical, each block on its own metered supply. Writes runs/power_blocks/result.txt.
+build/variants/channel.spice: spice/channel.spice
+	@mkdir -p build/variants
+	sed -E 's/^x(bias|front|shaper|disc|dac) (.*) VDD VSS (.*)$$/x\1 \2 vdd_\1 VSS \3\nvmeter_\1 VDD vdd_\1 0/' $< > $@
+	@test $$(grep -c '^vmeter_' $@) -eq 5
+
+build/variants/channel_cosim.spice: spice/channel_cosim.spice
+	@mkdir -p build/variants
+	cp $< $@
+
+build/variants/cosim_metered.spice: bench/cosim.spice build/variants/channel.spice build/variants/channel_cosim.spice
+	sed -e 's|^\.include fixture.spice|.include ../../bench/fixture.spice|' \
+	  -e 's|^\.include ../spice/channel_cosim.spice|.include channel_cosim.spice|' $< > $@
+
+power-blocks: netlist layout rtl build/variants/cosim_metered.spice
+	@{ echo "Made by make power-blocks: acquisition power by block at typical, extracted core."; \
+	  signoff sim runs/power_blocks/power_blocks.toml power_blocks --corner typical --samples 0 --out build/power_blocks; \
+	} > runs/power_blocks/result.txt 2>&1; status=$$?; cat runs/power_blocks/result.txt; \
+	grep -q "logic_uw=" runs/power_blocks/result.txt && exit $$status
+
+# Datasheet curves from the recorded runs above, the S-curves and the noise budget. make pulses runs first,
+# because its waveforms are not kept in the repository.
+plots: pulses
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) tools/datasheet_plots.py --build build --runs runs --out doc/plots
 
 clean:
 	rm -rf build

@@ -1,0 +1,144 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import datasheet_plots as plots  # noqa: E402
+
+
+# NUMBERS
+
+def test_spice_number_suffixes():
+    assert plots.spice_number("30f") == pytest.approx(30e-15)
+    assert plots.spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert plots.spice_number("-2.5e-3") == pytest.approx(-2.5e-3)
+    assert plots.spice_number("0") == 0.0
+
+
+def test_spice_number_garbled():
+    with pytest.raises(plots.BadInput):
+        plots.spice_number("3x")
+
+
+# FIGURE LINES
+
+SIM_OUTPUT = """\
+noise typical cdet=15f: onoise_total=0.003, enc_e=98.5, shot_ratio=0.95
+noise typical cdet=60f: onoise_total=0.004, enc_e=160.25
+noise slow cdet=0: enc_e=110.0
+Not a sign-off. Schematic of bias
+"""
+
+
+def test_bench_figures_reads_corner_conditions_and_values():
+    runs = plots.bench_figures(SIM_OUTPUT, "noise")
+    assert len(runs) == 3
+    corner, conditions, figures = runs[1]
+    assert corner == "typical"
+    assert conditions["cdet"] == pytest.approx(60e-15)
+    assert figures["enc_e"] == pytest.approx(160.25)
+    assert runs[2][1]["cdet"] == 0.0
+
+
+def test_bench_figures_missing_bench_fails():
+    with pytest.raises(plots.BadInput):
+        plots.bench_figures(SIM_OUTPUT, "linearity")
+
+
+def test_bench_figures_garbled_value_fails():
+    with pytest.raises(plots.BadInput):
+        plots.bench_figures("noise typical cdet=30f: enc_e=abc\n", "noise")
+
+
+# WAVEFORMS
+
+def test_wrdata_columns(tmp_path):
+    path = tmp_path / "pulses.dat"
+    path.write_text(" 0.0 0.8 0.45\n 1e-9 0.7 0.46\n")
+    times, out, shout = plots.wrdata_columns(path, 2)
+    assert times == [0.0, 1e-9]
+    assert out == [0.8, 0.7]
+    assert shout == [0.45, 0.46]
+
+
+def test_wrdata_wrong_width_fails(tmp_path):
+    path = tmp_path / "pulses.dat"
+    path.write_text(" 0.0 0.8\n 1e-9 0.7\n")
+    with pytest.raises(plots.BadInput):
+        plots.wrdata_columns(path, 2)
+
+
+def test_wrdata_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        plots.wrdata_columns(tmp_path / "none.dat", 2)
+
+
+# CHARGE TABLES
+
+def table(corner, step=380.0, skip=None):
+    lines = [f"== charge by code, {corner}"]
+    lines += [f"{code} {code * step}" for code in range(64) if code != skip]
+    return "\n".join(lines) + "\n"
+
+
+def test_charge_tables_two_corners():
+    tables = plots.charge_tables("header\n" + table("typical") + "injection ...\n" + table("slow", 400.0))
+    assert set(tables) == {"typical", "slow"}
+    assert tables["slow"][63] == (63, pytest.approx(25200.0))
+    assert tables["typical"][1][1] == pytest.approx(380.0)
+
+
+def test_charge_tables_missing_code_fails():
+    with pytest.raises(plots.BadInput):
+        plots.charge_tables(table("typical", skip=17))
+
+
+def test_charge_tables_empty_fails():
+    with pytest.raises(plots.BadInput):
+        plots.charge_tables("nothing here\n")
+
+
+# NOISE SHARES
+
+def test_budget_shares_by_corner():
+    text = ("noise_budget typical: enc_e=105\nshare_pct_xfront_xkrum_xmkc = 32.5\nshare_pct_rshot = 3.8\n"
+            "noise_budget slow: enc_e=120\nshare_pct_xfront_xkrum_xmkc = 30.1\n")
+    shares = plots.budget_shares(text)
+    assert shares["typical"]["xfront_xkrum_xmkc"] == pytest.approx(32.5)
+    assert shares["slow"]["xfront_xkrum_xmkc"] == pytest.approx(30.1)
+    assert "rshot" not in shares["slow"]
+
+
+def test_budget_shares_empty_corner_fails():
+    with pytest.raises(plots.BadInput):
+        plots.budget_shares("noise_budget typical: enc_e=105\n")
+
+
+# S-CURVE POINTS
+
+def test_scurve_points():
+    text = "== fits\nanything\n== points\n5000 12 0 128\n5000 13 64 128\n10000 26 128 128\n"
+    points = plots.scurve_points(text)
+    assert points[5000.0] == [(12, 0.0), (13, 0.5)]
+    assert points[10000.0] == [(26, 1.0)]
+
+
+def test_scurve_points_more_hits_than_pulses_fails():
+    with pytest.raises(plots.BadInput):
+        plots.scurve_points("== points\n5000 12 130 128\n")
+
+
+def test_scurve_points_missing_fails():
+    with pytest.raises(plots.BadInput):
+        plots.scurve_points("== fits\n")
+
+
+def test_threshold_scan():
+    text = "== points\n5000 12 0 128\n== threshold scan\n12 -20 3 128\n12 40 120 128\n== end\n"
+    assert plots.threshold_scan(text) == [(-20, 3 / 128), (40, 120 / 128)]
+
+
+def test_threshold_scan_missing_fails():
+    with pytest.raises(plots.BadInput):
+        plots.threshold_scan("== points\n5000 12 0 128\n")

@@ -1,0 +1,294 @@
+"""Datasheet curves from the recorded runs. Every PNG that this script writes says that it made it."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ("typical", "slow", "fast", "slow_cold")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+FIGURE_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (\w+=.*)$")
+STAMP = "Made by tools/datasheet_plots.py from {}"
+
+
+class BadInput(Exception):
+    pass
+
+
+# READERS
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise BadInput(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def bench_figures(text, bench):
+    """Lines of `signoff sim` for one bench: (corner, conditions, figures) for each run."""
+    runs = []
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) != bench:
+            continue
+        conditions = {}
+        for pair in match.group(3).split():
+            key, value = pair.split("=", 1)
+            conditions[key] = spice_number(value)
+        figures = {}
+        for pair in match.group(4).split(", "):
+            key, _, value = pair.partition("=")
+            figures[key] = spice_number(value) if ".." not in value else value
+        runs.append((match.group(2), conditions, figures))
+    if not runs:
+        raise BadInput(f"no figures of bench {bench}")
+    return runs
+
+
+def wrdata_columns(path, count):
+    """ngspice wrdata with wr_singlescale: time and then count traces."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != count + 1:
+            raise BadInput(f"{path}:{number}: expected {count + 1} columns")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise BadInput(f"{path}:{number}: {error}") from None
+    if len(rows) < 2:
+        raise BadInput(f"{path}: no data")
+    return [list(column) for column in zip(*rows)]
+
+
+def charge_tables(text):
+    """Blocks headed '== charge by code, CORNER' with code and charge lines."""
+    tables = {}
+    corner = None
+    for line in text.splitlines():
+        match = re.match(r"^== charge by code, (\w+)$", line)
+        if match:
+            corner = match.group(1)
+            tables[corner] = []
+            continue
+        if corner is None:
+            continue
+        fields = line.split()
+        if len(fields) == 2 and re.fullmatch(r"\d+", fields[0]):
+            tables[corner].append((int(fields[0]), float(fields[1])))
+        else:
+            corner = None
+    for name, rows in tables.items():
+        if [code for code, _ in rows] != list(range(64)):
+            raise BadInput(f"charge table of {name} does not hold codes 0 to 63 in order")
+    if not tables:
+        raise BadInput("no charge table")
+    return tables
+
+
+def budget_shares(text):
+    """share_pct_DEVICE = value lines after each 'noise_budget CORNER:' line."""
+    shares = {}
+    corner = None
+    for line in text.splitlines():
+        match = re.match(r"^noise_budget (\w+): ", line)
+        if match:
+            corner = match.group(1)
+            shares[corner] = {}
+            continue
+        match = re.match(r"^share_pct_(\w+) = (\S+)$", line)
+        if match and corner is not None:
+            shares[corner][match.group(1)] = float(match.group(2))
+    if not shares or not all(shares.values()):
+        raise BadInput("no noise shares")
+    return shares
+
+
+def scurve_points(text):
+    """'threshold_e code hits pulses' lines under the '== points' heading."""
+    points = {}
+    inside = False
+    for line in text.splitlines():
+        if line.startswith("== "):
+            inside = line == "== points"
+            continue
+        if not inside or not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise BadInput(f"S-curve line: {line!r}")
+        threshold, code, hits, pulses = float(fields[0]), int(fields[1]), int(fields[2]), int(fields[3])
+        if pulses <= 0 or not 0 <= hits <= pulses:
+            raise BadInput(f"S-curve line: {line!r}")
+        points.setdefault(threshold, []).append((code, hits / pulses))
+    if not points:
+        raise BadInput("no S-curve points")
+    return points
+
+
+def threshold_scan(text):
+    """'code offset hits pulses' lines under the '== threshold scan' heading: offset and hit fraction."""
+    points = []
+    inside = False
+    for line in text.splitlines():
+        if line.startswith("== "):
+            inside = line == "== threshold scan"
+            continue
+        if not inside or not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 4 or not all(re.fullmatch(r"-?\d+", field) for field in fields):
+            raise BadInput(f"threshold scan line: {line!r}")
+        _, offset, hits, pulses = (int(field) for field in fields)
+        if pulses <= 0 or not 0 <= hits <= pulses:
+            raise BadInput(f"threshold scan line: {line!r}")
+        points.append((offset, hits / pulses))
+    if not points:
+        raise BadInput("no threshold scan")
+    return points
+
+
+# PLOTS
+def stamp(figure, source):
+    figure.text(0.01, 0.005, STAMP.format(source), fontsize=6, color="0.4")
+
+
+def plot_pulses(plt, build, out):
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5.5), sharex=True, sharey=True)
+    windows = [(1e-6, "1 ke"), (4e-6, "5 ke"), (7e-6, "20 ke"), (11e-6, "20 ke, then 5 ke 0.4 us later")]
+    for axis, corner in zip(axes.flat, CORNERS):
+        path = build / "pulses" / corner / "spec" / "pulses" / corner / "pulses.dat"
+        times, _, shout = wrdata_columns(path, 2)
+        start = next(index for index, time in enumerate(times) if time >= 0.5e-6)
+        baseline = sum(shout[start:start + 200]) / 200
+        for hit_time, label in windows:
+            xs, ys = [], []
+            for time, value in zip(times, shout):
+                if hit_time - 0.2e-6 <= time <= hit_time + 3e-6:
+                    xs.append((time - hit_time) * 1e6)
+                    ys.append((value - baseline) * 1e3)
+            axis.plot(xs, ys, label=label, linewidth=1)
+        axis.set_title(corner, fontsize=9)
+        axis.grid(alpha=0.3)
+    for axis in axes[1]:
+        axis.set_xlabel("time after the hit (us)")
+    for axis in axes[:, 0]:
+        axis.set_ylabel("SHOUT - baseline (mV)")
+    axes[0, 0].legend(fontsize=7)
+    figure.suptitle("Shaper output, extracted core (make pulses)", fontsize=10)
+    stamp(figure, "runs of make pulses")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure.savefig(out / "shaper_pulses.png", dpi=80)
+
+
+def plot_enc(plt, runs_folder, out):
+    runs = bench_figures((runs_folder / "enc_cdet" / "result.txt").read_text(), "noise")
+    figure, axis = plt.subplots(figsize=(5, 3.5))
+    for corner in ("typical", "slow"):
+        points = sorted((conditions["cdet"] * 1e15, figures["enc_e"])
+                        for name, conditions, figures in runs if name == corner and "cdet" in conditions)
+        if len(points) < 2:
+            raise BadInput(f"enc_cdet: too few points at {corner}")
+        axis.plot(*zip(*points), marker="o", label=corner)
+    axis.axhline(200, color="k", linestyle="--", linewidth=0.8, label="limit at 30 fF")
+    axis.set_xlabel("detector capacitance (fF)")
+    axis.set_ylabel("ENC (e rms, estimate)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title("ENC against detector capacitance (make enc-cdet)", fontsize=9)
+    stamp(figure, "runs/enc_cdet/result.txt")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out / "enc_cdet.png", dpi=80)
+
+
+def plot_budget(plt, runs_folder, out):
+    shares = budget_shares((runs_folder / "noise_budget" / "result.txt").read_text())
+    devices = sorted(shares["typical"], key=shares["typical"].get)
+    figure, axis = plt.subplots(figsize=(5.5, 3.8))
+    positions = range(len(devices))
+    for offset, corner in ((-0.2, "typical"), (0.2, "slow")):
+        axis.barh([position + offset for position in positions],
+                  [shares.get(corner, {}).get(device, 0.0) for device in devices], height=0.4, label=corner)
+    axis.set_yticks(list(positions))
+    axis.set_yticklabels([device.replace("_", ".") for device in devices], fontsize=7)
+    axis.set_xlabel("share of output noise power (%)")
+    axis.legend(fontsize=8)
+    axis.set_title("Noise budget by device, schematics (make noise-budget)", fontsize=9)
+    stamp(figure, "runs/noise_budget/result.txt")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out / "noise_budget.png", dpi=80)
+
+
+def plot_dac(plt, runs_folder, out):
+    tables = charge_tables((runs_folder / "dac" / "result.txt").read_text())
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5), sharex=True)
+    for corner, rows in tables.items():
+        codes = [code for code, _ in rows]
+        charges = [charge for _, charge in rows]
+        top.plot(codes, [charge / 1e3 for charge in charges], label=corner, linewidth=1)
+        bottom.plot(codes[1:], [b - a for a, b in zip(charges, charges[1:])], label=corner, linewidth=1)
+    top.set_ylabel("injected charge (ke)")
+    bottom.set_ylabel("step (e)")
+    bottom.set_xlabel("DAC code")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    top.legend(fontsize=7)
+    top.set_title("Injection DAC, nominal devices (make dac-codes)", fontsize=9)
+    stamp(figure, "runs/dac/result.txt")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out / "dac_codes.png", dpi=80)
+
+
+def plot_scurve(plt, runs_folder, out):
+    text = (runs_folder / "scurve" / "result.txt").read_text()
+    points = scurve_points(text)
+    scan = threshold_scan(text)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.5))
+    for threshold in sorted(points):
+        codes, fractions = zip(*sorted(points[threshold]))
+        left.plot(codes, fractions, marker=".", label=f"threshold {threshold / 1e3:g} ke")
+    left.set_xlabel("DAC code")
+    left.set_ylabel("hit fraction")
+    left.legend(fontsize=7)
+    left.set_title("Against DAC code", fontsize=9)
+    offsets, fractions = zip(*sorted(scan))
+    right.plot(offsets, fractions, marker=".")
+    right.set_xlabel("charge less threshold (e)")
+    right.set_title("Against threshold, one code near 5 ke", fontsize=9)
+    for axis in (left, right):
+        axis.grid(alpha=0.3)
+    figure.suptitle("S-curves on the model with noise, typical (make scurve)", fontsize=10)
+    stamp(figure, "runs/scurve/result.txt")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out / "scurve.png", dpi=80)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", default="build", help="folder holding the waveforms of make pulses")
+    parser.add_argument("--runs", default="runs", help="folder of the recorded runs")
+    parser.add_argument("--out", default="doc/plots")
+    arguments = parser.parse_args(argv)
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    runs_folder = Path(arguments.runs)
+    try:
+        plot_pulses(plt, Path(arguments.build), out)
+        plot_enc(plt, runs_folder, out)
+        plot_budget(plt, runs_folder, out)
+        plot_dac(plt, runs_folder, out)
+        plot_scurve(plt, runs_folder, out)
+    except (BadInput, OSError, StopIteration) as error:
+        print(f"datasheet_plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
