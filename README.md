@@ -66,30 +66,30 @@ The spread follows the res and cap corners, which move both time constants toget
 
 ### Noise budget
 
-`make noise-budget` (`runs/noise_budget/result.txt`) lists the integrated output noise by device, on the schematics, where the devices keep their names. ENC there is 105.8 e at typical and 120.5 e at slow, against 111.4 e and 126.0 e with the extracted core.
+`make noise-budget` (`runs/noise_budget/result.txt`) lists the integrated output noise by device, on the schematics, where the devices keep their names. ENC there is 106.2 e at typical and 121.3 e at slow, against 112.6 e and 127.5 e with the extracted core (`make enc-cdet`, 30 fF).
 
 | Device | Share at typical | Share at slow |
 |---|---|---|
-| MKc, Krummenacher sink | 32.5% | 32.4% |
-| M1, charge amplifier input | 15.7% | 13.2% |
-| MPIA, shaper input pair | 7.3% | 7.7% |
-| Leakage shot noise | 3.8% | 3.7% |
-| MP5, tail cascode | 3.8% | 3.8% |
-| MKb | 3.2% | 3.7% |
-| RSA and RSB, shaper mirror degeneration | 5.7% | 5.6% |
+| MKc, Krummenacher sink | 30.7% | 30.4% |
+| M1, charge amplifier input | 15.7% | 13.1% |
+| MPIA, shaper input pair | 7.9% | 8.3% |
+| RSA and RSB, shaper mirror degeneration | 6.1% | 6.1% |
+| MKb | 4.4% | 5.1% |
+| Leakage shot noise | 3.6% | 3.5% |
+| MP5, tail cascode | 2.7% | 2.7% |
 
 ### Corner crossings
 
-`make crossings` (`runs/crossings/result.txt`) ran the shortest bench of each block once at the crossings of the specification's ranges, with the extracted core and no mismatch. Every row holds there except one.
+`make crossings` (`runs/crossings/result.txt`, run on commit ce1f652, the first with CT in the core) ran the shortest bench of each block once at the crossings of the specification's ranges, with the extracted core and no mismatch. Every row holds there.
 
 | Crossing | ENC | Gain | Nonlinearity | Supply rejection | Charge amplifier peaking |
 |---|---|---|---|---|---|
-| slow_cold (ss, 1.62 V, 0 C) | 112.7 e | 22.39 mV/ke | 0.37% | 43.0 dB | 0.84 dB |
-| fast and hot at low supply (ff, 1.62 V, 70 C) | 109.5 e | 30.50 mV/ke | 0.54% | 42.3 dB | 0.96 dB |
-| ss with res and cap low (1.62 V, 70 C) | 114.0 e | 33.12 mV/ke | 2.13% | 46.8 dB | **1.014 dB, missed** |
-| ff with res and cap high (1.98 V, 0 C) | 116.0 e | 22.17 mV/ke | 0.32% | 42.4 dB | 0.68 dB |
+| slow_cold (ss, 1.62 V, 0 C) | 113.9 e | 22.29 mV/ke | 0.11% | 42.6 dB | 0.58 dB |
+| fast and hot at low supply (ff, 1.62 V, 70 C) | 110.6 e | 30.24 mV/ke | 0.83% | 42.1 dB | 0.74 dB |
+| ss with res and cap low (1.62 V, 70 C) | 115.2 e | 32.61 mV/ke | 2.43% | 46.3 dB | 0.79 dB |
+| ff with res and cap high (1.98 V, 0 C) | 117.0 e | 22.10 mV/ke | 0.13% | 42.2 dB | 0.44 dB |
 
-The miss is listed in `signoff/pending` (crossing_slow_rc_low). The capacitance of the Krummenacher pair's own well on TAIL peaks the loop there, and the two fixes tried so far cost gain (see the drawn core in `doc/failures.md`).
+Before CT the charge amplifier's peaking read 1.014 dB at ss with res and cap low. The peak sat at 1.6 MHz, in the return loop, where the capacitance of the Krummenacher pair's own well on TAIL adds a pole. CT, about 4 fF from OUT to TAIL, damps it and moved the gain at slow_cold by 0.2% (see the drawn core in `doc/failures.md`, which also records the two earlier attempts). The nonlinearity at that crossing rose from 2.13% to 2.43%, the thinnest margin left there.
 
 ## Running it
 
@@ -109,6 +109,14 @@ Longer records are make targets whose results are committed under `runs/`:
 | `make crossings` | the shortest bench of each block at slow_cold and at the crossings of the specification's ranges (`runs/crossings/result.txt`) |
 | `make noise-budget` | integrated output noise by device at typical and slow, on the schematics (`runs/noise_budget/result.txt`) |
 | `make krummenacher-currents` | currents of MKa, MKb and MKc against leakage, on the schematics (`runs/krummenacher_currents/result.txt`) |
+| `make pulses` | shaper output at 1, 5 and 20 ke and a 5 ke hit during the return from 20 ke, four corners (`runs/pulses/result.txt`) |
+| `make enc-cdet` | ENC against detector capacitance, 0 to 60 fF, at typical and slow (`runs/enc_cdet/result.txt`) |
+| `make dac-codes` | injected charge at every code, four corners (`runs/dac/result.txt`) |
+| `make power-blocks` | acquisition power by block at typical (`runs/power_blocks/result.txt`) |
+| `make scurve` | S-curves of the model with noise, against DAC code and against threshold (`runs/scurve/result.txt`) |
+| `make plots` | the datasheet's curves in `doc/plots/`, from the runs above (installs matplotlib from PyPI) |
+| `make logic` | the sequencer testbench and the reset test in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow, with its slack and violations |
 | `make doc/frontend_layout.png` | the picture of the drawn core, from its GDS with KLayout |
 
 ## Tools
@@ -122,8 +130,10 @@ The project needs these on the machine, as the image provides them:
 | xschem | netlists the leaf cells with the PDK's xschemrc |
 | Magic and Netgen | build the drawn core from `layout/frontend.tcl`; signoff's DRC, LVS and extraction |
 | KLayout | signoff's DRC, and the layout picture |
-| Icarus Verilog 13 | compiles the sequencer for d_cosim |
-| Python 3 with pytest | measurement code in `tools/` and its tests |
+| Icarus Verilog 13 | compiles the sequencer for d_cosim, the model, the testbenches and the kit's clock-gate models |
+| OpenROAD flow scripts in `$FLOW_HOME`, with OpenROAD and Yosys | the sequencer's place and route on sky130hd, and its timing at the slow and fast Liberty corners |
+| Python 3 with pytest and NumPy | measurement code in `tools/` and its tests |
+| matplotlib (PyPI) | the datasheet's curves, installed by `make plots` only |
 | SKY130 PDK (sky130A) in `$PDK_ROOT` | device models and the sky130_fd_sc_hd transistor netlists |
 
 ## CPU time
@@ -153,8 +163,11 @@ Each ngspice run is single-threaded. The whole `.ci/run` of commit 6812cfc took 
 | `spice/` | `channel` (the analog blocks with wire loads) and `channel_cosim` (with the sequencer, its bridges and the kit's clock gates) |
 | `bench/` | one ngspice deck per bench, with the shared fixture |
 | `rtl/` | the test sequencer |
-| `tools/` | line fits, settling, overshoot, ENC and the noise budget from ngspice's noise listing, used as the benches' post scripts; the layout picture |
+| `model/` | the real-number model of the channel, and the S-curve testbench around it |
+| `tb/` | the sequencer's self-checking testbench and the reset test, with the kit's clock gates |
+| `flow/` | the OpenROAD flow script of the sequencer, its configuration, SDC and timing script |
+| `tools/` | line fits, settling, overshoot, ENC and the noise budget, used as the benches' post scripts; the model bench and its fits; the flow's report; the S-curve fits; the datasheet's plots and the layout picture |
 | `tests/` | unit tests of `tools/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the channel's and the drawn core's configurations, the copies of the locked limits and the pending list |
-| `doc/` | the design review table, the failure notes and the picture of the drawn core |
+| `doc/` | the datasheet with its curves, the design review table, the failure notes and the picture of the drawn core |
 | `runs/` | recorded longer runs |
