@@ -113,32 +113,3 @@ def test_budget_shares_by_corner():
 def test_budget_shares_empty_corner_fails():
     with pytest.raises(plots.BadInput):
         plots.budget_shares("noise_budget typical: enc_e=105\n")
-
-
-# S-CURVE POINTS
-
-def test_scurve_points():
-    text = "== fits\nanything\n== points\n5000 12 0 128\n5000 13 64 128\n10000 26 128 128\n"
-    points = plots.scurve_points(text)
-    assert points[5000.0] == [(12, 0.0), (13, 0.5)]
-    assert points[10000.0] == [(26, 1.0)]
-
-
-def test_scurve_points_more_hits_than_pulses_fails():
-    with pytest.raises(plots.BadInput):
-        plots.scurve_points("== points\n5000 12 130 128\n")
-
-
-def test_scurve_points_missing_fails():
-    with pytest.raises(plots.BadInput):
-        plots.scurve_points("== fits\n")
-
-
-def test_threshold_scan():
-    text = "== points\n5000 12 0 128\n== threshold scan\n12 -20 3 128\n12 40 120 128\n== end\n"
-    assert plots.threshold_scan(text) == [(-20, 3 / 128), (40, 120 / 128)]
-
-
-def test_threshold_scan_missing_fails():
-    with pytest.raises(plots.BadInput):
-        plots.threshold_scan("== points\n5000 12 0 128\n")

@@ -5,6 +5,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import scurve  # noqa: E402
+
 CORNERS = ("typical", "slow", "fast", "slow_cold")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 FIGURE_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (\w+=.*)$")
@@ -105,50 +108,6 @@ def budget_shares(text):
     return shares
 
 
-def scurve_points(text):
-    """'threshold_e code hits pulses' lines under the '== points' heading."""
-    points = {}
-    inside = False
-    for line in text.splitlines():
-        if line.startswith("== "):
-            inside = line == "== points"
-            continue
-        if not inside or not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 4:
-            raise BadInput(f"S-curve line: {line!r}")
-        threshold, code, hits, pulses = float(fields[0]), int(fields[1]), int(fields[2]), int(fields[3])
-        if pulses <= 0 or not 0 <= hits <= pulses:
-            raise BadInput(f"S-curve line: {line!r}")
-        points.setdefault(threshold, []).append((code, hits / pulses))
-    if not points:
-        raise BadInput("no S-curve points")
-    return points
-
-
-def threshold_scan(text):
-    """'code offset hits pulses' lines under the '== threshold scan' heading: offset and hit fraction."""
-    points = []
-    inside = False
-    for line in text.splitlines():
-        if line.startswith("== "):
-            inside = line == "== threshold scan"
-            continue
-        if not inside or not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 4 or not all(re.fullmatch(r"-?\d+", field) for field in fields):
-            raise BadInput(f"threshold scan line: {line!r}")
-        _, offset, hits, pulses = (int(field) for field in fields)
-        if pulses <= 0 or not 0 <= hits <= pulses:
-            raise BadInput(f"threshold scan line: {line!r}")
-        points.append((offset, hits / pulses))
-    if not points:
-        raise BadInput("no threshold scan")
-    return points
-
-
 # PLOTS
 def stamp(figure, source):
     figure.text(0.01, 0.005, STAMP.format(source), fontsize=6, color="0.4")
@@ -241,9 +200,11 @@ def plot_dac(plt, runs_folder, out):
 
 
 def plot_scurve(plt, runs_folder, out):
-    text = (runs_folder / "scurve" / "result.txt").read_text()
-    points = scurve_points(text)
-    scan = threshold_scan(text)
+    _, runs, scan = scurve.read_run((runs_folder / "scurve" / "result.txt").read_text())
+    if not scan:
+        raise BadInput("runs/scurve/result.txt holds no threshold scan")
+    points = {threshold: [(code, hits / pulses) for code, hits, pulses in rows] for threshold, rows in runs.items()}
+    scan = [(offset, hits / pulses) for offset, hits, pulses in scan]
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.5))
     for threshold in sorted(points):
         codes, fractions = zip(*sorted(points[threshold]))
@@ -284,7 +245,7 @@ def main(argv=None):
         plot_budget(plt, runs_folder, out)
         plot_dac(plt, runs_folder, out)
         plot_scurve(plt, runs_folder, out)
-    except (BadInput, OSError, StopIteration) as error:
+    except (BadInput, scurve.BadInput, OSError, StopIteration) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0

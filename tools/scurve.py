@@ -27,7 +27,7 @@ def read_run(text):
             continue
         if section not in ("points", "threshold scan"):
             match = re.match(r"^(\w+) = (\S+)$", line)
-            if match and section is None:
+            if match:
                 try:
                     figures[match.group(1)] = float(match.group(2))
                 except ValueError:
