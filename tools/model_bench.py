@@ -117,18 +117,50 @@ def execute(run, label, command, log):
     return text
 
 
+def check_log(name, text):
+    for line in text.splitlines():
+        if (re.match(r"\s*error\b", line, re.IGNORECASE) or "Transient op" in line
+                or re.search(r"aborted|timestep too small", line, re.IGNORECASE)):
+            raise BenchFailure(f"{name}: '{line.strip()}' in {name}.log")
+
+
 def spice(run, name, parameters=None, outputs=()):
     """Simulate one deck. An error line, an aborted analysis, a transient fallback for the operating point or a
     missing output fails it."""
     deck = write_deck(run, name, parameters)
     for output in outputs:
         (run["dir"] / output).unlink(missing_ok=True)
-    text = execute(run, name, ["ngspice", "-b", str(deck)], f"{name}.log")
-    for line in text.splitlines():
-        if (re.match(r"\s*error\b", line, re.IGNORECASE) or "Transient op" in line
-                or re.search(r"aborted|timestep too small", line, re.IGNORECASE)):
-            raise BenchFailure(f"{name}: '{line.strip()}' in {name}.log")
+    check_log(name, execute(run, name, ["ngspice", "-b", str(deck)], f"{name}.log"))
     for output in outputs:
+        if not (run["dir"] / output).is_file():
+            raise BenchFailure(f"{name}: ngspice wrote no {output}")
+
+
+def start_spice(run, name, parameters=None, outputs=()):
+    """Start one deck in the background, so that the block runs can share its wall time."""
+    deck = write_deck(run, name, parameters)
+    for output in outputs:
+        (run["dir"] / output).unlink(missing_ok=True)
+    log = open(run["dir"] / f"{name}.log", "w")
+    try:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=run["dir"], stdout=log, stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise BenchFailure(f"{name}: cannot start ngspice: {error.strerror}") from None
+    finally:
+        log.close()
+    return {"name": name, "process": process, "outputs": outputs}
+
+
+def finish_spice(run, started):
+    """Wait for a deck from start_spice, count its CPU time and check it as spice() does."""
+    name = started["name"]
+    _, status, usage = os.wait4(started["process"].pid, 0)
+    started["process"].returncode = os.waitstatus_to_exitcode(status)
+    run["cpu"][name] = run["cpu"].get(name, 0.0) + usage.ru_utime + usage.ru_stime
+    if started["process"].returncode != 0:
+        raise BenchFailure(f"{name}: ngspice exited with {started['process'].returncode}, see {name}.log")
+    check_log(name, (run["dir"] / f"{name}.log").read_text(errors="replace"))
+    for output in started["outputs"]:
         if not (run["dir"] / output).is_file():
             raise BenchFailure(f"{name}: ngspice wrote no {output}")
 
@@ -259,8 +291,8 @@ def model_code(run, parameters, threshold):
     return modelmeas.model_bisection(model(run, "model_bisection", arguments))
 
 
-def transistor_code(run, threshold, model_length):
-    spice(run, "bisection", {"threshold": threshold}, outputs=["bisection.dat"])
+def transistor_code(run, bisection, model_length):
+    finish_spice(run, bisection)
     rows = np.array(modelmeas.read_columns(run["dir"] / "bisection.dat", 10))
     code, nohit = modelmeas.bisection_code(list(rows[-1]), run["vdd"])
     busy, done = (modelmeas.first_rise(rows[:, 0], rows[:, column], 0.5 * run["vdd"]) for column in (1, 2))
@@ -294,16 +326,22 @@ def main(argv=None):
                         help="block runs and the model's parameters, without the comparison with the channel")
     arguments = parser.parse_args(argv)
     started = time.time()
+    bisection = None
     try:
         run = environment()
         compile_model(run)
+
+        # Threshold near 5 ke from the transistors' own peak per electron, so that the bisection on transistors,
+        # the longest run, can start at once and share its wall time with the block runs.
+        peak_transistors = transistor_peak(run)
+        threshold = THRESHOLD_CHARGE * peak_transistors / PEAK_CHARGE
+        if not arguments.parameters_only:
+            bisection = start_spice(run, "bisection", {"threshold": threshold}, outputs=["bisection.dat"])
+
         parameters = frontend_parameters(run)
         parameters.update(dac_parameters(run))
-
-        # Threshold near 5 ke from the model's own peak per electron. The offset does not move a peak.
         parameters["offset_mv"] = 0.0
         peak_model = model_peak(run, parameters)
-        threshold = THRESHOLD_CHARGE * peak_model / PEAK_CHARGE
         parameters["trip_static_mv"], parameters["offset_mv"] = comparator_offset(
             run, threshold, 1e-9 * parameters["peaking_1ke_ns"])
 
@@ -312,15 +350,17 @@ def main(argv=None):
                 print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
             print(f"threshold_mv = {1e3 * threshold:.6g}")
             print(f"model_peak_mv = {1e3 * peak_model:.6g}")
+            print(f"transistor_peak_mv = {1e3 * peak_transistors:.6g}")
             return 0
 
-        peak_transistors = transistor_peak(run)
         code_model, nohit_model, length_model = model_code(run, parameters, threshold)
-        code_transistors, nohit_transistors, length_transistors = transistor_code(run, threshold, length_model)
+        code_transistors, nohit_transistors, length_transistors = transistor_code(run, bisection, length_model)
         if nohit_model or nohit_transistors:
             raise BenchFailure(f"NOHIT is set (model {int(nohit_model)}, transistors {int(nohit_transistors)}) "
                                f"at a threshold of {1e3 * threshold:.1f} mV")
     except (BenchFailure, BadInput) as error:
+        if bisection is not None and bisection["process"].returncode is None:
+            bisection["process"].kill()
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 

@@ -80,3 +80,5 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Model peak 9% low with OUT read plainly.** The model's Krummenacher return starts when the charge lands, while the drawn core's return starts late and the shaper's amplifier adds a third pole of about 10 ns. The charge gain and rise of the model are therefore fitted to OUT as the fitted shaper sees it, from the 1 and 20 ke pulses of the frontend block run, and the third pole is folded into the rise. The model then reads 0.7% to 1.3% above the transistors at 10 ke.
 - **Model one code low in the bisection.** With the comparator's static trip point (about 0.4 mV) as its offset, the model came out one code low at typical and slow. A shaped pulse must overdrive the comparator by 13 to 17 mV before it trips (preamplifier lag and kickback), and the model bench now measures that overdrive with shaped pulses and uses it as the offset.
 - **Sequencer step too short for code 63 at slow.** With the release ramp from cycle 150 of a 300-cycle step, OUT and SHOUT took 3.19 us at slow and 3.10 us at slow_cold to settle within 5 mV after an injection at code 63 (38 ke there), and SHOUT still sat 8.5 mV high when the next step injected, about 0.6 of a code. The ramp now starts at cycle 125, just after the last decision is sampled, and a step is 330 cycles. The model bench at slow reads 2.86 us and 1.4 mV. The channel and count_high decks were retimed for the longer step.
+- **Compensation table out of order at fast.** The DC sweep of node C against leakage starts from the operating point at 1 nA, and its first point landed about 0.15 mV above the curve at fast, so the table that turns node C back into a current was not monotonic and the compensation row went unmeasured. A tighter tolerance did not move that point. A short sweep now runs first, which brings the solver onto the curve.
+- **Threshold offset of -598 e at slow.** Adding CT to the core changed the order of the mismatch draws, and sample 4 at slow reads -598 e against the 500 e bound: SHOUT's baseline sits 8.3 mV under VBL, because the shaper's input offset reaches SHOUT at unity DC gain, and the preamplifier adds 4.7 mV. The earlier draws read 482 e at worst. The spread is about 200 e, so a set of 30 samples can reach 500 e, and the row stays unmet and listed. The fix is a larger shaper input pair and mirror, which has not been tried yet.
