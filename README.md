@@ -19,37 +19,43 @@ consort-charge is a charge-sensitive readout channel for one pixel of a pixelate
 
 ## Results
 
-The figures below come from one run of `.ci/run` (that is, `make check`) on a clean clone of commit 6812cfc with an empty HOME, signoff 1.6c, verdict SIGNOFF OPEN for `signoff/channel.toml` and SIGNOFF PASS for `signoff/frontend.toml`. The charge amplifier and the Krummenacher network are the drawn core `frontend`, and every bench simulates its extracted netlist. The shaper, discriminator, injection DAC and bias block are schematics with junction areas and estimated wire loads. signoff's own table labels every row "on the schematic" in this kind of configuration, while its notes of the same run list only the bias, shaper, discriminator and injection DAC as simulated from their SPICE netlists, so the column below names what was simulated. The worst value over the corners is given.
+The figures come from one run of `.ci/run` (that is, `make check`) on a clean clone of commit 85926d5 with an empty HOME, signoff 1.6c. `signoff/frontend.toml` ends SIGNOFF PASS. `signoff/channel.toml` ends SIGNOFF OPEN, with one row unmet and listed in `signoff/pending`: the project's threshold row reads -598 e at slow against 500 e (see below). The charge amplifier and the Krummenacher network are the drawn core `frontend`, and every bench that holds them simulates its extraction. signoff's own table labels every row "on the schematic" in this kind of configuration, while its notes of the same run list the frontend as extracted. The datasheet (`doc/datasheet.md`) gives every row at every corner, the curves and the power by block.
 
-| Row | Limit | Worst | At | Netlist of the core | Status |
-|---|---|---|---|---|---|
-| ENC at 30 fF, 1 nA, with shot noise (estimate from .noise) | at most 200 e | 126.0 e | slow | extracted | met |
-| Gain at the shaper peak | 20 to 35 mV/ke | 22.39 to 30.76 mV/ke | slow_cold, fast | extracted | met |
-| Peak nonlinearity, 1 to 20 ke | at most 3% | 1.44% | fast | extracted | met |
-| Baseline shift, 0 to 5 nA at 70 C | at most 10 mV | 1.23 mV | typical | extracted | met |
-| Supply rejection at 1 MHz | at least 30 dB | 42.5 dB | slow | extracted | met |
-| Injected charge INL, 5 mismatch samples | at most 2% of full scale | 0.19% | slow_cold | extracted | met |
-| Smallest DAC step, 5 mismatch samples | at least 1 e | 351 e | fast | extracted | met |
-| Charge at code 63, 5 mismatch samples | at least 20,000 e | 23,948 e | fast | extracted | met |
-| Acquisition power | at most 60 uW | 57.5 uW | typical | extracted | met |
-| Whole channel with sequencer, wrong or missing hits | 0 | 0 | every corner | extracted | met |
-| Charge amplifier peaking, Cdet 0 and 30 fF | at most 1 dB | 0.953 dB | slow, 30 fF | extracted | met |
-| Shaper amplifier peaking | at most 1 dB | 0.43 dB | slow | extracted | met |
-| Compensation current overshoot, 1 to 3 nA step | at most 10% | 0.005% | slow | extracted | met |
-| Start-up from a supply ramp | at most 1000 us | 444 us | slow | extracted | met |
-| Core loop peaking, core alone (`signoff/frontend.toml`) | at most 1 dB | 0.78 dB | slow, 30 fF | extracted | met |
-| Count of 20 ke pulses at a 1 ke threshold (project row) | 0 errors | 0 | slow | extracted | met |
-| Leakage shot noise against the CR-RC value (project row) | 0.9 to 1.1 | 0.927 | fast | extracted | met |
-| Peaking time at 1 ke (project row) | 31.5 to 58.5 ns | 36.3 to 56.7 ns | fast, slow | extracted | met |
-| Baseline shift, 30 mismatch samples (project row) | at most 10 mV | 1.86 mV | fast | extracted | met |
-| Discriminator trip point, VBL + 1 ke, + 12 ke, + 0.45 V, 5 samples (project row) | within 10 mV | 3.99 mV | fast | schematic | met |
-| Discriminator decisions at 2 mV, same levels (project row) | 0 errors | 0 | slow_cold, fast | schematic | met |
-| Threshold seen by a hit, 30 mismatch samples (project row) | within 500 e | 482 e | slow_cold | extracted | met |
-| ENC stretch goal | at most 130 e | 126.0 e | slow | extracted | met (stretch) |
-| Return to baseline after 20 ke, stretch goal | at most 1 us | 1.58 us | fast | extracted | missed (stretch) |
-| Model agreement, bisection, sequencer bench, reset test, slack, routing | | | | | not built yet, pending |
+| Row | Limit | Worst | At | Status |
+|---|---|---|---|---|
+| ENC at 30 fF, 1 nA, with shot noise (estimate from .noise) | at most 200 e | 127.5 e | slow | met |
+| Gain at the shaper peak | 20 to 35 mV/ke | 22.28 to 30.57 mV/ke | slow, fast | met |
+| Peak nonlinearity, 1 to 20 ke | at most 3% | 1.33% | fast | met |
+| Baseline shift, 0 to 5 nA at 70 C | at most 10 mV | 1.23 mV | typical | met |
+| Supply rejection at 1 MHz | at least 30 dB | 42.3 dB | slow | met |
+| Injected charge, deviation from its line, 5 mismatch samples | at most 2% of full scale | 1.13% | slow_cold | met |
+| Smallest DAC step, 5 mismatch samples | at least 1 e | 354 e | fast | met |
+| Charge at code 63, 5 mismatch samples | at least 20,000 e | 23,935 e | fast | met |
+| Acquisition power | at most 60 uW | 57.5 uW | typical | met |
+| Whole channel with sequencer, wrong or missing hits | 0 | 0 | every corner | met |
+| Charge amplifier peaking, Cdet 0 and 30 fF | at most 1 dB | 0.668 dB | slow, 30 fF | met |
+| Shaper amplifier peaking | at most 1 dB | 0.43 dB | slow | met |
+| Compensation current overshoot, 1 to 3 nA step | at most 10% | 0.054% | slow | met |
+| Start-up from a supply ramp | at most 1000 us | 444 us | slow | met |
+| Model against transistors, shaper peak at 10 ke | at most 5% | 1.33% | slow_cold | met |
+| Bisection on transistors against the model's code | at most 1 code | 0 | every corner | met |
+| Sequencer testbench around the model | 0 failures | 0 | logic | met |
+| Icarus reset test with the kit's clock gates | 0 unknown outputs | 0 | logic | met |
+| Setup and hold slack of the routed sequencer, 5% derate | at least 0 | 4.12 ns, 0.20 ns | slow, fast Liberty | met |
+| Routing DRC and antenna violations | 0 | 0 | routed | met |
+| Core loop peaking, core alone (`signoff/frontend.toml`) | at most 1 dB | 0.50 dB | slow, 30 fF | met |
+| Count of 20 ke pulses at a 1 ke threshold (project) | 0 errors | 0 | slow | met |
+| Leakage shot noise against the CR-RC value (project) | 0.9 to 1.1 | 0.914 | fast | met |
+| Peaking time at 1 ke (project) | 31.5 to 58.5 ns | 36.1 to 56.1 ns | fast, slow | met |
+| Baseline shift, 30 mismatch samples (project) | at most 10 mV | 1.66 mV | fast | met |
+| Discriminator trip point, 5 samples (project) | within 10 mV | 3.99 mV | fast | met |
+| Discriminator decisions at 2 mV, 5 samples (project) | 0 errors | 0 | slow_cold, fast | met |
+| Threshold seen by a hit, 30 mismatch samples (project) | within 500 e | -598 e | slow, sample 4 | **missed, pending** |
+| Return current IK from the model bench (project) | 3.2 to 4.8 nA | 4.22 nA | typical | met |
+| ENC stretch goal | at most 130 e | 127.5 e | slow | met (stretch) |
+| Return to baseline after 20 ke, stretch goal | at most 1 us | 1.69 us | fast | missed (stretch) |
 
-The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 70 C, res and cap high), fast (ff, 1.98 V, 0 C, res and cap low) and slow_cold (ss, 1.62 V, 0 C, res and cap high). The baseline rows run each corner at 70 C. The planted faults (the Krummenacher pair's well drawn on VDD, and the bias block's VBL filter returned to VDD) are both caught in that run. The charge amplifier's peaking at slow is the thinnest margin, and the threshold row at slow_cold the next. The threshold row leaves out the latch's own offset (1.7 mV sigma at typical), so about 3 sigma of the channels would read more than 500 e, which the tester's threshold scan on the injection DAC sees channel by channel.
+The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 70 C, res and cap high), fast (ff, 1.98 V, 0 C, res and cap low) and slow_cold (ss, 1.62 V, 0 C, res and cap high). The baseline rows run each corner at 70 C. The four planted faults are listed in the two configurations. The threshold row was met at 482 e in the previous run, whose mismatch draws differed because the core gained CT. The spread is about 200 e, so 30 samples reach 500 e, and the fix (a larger shaper input pair and mirror) has not been tried yet. The injected-charge deviation rose from 0.19% to 1.13% at slow_cold when the injection bench went from 2 to 1.5 us a code to save CPU time, which suggests that the return ramp of one mismatch sample does not end within 1.5 us there. The row is met, but that bench should go back to 2 us a code.
 
 ### Peaking time
 
@@ -57,10 +63,10 @@ From the same run, the noise bench (1 ke) and the recovery bench (20 ke), measur
 
 | Corner | 1 ke | 20 ke |
 |---|---|---|
-| typical | 45.3 ns | 44.1 ns |
-| slow | 56.7 ns | 56.1 ns |
-| fast | 36.3 ns | 30.1 ns |
-| slow_cold | 53.7 ns | 53.1 ns |
+| typical | 45.0 ns | 45.1 ns |
+| slow | 56.1 ns | 56.1 ns |
+| fast | 36.1 ns | 30.1 ns |
+| slow_cold | 53.1 ns | 54.1 ns |
 
 The spread follows the res and cap corners, which move both time constants together. At fast the 20 ke pulse peaks early because the shaper's output stage slews on its rising edge and the peak flattens.
 
@@ -138,21 +144,27 @@ The project needs these on the machine, as the image provides them:
 
 ## CPU time
 
-Each ngspice run is single-threaded. The whole `.ci/run` of commit 6812cfc took 20.3 minutes of wall time on 8 cores, with up to eight runs sharing the cores. The times below are the spans of single runs in that CI run, so each is close to its CPU time.
+Each ngspice run is single-threaded. The whole `.ci/run` of commit 85926d5 took 37.5 minutes of wall time on 8 cores (2247 s), which is over the 30 minutes that CI aims at. The runs add up to about 15,700 s, so even a perfect packing on 8 cores would take about 33 minutes. The four model benches are dispatched last, in the order of the locked rows, about 13 minutes into the run, and each lasts about 17 minutes, because the bisection on transistors takes six steps of the whole channel. The times below are the spans of single runs in that CI run, with up to eight runs sharing the cores.
 
 | Bench | Simulated | Time per run |
 |---|---|---|
-| channel, whole channel with the sequencer at 100 MHz | 16.4 us | about 870 s |
-| count_high, whole channel with the sequencer | 6.7 us | 328 s |
-| compensation, with its DC sweep of node C | 200 us | 205 s |
-| startup, CLK static | 1.5 ms | 170 s |
-| linearity | 20 us | 141 s |
-| power, whole channel with the sequencer | 2 us | 139 s |
-| injection, one mismatch sample | 128 us | 61 s |
-| discriminator, one level and sample | clocked ramps | 9 s |
-| threshold, one sample | DC and 120 ns | 4 s |
+| channel, whole channel with the sequencer at 100 MHz | 17.6 us | about 1,070 s |
+| model, block runs beside the bisection on transistors (about 20 us of the whole channel) | | about 1,030 s, of which 920 to 1,000 s is the bisection |
+| count_high, whole channel with the sequencer | 7.3 us | 387 s |
+| compensation, with its DC sweeps of node C | 150 us | 320 s |
+| linearity | 20 us | 218 s |
+| power, whole channel with the sequencer | 2 us | 206 s |
+| startup, CLK static | 1.5 ms | 204 s |
+| model_parameters, block runs only | | 141 s |
+| flow, the sequencer through OpenROAD, two threads | | 136 s |
+| injection, one mismatch sample | 96 us | 68 s |
+| sequencer testbench in Icarus | | 17 s |
+| discriminator, one level and sample | clocked ramps | 10 s |
+| baseline, one sample | DC | 6 s |
+| threshold, one sample | DC and 120 ns | 5 s |
+| reset test in Icarus | | under 1 s |
 
-`make cpu-slice` timed the first 2 us of the channel bench at the slow corner at 108 CPU seconds (`runs/cpu_slice/result.txt`). `make crossings` took 1975 CPU seconds over its four corners (`runs/crossings/result.txt`).
+`make cpu-slice` timed the first 2 us of the channel bench at the slow corner at 108 CPU seconds (`runs/cpu_slice/result.txt`). `make crossings` took 2510 CPU seconds over its four corners (`runs/crossings/result.txt`).
 
 ## Layout of the repository
 

@@ -1,0 +1,194 @@
+# consort-charge datasheet
+
+consort-charge reads one pixel of a pixelated X-ray sensor in SKY130. The sensor delivers holes, so a hit is a positive charge of 1 to 20 ke into IN from a detector of about 30 fF that also leaks up to 5 nA into the same node. A cascoded NMOS charge amplifier integrates the charge on a 10 fF MIM capacitor. A Krummenacher network returns its output to baseline at a constant current IK of about 4 nA and sinks the detector leakage through a slow loop, so the leakage never reaches the feedback path. A CR-RC shaper with gain turns the amplifier's step into a unipolar pulse that peaks near 45 ns, and a latched comparator clocked at 100 MHz compares it with the threshold pin VTH.
+
+For production test a 6-bit resistor-string DAC sets the height of a step on a 5 fF MIM injection capacitor, and a SystemVerilog sequencer fires injections, counts hits and bisects the DAC code to the 50% point of the hit curve. The charge amplifier and the Krummenacher network are drawn as one core cell, `frontend`, and every figure of the channel below comes from its extracted netlist unless the table says otherwise.
+
+## Block diagram
+
+```
+ VDAC  CODE[5:0] INJ DAC_ON
+   |       |      |    |
+ +-----------------------+  Cinj 5 fF
+ |    injection_dac      |-----------+
+ +-----------------------+           |
+                                     v
+ detector (30 fF, leakage) -------- IN ---+---[ csa ]--- OUT ---[ shaper ]--- SHOUT ---[ discriminator ]--- HIT
+                                     |    |   Cf 10 fF  |          |           VTH ---^     CLKC ---^
+                                     |    +-[ krummenacher ]-+     +--- VBL (pin, threshold reference)
+ IREF --[ bias ]-- bias currents, VFB and VBL to every block
+ CLK RST_N START MODE CODE_IN[5:0] NPULSE[2:0] --[ test_sequencer + kit clock gates ]-- CODE INJ DAC_ON CLKC
+                                                 HIT --> COUNT[7:0] RESULT[5:0] NOHIT DONE BUSY
+```
+
+The drawn core is shown below (`make doc/frontend_layout.png`). It holds the charge amplifier, the Krummenacher network with its 2 pF loop capacitor, and CT, a 4 fF MIM from OUT to TAIL that damps the return loop.
+
+![Drawn core](frontend_layout.png)
+
+## Pins
+
+The pins are those of `channel_cosim`, the channel with its sequencer.
+
+| Pin | Direction | Function |
+|---|---|---|
+| IN | analog in | detector input, virtual ground near 0.6 V |
+| OUT | analog out | charge amplifier output, baseline VFB near 0.8 V, falls by about 16 mV/ke |
+| SHOUT | analog out | shaper output, baseline VBL, rises by about 27 mV/ke at typical |
+| VTH | analog in | threshold, a static level above VBL |
+| VBL | analog out | baseline reference (0.45 V from IREF), the tester sets VTH from it |
+| HIT | digital out | latched comparator decision, updated on every comparator clock |
+| IREF | current in | 1 uA reference, sunk to VSS by the tester |
+| VDAC | analog in | DAC top voltage, 1.0 V |
+| CLK | digital in | 100 MHz clock for the comparator and the sequencer |
+| RST_N | digital in | asynchronous reset of the sequencer, active low |
+| START | digital in | starts a test sequence while high |
+| MODE | digital in | 0 count mode, 1 bisect mode |
+| CODE_IN[5:0] | digital in | DAC code of count mode |
+| NPULSE[2:0] | digital in | count mode fires 2^NPULSE pulses |
+| COUNT[7:0] | digital out | hits counted in count mode |
+| RESULT[5:0] | digital out | first code that hits, bisect mode |
+| NOHIT | digital out | bisect mode found no hit at code 63 |
+| DONE | digital out | sequence finished, held until START falls |
+| BUSY | digital out | a sequence is running, opens the sequencer's clock gate |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply VDD | 1.62 to 1.98 V |
+| Temperature | 0 to 70 C |
+| Detector capacitance | 30 fF nominal, 0 to 60 fF characterised |
+| Detector leakage | 0 to 5 nA, positive into IN |
+| Signal charge | 1 to 20 ke of holes |
+| IREF | 1 uA, with 100 Mohm and 1 pF beside the source in every bench |
+| VDAC | 1.0 V |
+| CLK | 100 MHz, 100 ps edges through 50 ohm |
+
+The corners of sign-off are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 70 C, res and cap high), fast (ff, 1.98 V, 0 C, res and cap low) and slow_cold (ss, 1.62 V, 0 C, res and cap high). The baseline rows run every corner at 70 C.
+
+## Normal operation
+
+In acquisition mode START is low, the sequencer's clock is stopped by its gate, the DAC string is off and the comparator is clocked at 100 MHz. A hit moves OUT down by Q/Cf within a few ns. The Krummenacher pair returns it exponentially while OUT stays inside the pair's linear range, and as a constant-current ramp at IK beyond it. The shaper differentiates that ramp, so SHOUT falls about 70 mV below its baseline for as long as the return lasts (about 1 us after 20 ke). A second hit inside that time rides on the undershoot and reads low. The curves below are `make pulses` (`runs/pulses/result.txt`) at the four corners. A 5 ke hit 0.4 us after 20 ke peaks at 40% to 60% of a lone 5 ke hit, measured from the baseline.
+
+![Shaper output at 1, 5 and 20 ke, and 5 ke during the return from 20 ke](plots/shaper_pulses.png)
+
+| Corner | 1 ke | 5 ke | 20 ke | Undershoot after 20 ke | Its length | 5 ke 0.4 us after 20 ke |
+|---|---|---|---|---|---|---|
+| typical | 25.6 mV | 128.6 mV | 516 mV | -71.6 mV | 0.91 us | 65.1 mV |
+| slow | 22.0 mV | 110.3 mV | 445 mV | -71.4 mV | 1.04 us | 45.1 mV |
+| fast | 29.6 mV | 148.6 mV | 615 mV | -68.6 mV | 0.81 us | 88.6 mV |
+| slow_cold | 22.0 mV | 110.4 mV | 446 mV | -67.9 mV | 1.03 us | 48.2 mV |
+
+## Results
+
+Every figure below comes from one run of `.ci/run` (`make check`) on a clean clone of commit 85926d5, with an empty HOME, signoff 1.6c (`spec/values.csv` of `signoff/channel.toml`). The charge amplifier and the Krummenacher network are the extracted core in every deck that holds them, and the shaper, discriminator, injection DAC and bias block are schematics with junction areas and estimated wire loads. signoff labels every row of this kind of configuration "on the schematic", while its notes of the same run list the frontend as extracted, so the last column names what was simulated. Mismatch rows give the range over their samples. Power is specified at typical only, and the project's rows sit at the corners their reasons give.
+
+| Row | Limit | typical | slow | fast | slow_cold | Netlist of the core |
+|---|---|---|---|---|---|---|
+| ENC at 30 fF, 1 nA, with shot noise (estimate) | at most 200 e | 112.6 e | 127.5 e | 102.1 e | 113.9 e | extracted |
+| Gain at the shaper peak | 20 to 35 mV/ke | 25.8 mV/ke | 22.28 mV/ke | 30.57 mV/ke | 22.29 mV/ke | extracted |
+| Peak nonlinearity, 1 to 20 ke | at most 3% | 0.07213 % | 0.09718 % | 1.332 % | 0.1092 % | extracted |
+| Baseline shift, 0 to 5 nA at 70 C | at most 10 mV | 1.226 mV | 1.164 mV | 0.7095 mV | 1.164 mV | extracted |
+| Supply rejection at 1 MHz | at least 30 dB | 43.7 dB | 42.25 dB | 45.07 dB | 42.62 dB | extracted |
+| Injected charge, deviation from its line, 5 mismatch samples | at most 2% of full scale | 0.06271 to 0.08078 % | 0.06309 to 0.5853 % | 0.0506 to 0.1062 % | 0.1401 to 1.125 % | not in the deck (DAC or comparator alone) |
+| Smallest DAC step, 5 mismatch samples | at least 1 e | 461.6 to 473.2 e | 545 to 595.6 e | 353.6 to 362.3 e | 480.8 to 589.9 e | not in the deck (DAC or comparator alone) |
+| Charge at code 63, 5 mismatch samples | at least 20,000 e | 30,437 to 30,644 e | 37,883 to 38,373 e | 23,935 to 24,128 e | 37,568 to 38,358 e | not in the deck (DAC or comparator alone) |
+| Acquisition power | at most 60 uW | 57.47 uW |  |  |  | extracted |
+| Whole channel with its sequencer, wrong or missing hits | 0 | 0 | 0 | 0 | 0 | extracted |
+| Charge amplifier peaking, Cdet 0 and 30 fF | at most 1 dB | 0.4374 to 0.6186 dB | 0.471 to 0.6678 dB | 0.3691 to 0.5296 dB | 0.4116 to 0.5818 dB | extracted |
+| Shaper amplifier peaking | at most 1 dB | 0.01335 dB | 0.4294 dB | 0.1446 dB | 0.1364 dB | extracted |
+| Compensation current overshoot, 1 to 3 nA step | at most 10% | 0.008015 % | 0.05368 % | 0.001015 % | 0.0176 % | extracted |
+| Start-up from a supply ramp | at most 1000 us | 364.9 us | 444.2 us | 313.6 us | 380.3 us | extracted |
+| Model against transistors, shaper peak at 10 ke | at most 5% | 0.8192 % | 0.8863 % | 0.7314 % | 1.33 % | extracted |
+| Bisection on transistors against the model's code | at most 1 code | 0 codes | 0 codes | 0 codes | 0 codes | extracted |
+| Count of 20 ke pulses at a 1 ke threshold (project) | 0 errors |  | 0 |  |  | extracted |
+| Leakage shot noise over its CR-RC value (project) | 0.9 to 1.1 | 0.9216 | 0.923 | 0.914 | 0.9289 | extracted |
+| Peaking time at 1 ke (project) | 31.5 to 58.5 ns | 44.95 ns | 56.15 ns | 36.15 ns | 53.15 ns | extracted |
+| Baseline shift, 30 mismatch samples (project) | at most 10 mV | 1.121 to 1.429 mV | 1.059 to 1.361 mV | 0.6193 to 1.657 mV | 1.059 to 1.361 mV | extracted |
+| Discriminator trip point, three levels, 5 samples (project) | within 10 mV |  |  | -2.024 to 3.988 mV | -1.729 to 2.322 mV | not in the deck (DAC or comparator alone) |
+| Discriminator decisions at 2 mV, 5 samples (project) | 0 errors |  |  | 0 | 0 | not in the deck (DAC or comparator alone) |
+| Threshold seen by a hit, 30 mismatch samples (project) | within 500 e | -488 to 385.7 e | -598.4 to 417.9 e | -377.7 to 390.6 e | -587.7 to 427.3 e | extracted |
+| Return current IK from the model bench (project) | 3.2 to 4.8 nA | 4.22 nA |  |  |  | extracted |
+| ENC, stretch | at most 130 e | 112.6 e | 127.5 e | 102.1 e | 113.9 e | extracted |
+| Return to baseline after 20 ke, stretch | at most 1 us | 1.224 us | 1.46 us | 1.693 us | 1.43 us | extracted |
+
+The routed sequencer (`flow/run.sh` in the same run) has 4.12 ns of setup slack at the slow Liberty corner and 0.20 ns of hold slack at the fast one, both with a 5% derate, and no routing DRC or antenna violation. The sequencer testbench reports 0 failures and the reset test 0 unknown or wrong outputs. The four planted faults (a short IK stack in the bias block, the VBL filter returned to VDD, the Krummenacher pair's well drawn on VDD, and NOHIT taken from the last code tried) are each caught by their rows in that run.
+
+
+## Power
+
+`make power-blocks` (`runs/power_blocks/result.txt`) runs the acquisition-mode power deck at typical with each block on its own metered supply. The whole channel draws 57.5 uW against 60 uW.
+
+| Block | Power at typical |
+|---|---|
+| frontend (charge amplifier and Krummenacher network) | 20.0 uW |
+| shaper | 13.8 uW |
+| discriminator, clocked at 100 MHz | 12.6 uW |
+| clock gates, interface cells and the HIT receiver | 6.2 uW |
+| bias | 4.5 uW |
+| injection DAC, string off | 0.4 uW |
+| total | 57.5 uW |
+
+The routed sequencer leaks about 1.7 nW with its clock stopped (`flow/run.sh`, leakage from the typical Liberty).
+
+## Noise
+
+ENC is an estimate from ngspice's `.noise` through the shaper, with the leakage's shot noise as a resistor that gives 2qI. ngspice has no periodic noise analysis, and the comparator's clocked noise is not in it. `make enc-cdet` (`runs/enc_cdet/result.txt`) sweeps the detector capacitance on the extracted core. ENC moves only about 0.45 e/fF, because the series noise of the input device is small beside the parallel noise of the Krummenacher sink MKc and the shaper.
+
+![ENC against detector capacitance](plots/enc_cdet.png)
+
+`make noise-budget` (`runs/noise_budget/result.txt`) lists the output noise by device on the schematics, where the devices keep their names.
+
+![Noise budget by device](plots/noise_budget.png)
+
+## Injection DAC
+
+`make dac-codes` (`runs/dac/result.txt`) runs the injection bench with nominal devices at every corner. The charge per code follows the MIM and resistor corners, so the absolute scale is calibrated on the tester. The steps stay within a few percent of their mean, and the worst nonlinearity of the four runs is 0.14% of full scale (slow_cold). The rows of the specification judge the DAC under mismatch, in the results above.
+
+![Injected charge and step size against code](plots/dac_codes.png)
+
+## Model and S-curves
+
+The model (`model/channel_model.sv`) follows the channel's equations. The charge amplifier steps by Q times its charge gain, the Krummenacher pair returns the charge at IK tanh(V/Vlin), which is exponential inside the pair's linear range and a constant-current ramp beyond it, and a slow loop takes up the leakage. A CR-RC stage with gain follows, then a comparator latched on the comparator clock with its offset. The DAC is a fitted line of charge per code. The noise is one normal draw per pulse sized from the ENC of `.noise`, so every S-curve width below is an estimate.
+
+The model bench (`tools/model_bench.py`) takes every parameter from block runs at the corner with their real loads: the extracted frontend with the shaper on OUT, the shaper driven from it, the discriminator with shaped pulses, and the DAC over a few codes. It never fits the 10 ke peak of the channel. The charge gain and rise are the values that the fitted shaper needs (OUT as the shaper sees it), and the comparator's offset is the overdrive at which shaped pulses start to trip it (13.5 to 16.5 mV), not its static trip point. The bench then compares the model's peak at 10 ke with the channel's and bisects the DAC code on transistors against the model's 50% code. At typical (the run of `make scurve`) the parameters are:
+
+| Parameter | Typical |
+|---|---|
+| Charge gain at OUT as the shaper sees it | 13.35 uV/e |
+| Rise of OUT, with the shaper's third pole | 16.8 ns |
+| Return current IK | 4.22 nA |
+| Linear range of the pair | 77.5 mV |
+| Shaper gain and both time constants | 6.61, 31.9 ns |
+| SHOUT baseline above VBL | 1.2 mV |
+| Comparator overdrive for a shaped pulse | 16.5 mV |
+| DAC charge per code and offset | 484.8 e, -1.3 e |
+| Return ramp of the injection capacitor | 696 ns |
+
+`make scurve` (`runs/scurve/result.txt`) runs the model with the sequencer in count mode, 128 pulses a code, at thresholds of 2, 5 and 10 ke, with the noise sized from an ENC of 112.6 e. The 50% points fall at codes 5.8, 12.0 and 21.9. The DAC's step of 485 e is four times the ENC, so a scan in code has at most one point inside the transition and cannot resolve the width. The record therefore also scans the threshold in steps of a fifth of the ENC under one code near 5 ke, where the fitted width is 117 e, 1.04 times the ENC that the noise was sized from.
+
+![S-curves on the model](plots/scurve.png)
+
+## Test sequencer
+
+| Item | Figure | Source |
+|---|---|---|
+| Flip-flops | 55 | `flow/run.sh`, sky130hd |
+| Worst setup slack, slow and fast Liberty corners with 5% derate | 4.12 ns (slow) | `flow/run.sh` |
+| Worst hold slack, same corners | 0.20 ns (fast) | `flow/run.sh` |
+| Routing DRC and antenna violations | 0 | `flow/run.sh` |
+| Self-checking testbench around the model | 0 failures in 930 checks | `tb/run_bench.sh sequencer` |
+| Reset test with the kit's clock gates | 0 unknown or wrong outputs | `tb/run_bench.sh reset` |
+
+A step lasts 330 clock cycles in both modes. INJ rises at cycle 100 of a step, the comparator's clock gate is open from 2 to 21 cycles after that, and the injection capacitor returns as a ramp from cycle 125, just after the last decision is sampled.
+
+## Limits and open items
+
+- `signoff/pending` holds one row. The project's threshold_offset row (threshold seen by a hit, 30 mismatch samples, within 500 e) reads -598 e at slow and -588 e at slow_cold. The shaper's input offset reaches SHOUT at unity DC gain and the preamplifier adds its own, and the spread of about 200 e lets 30 samples reach 500 e. The fix (a larger shaper input pair and mirror) has not been tried yet. The latch's own offset (1.7 mV sigma at typical) is outside that row as well.
+- The stretch row for the return after 20 ke (1 us) is missed at every corner, at 1.2 to 1.7 us. The stretch row for ENC (130 e) is met, with 2.5 e to spare at slow.
+- ENC is an estimate from `.noise`. ngspice has no periodic noise analysis, so the clocked comparator's noise is not in it, and the model's noise is one normal draw per pulse sized from that ENC.
+- The model's charge gain, rise and comparator offset are effective values that make the model's pulse match the channel as the shaper and the comparator see it. They are not the raw readings at OUT (11.7 uV/e at typical) or the comparator's static trip point (about 0.4 mV).
+- Kickback from the comparator moves SHOUT by 3 to 4.5 mV within 4 ns of each clock edge in the strobe window, more than the 1 mV aimed for in the plan. It is part of the 13.5 to 16.5 mV of overdrive that the model bench measures with shaped pulses, and the bisection on transistors agrees with the model to the code at every corner.
+- At slow the DAC reaches 38 ke at code 63, so one code is about 600 e there against 485 e at typical. The absolute scale is calibrated on the tester.
+- Synthesis gives 55 flip-flops for the sequencer, against about 45 in the plan, so the plan's estimate of about 200 uW for its running clock grows in proportion. The clock is gated outside a sequence.
