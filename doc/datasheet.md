@@ -190,5 +190,6 @@ A step lasts 330 clock cycles in both modes. INJ rises at cycle 100 of a step, t
 - ENC is an estimate from `.noise`. ngspice has no periodic noise analysis, so the clocked comparator's noise is not in it, and the model's noise is one normal draw per pulse sized from that ENC.
 - The model's charge gain, rise and comparator offset are effective values that make the model's pulse match the channel as the shaper and the comparator see it. They are not the raw readings at OUT (11.7 uV/e at typical) or the comparator's static trip point (about 0.4 mV).
 - Kickback from the comparator moves SHOUT by 3 to 4.5 mV within 4 ns of each clock edge in the strobe window, more than the 1 mV aimed for in the plan. It is part of the 13.5 to 16.5 mV of overdrive that the model bench measures with shaped pulses, and the bisection on transistors agrees with the model to the code at every corner.
+- The injection bench runs at 1.5 us a code, and its worst deviation from the fitted line rose from 0.19% (at 2 us a code) to 1.13% at slow_cold, sample 5, which points to a return ramp that does not end within the period in that sample. The row is met, and the bench should go back to 2 us a code.
 - At slow the DAC reaches 38 ke at code 63, so one code is about 600 e there against 485 e at typical. The absolute scale is calibrated on the tester.
 - Synthesis gives 55 flip-flops for the sequencer, against about 45 in the plan, so the plan's estimate of about 200 uW for its running clock grows in proportion. The clock is gated outside a sequence.
