@@ -118,7 +118,7 @@ The routed sequencer (`flow/run.sh` in the same run) has 4.12 ns of setup slack 
 
 ## Power
 
-`make power-blocks` (`runs/power_blocks/result.txt`) runs the acquisition-mode power deck at typical with each block on its own metered supply. The whole channel draws 57.5 uW against 60 uW.
+`make power-blocks` (`runs/power_blocks/result.txt`) runs the acquisition-mode power deck at typical with each block on its own metered supply, with the extracted core and the other blocks and the kit's logic cells as schematics. The whole channel draws 57.5 uW against 60 uW.
 
 | Block | Power at typical |
 |---|---|
@@ -144,7 +144,7 @@ ENC is an estimate from ngspice's `.noise` through the shaper, with the leakage'
 
 ## Injection DAC
 
-`make dac-codes` (`runs/dac/result.txt`) runs the injection bench with nominal devices at every corner. The charge per code follows the MIM and resistor corners, so the absolute scale is calibrated on the tester. The steps stay within a few percent of their mean, and the worst nonlinearity of the four runs is 0.14% of full scale (slow_cold). The rows of the specification judge the DAC under mismatch, in the results above.
+`make dac-codes` (`runs/dac/result.txt`) runs the injection bench (the DAC's schematic alone, into a held virtual ground) with nominal devices at every corner. The charge per code follows the MIM and resistor corners, so the absolute scale is calibrated on the tester. The steps stay within a few percent of their mean, and the worst nonlinearity of the four runs is 0.14% of full scale (slow_cold). The rows of the specification judge the DAC under mismatch, in the results above.
 
 ![Injected charge and step size against code](plots/dac_codes.png)
 
