@@ -18,9 +18,9 @@ Vhold qinj 0 0.5
 Xdac vdac code5 code4 code3 code2 code1 code0 inj dac_on qinj vdd 0 ibdac injection_dac
 
 * LOGIC INPUTS
-* One code per 1.5 us: INJ rises 100 ns after the code changes and stays high for 150 ns,
+* One code per 2 us: INJ rises 100 ns after the code changes and stays high for 150 ns,
 * and the return ramp must end before the next code.
-.param period=1.5u edge=100p
+.param period=2u edge=100p
 Vcode0 c0 0 pulse(0 {vdd} {1*period} {edge} {edge} {1*period-edge} {2*period})
 Vcode1 c1 0 pulse(0 {vdd} {2*period} {edge} {edge} {2*period-edge} {4*period})
 Vcode2 c2 0 pulse(0 {vdd} {4*period} {edge} {edge} {4*period-edge} {8*period})
@@ -45,12 +45,12 @@ Fcharge 0 integral Vhold 1
 Ccharge integral 0 1p
 Rcharge integral 0 1e15
 
-.tran 5n 96u 0 10n
+.tran 5n 128u 0 10n
 .save v(integral)
 
 .control
 run
-let period = 1.5u
+let period = 2u
 let electron = 1.602177e-19
 let electrons = vector(64)
 let code = 0

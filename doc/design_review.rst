@@ -183,3 +183,16 @@ covers it now, or the pending row that keeps it open.
        ramp now starts at cycle 125, just after the last sample, and a step is 330 cycles: 2.86 us against 3.3 us
        at slow. No step is shorter than the return needs.
      - The CPU table of the README and the time of the whole CI run.
+   * - 26
+     - The threshold seen by a hit reads -598 e at slow in one of 30 mismatch samples, against 500 e. The shaper
+       amplifier's input offset (4.7 mV sigma at slow, from its lvt input pair and its lvt mirror) reaches SHOUT at
+       unity DC gain, and the preamplifier adds 2.8 mV. Larger devices in the amplifier slow its loop at slow
+       (shaper peaking 1.4 to 12 dB in the runs recorded in the failure notes).
+     - serious
+     - The shaper holds a baseline holder: a 20 nA transconductor with a 400 um2 pair and an 80 um2 mirror compares
+       SHOUT, low-passed at about 3 us, with VBL and sets the fast amplifier's reference VR on 2 pF. Its loop
+       crosses near 25 kHz. The shaper is AC coupled, so a pulse and its undershoot have no net area, and inside
+       the holder's linear range the baseline does not move with the rate. With the holder, the planted VBL fault
+       reads 30.2 dB of supply rejection at slow and is no longer caught, so it is listed.
+     - ``threshold`` at every corner (30 samples), ``stability``, ``startup`` and ``recovery`` at every corner, and
+       the fault shaper_holder_inputs_swapped.

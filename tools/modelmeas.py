@@ -208,9 +208,9 @@ def first_run(mask):
     return first, first + (ends[0] if len(ends) else len(mask) - first)
 
 
-def small_signal_tau(times, excursion, high=0.6, low=0.15):
-    """Time constant of an exponential return: a line through log(excursion) while it falls from high to low
-    times its extreme. excursion is positive toward the pulse."""
+def return_span(excursion, high, low, part):
+    """First and one-past-last index of the return after the extreme while it falls from high to low times it.
+    excursion is positive toward the pulse; part names the span in the error."""
     top = int(np.argmax(excursion))
     height = excursion[top]
     if height <= 0:
@@ -219,7 +219,14 @@ def small_signal_tau(times, excursion, high=0.6, low=0.15):
     after[top:] = True
     first, last = first_run(after & (excursion < high * height) & (excursion > low * height))
     if last - first < 10:
-        raise BadInput("too few samples on the exponential part of the return")
+        raise BadInput(f"too few samples on the {part} part of the return")
+    return first, last
+
+
+def small_signal_tau(times, excursion, high=0.6, low=0.15):
+    """Time constant of an exponential return: a line through log(excursion) while it falls from high to low
+    times its extreme. excursion is positive toward the pulse."""
+    first, last = return_span(excursion, high, low, "exponential")
     slope, _ = line_fit(list(times[first:last]), list(np.log(excursion[first:last])))
     if slope >= 0:
         raise BadInput("the small-signal return does not decay")
@@ -229,15 +236,7 @@ def small_signal_tau(times, excursion, high=0.6, low=0.15):
 def return_rate(times, excursion, tau, high=0.8, low=0.4):
     """Large-signal return rate S in V/s of dV/dt = S tanh(V / (S tau)), the model's return with a linear
     range of S tau, from the part of a large pulse between high and low times its extreme."""
-    top = int(np.argmax(excursion))
-    height = excursion[top]
-    if height <= 0:
-        raise BadInput("the return has no positive excursion")
-    after = np.zeros(len(excursion), bool)
-    after[top:] = True
-    first, last = first_run(after & (excursion < high * height) & (excursion > low * height))
-    if last - first < 10:
-        raise BadInput("too few samples on the large-signal part of the return")
+    first, last = return_span(excursion, high, low, "large-signal")
     slope = -np.gradient(excursion, times)[first:last]
     level = excursion[first:last]
     rate = float(np.median(slope))

@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 220 -800 0 1 {name=l16 sig_type=std_logic lab=TAIL}
 T {lvt, wide for gm} 230 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=MPIB W=20 L=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -770 0 1 {name=l17 sig_type=std_logic lab=O1}
-C {devices/lab_pin.sym} 380 -800 0 1 {name=l18 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 380 -800 0 1 {name=l18 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 420 -830 0 1 {name=l19 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 420 -800 0 1 {name=l20 sig_type=std_logic lab=TAIL}
 T {lvt, wide for gm} 430 -760 0 0 0.2 0.2 {}
@@ -152,3 +152,48 @@ C {devices/lab_pin.sym} 1380 -200 0 1 {name=l81 sig_type=std_logic lab=VSS}
 T {R2 is split so that its substrate capacitance sits at the inner nodes as on silicon} 700 -100 0 0 0.2 0.2 {}
 T {C2 is split across the pairs of R2 segments, so the substrate capacitance of R2 does not bend the response at high frequency} 700 -60 0 0 0.2 0.2 {}
 T {Both time constants are set near 35 ns because the finite loop gain of the amplifier and the rise of the extracted core delay the peak to about 45 ns. G = R2/R1 is 5.7, centred in the gain window once the core wiring adds to Cf.} 700 -20 0 0 0.2 0.2 {}
+T {BASELINE HOLDER} 1800 -1400 0 0 0.3 0.3 {}
+T {A slow transconductor sets VR, the reference of the fast amplifier, so that the mean of SHOUT sits at VBL and the fast amplifier's input offset (about 5 mV sigma) does not reach the threshold. Its own pair and mirror are large, since nothing fast passes them.} 1800 -1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -1200 0 0 {name=MPHT W=0.84 L=20 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -1170 0 1 {name=l201 sig_type=std_logic lab=HT}
+C {devices/lab_pin.sym} 1780 -1200 0 1 {name=l202 sig_type=std_logic lab=IBSH}
+C {devices/lab_pin.sym} 1820 -1230 0 1 {name=l203 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1820 -1200 0 1 {name=l204 sig_type=std_logic lab=VDD}
+T {tail 20 to 30 nA, W/L a 24th of the 0.5 uA diode} 1830 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2100 -1200 0 0 {name=RF L=350 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 -1230 0 1 {name=l205 sig_type=std_logic lab=SHOUT}
+C {devices/lab_pin.sym} 2100 -1170 0 1 {name=l206 sig_type=std_logic lab=VF}
+C {devices/lab_pin.sym} 2080 -1200 0 1 {name=l207 sig_type=std_logic lab=VSS}
+T {about 2 M. With CF and the gates it is a low-pass of a few us, so a pulse moves VF by a few mV.} 2110 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -1200 0 0 {name=CF model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -1230 0 1 {name=l208 sig_type=std_logic lab=VF}
+C {devices/lab_pin.sym} 2300 -1170 0 1 {name=l209 sig_type=std_logic lab=VSS}
+T {CF 800 fF} 2310 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -900 0 0 {name=MPHA W=20 L=20 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -870 0 1 {name=l210 sig_type=std_logic lab=HD}
+C {devices/lab_pin.sym} 1780 -900 0 1 {name=l211 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 1820 -930 0 1 {name=l212 sig_type=std_logic lab=HT}
+C {devices/lab_pin.sym} 1820 -900 0 1 {name=l213 sig_type=std_logic lab=HT}
+T {lvt for headroom at VBL, 400 um2 each: 0.8 mV sigma} 1830 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -900 0 0 {name=MPHB W=20 L=20 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -870 0 1 {name=l214 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 1980 -900 0 1 {name=l215 sig_type=std_logic lab=VF}
+C {devices/lab_pin.sym} 2020 -930 0 1 {name=l216 sig_type=std_logic lab=HT}
+C {devices/lab_pin.sym} 2020 -900 0 1 {name=l217 sig_type=std_logic lab=HT}
+T {copy of MPHA} 2030 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -600 0 0 {name=MNHA W=4 L=20 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -630 0 1 {name=l218 sig_type=std_logic lab=HD}
+C {devices/lab_pin.sym} 1780 -600 0 1 {name=l219 sig_type=std_logic lab=HD}
+C {devices/lab_pin.sym} 1820 -570 0 1 {name=l220 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 -600 0 1 {name=l221 sig_type=std_logic lab=VSS}
+T {mirror diode, 80 um2: 0.5 mV at the input} 1830 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -600 0 0 {name=MNHB W=4 L=20 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -630 0 1 {name=l222 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 1980 -600 0 1 {name=l223 sig_type=std_logic lab=HD}
+C {devices/lab_pin.sym} 2020 -570 0 1 {name=l224 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 -600 0 1 {name=l225 sig_type=std_logic lab=VSS}
+T {mirror} 2030 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -700 0 0 {name=CH model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -730 0 1 {name=l226 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 2300 -670 0 1 {name=l227 sig_type=std_logic lab=VSS}
+T {CH 2 pF integrates the error into VR. The loop crosses near 25 kHz.} 2310 -660 0 0 0.2 0.2 {}

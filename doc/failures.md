@@ -81,5 +81,11 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Model one code low in the bisection.** With the comparator's static trip point (about 0.4 mV) as its offset, the model came out one code low at typical and slow. A shaped pulse must overdrive the comparator by 13 to 17 mV before it trips (preamplifier lag and kickback), and the model bench now measures that overdrive with shaped pulses and uses it as the offset.
 - **Sequencer step too short for code 63 at slow.** With the release ramp from cycle 150 of a 300-cycle step, OUT and SHOUT took 3.19 us at slow and 3.10 us at slow_cold to settle within 5 mV after an injection at code 63 (38 ke there), and SHOUT still sat 8.5 mV high when the next step injected, about 0.6 of a code. The ramp now starts at cycle 125, just after the last decision is sampled, and a step is 330 cycles. The model bench at slow reads 2.86 us and 1.4 mV. The channel and count_high decks were retimed for the longer step.
 - **Compensation table out of order at fast.** The DC sweep of node C against leakage starts from the operating point at 1 nA, and its first point landed about 0.15 mV above the curve at fast, so the table that turns node C back into a current was not monotonic and the compensation row went unmeasured. A tighter tolerance did not move that point. A short sweep now runs first, which brings the solver onto the curve.
-- **Threshold offset of -598 e at slow.** Adding CT to the core changed the order of the mismatch draws, and sample 4 at slow reads -598 e against the 500 e bound: SHOUT's baseline sits 8.3 mV under VBL, because the shaper's input offset reaches SHOUT at unity DC gain, and the preamplifier adds 4.7 mV. The earlier draws read 482 e at worst. The spread is about 200 e, so a set of 30 samples can reach 500 e, and the row stays unmet and listed. The fix is a larger shaper input pair and mirror, which has not been tried yet.
-- **Injected-charge deviation of 1.13% at slow_cold.** The injection bench was shortened from 2 to 1.5 us a code to save CPU time, and the worst deviation over the five mismatch samples rose from 0.19% to 1.13% (slow_cold, sample 5), which points to a return ramp that does not end within 1.5 us in that sample. The row is met, but the bench should go back to 2 us a code.
+- **Threshold offset of -598 e at slow.** Adding CT to the core changed the order of the mismatch draws, and sample 4 at slow read -598 e against the 500 e bound (the earlier draws read 482 e at worst). SHOUT's baseline sat 8.3 mV under VBL in that sample, because the shaper amplifier's input offset reaches SHOUT at unity DC gain, and the preamplifier added 4.7 mV. Over 100 samples at slow the shaper amplifier gave 4.7 mV sigma and the preamplifier 2.8 mV. The kit's matching constant for the lvt PMOS is 10.9 mV um a device, so the 20 x 1 um input pair alone is about 3.4 mV, and the degenerated lvt mirror adds about 3.6 mV. Three repairs inside the amplifier were run at slow and failed on its loop bandwidth, because the input pair's capacitance on VG lowers the feedback factor and the mirror's capacitance and resistance add a pole:
+  - input pair 40 x 2 um: shaper_stability 7.3 dB, and 12.2 dB with the mirror at 4 x 1 um and its degeneration resistors doubled in area (offset then 137 e sigma);
+  - input pair 40 x 1 um with a standard-Vt mirror: 4.4 dB, and 3.8 and 3.7 dB with the Miller capacitor at 75% and 59% of its area, which raised ENC at slow to 141 and 151 e;
+  - degeneration raised from 64 k to 128 k or 160 k: 1.4 and 2.2 dB, with the baseline 2.6 and 4.5 mV low on average.
+  A standard-Vt input pair (5.9 mV um) gave 4.1 mV over 30 samples and needs about 0.47 V more above VBL, which by the operating point at slow would leave the tail source about 0.2 V at 1.62 V, and less when cold. A preamplifier pair of twice the area gave 2.0 mV in place of 2.8 mV, but 0.87 dB of shaper peaking at slow and 219 e sigma in all. The shaper now holds a baseline holder: a slow transconductor compares SHOUT, low-passed at about 3 us, with VBL, and sets the fast amplifier's reference VR on a 2 pF capacitor, so the fast amplifier's offset no longer reaches the threshold. Its own pair and mirror are large, since nothing fast passes them. The offset over 30 samples now reads -196 to 206 e at slow and at most 235 e at slow_cold, with shaper peaking at slow 0.48 dB (0.43 dB before) and ENC unchanged.
+- **Injected-charge deviation of 1.13% at slow_cold.** The injection bench was shortened from 2 to 1.5 us a code to save CPU time, and the worst deviation over the five mismatch samples rose from 0.19% to 1.13% (slow_cold, sample 5), which points to a return ramp that does not end within 1.5 us in that sample. The time was found elsewhere (see CI time below), and the bench is back at 2 us a code.
+- **CI over 30 minutes.** The whole run took 37.5 min on 8 cores, and its runs added up to about 15,700 s. ngspice lowers its truncation tolerance trtol from 7 to 1 in any circuit with an XSPICE device, so the co-simulated decks (channel, the model's bisection, count_high, power) took about 1.6 times the time points of the same circuit without the sequencer, and ran on the default sparse solver. The channel configuration now sets xtrtol to 7 and KLU for every deck. A 5 us cut of the channel deck at typical took 122 s in place of 224 s, run side by side, and the whole deck printed the same counts and the 10 ke crossing within 0.1 ns, and the model bench at typical read the same code and 0.820% in place of 0.819%.
+- **Planted VBL fault no longer caught.** With the baseline holder the fast amplifier's reference is VR, held on 2 pF, so the fault that decouples VBL to VDD reaches SHOUT only through the holder's 25 kHz loop and through OUT. Supply rejection at 1 MHz then reads 30.2 dB at slow, 31.0 dB at slow_cold, 31.3 dB at typical and 32.4 dB at fast, inside the 30 dB row. The fault stays planted and is listed as a miss. The holder has its own planted fault (its input pair with the gates swapped), which the same row catches.
