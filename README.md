@@ -1,6 +1,6 @@
 # consort-charge
 
-consort-charge is a charge-sensitive readout channel for one pixel of a pixelated X-ray sensor, in SKY130. A cascoded NMOS charge amplifier integrates the hit on a 10 fF MIM capacitor, a Krummenacher network returns its output to baseline at a constant 4 nA and sinks up to 5 nA of detector leakage, a CR-RC shaper with gain forms a pulse that peaks near 45 ns, and a latched discriminator compares it with the threshold pin VTH at 100 MHz. For production test, a 6-bit resistor-string DAC steps a 5 fF injection capacitor, and a SystemVerilog sequencer fires injections, counts hits and bisects the DAC code to the 50% point. The charge amplifier and the Krummenacher network are drawn as one core cell, `frontend`, and every bench simulates its extracted netlist. The channel runs from 1.62 to 1.98 V at 0 to 70 C.
+consort-charge is a charge-sensitive readout channel for one pixel of a pixelated X-ray sensor, in SKY130. A cascoded NMOS charge amplifier integrates the hit on a 10 fF MIM capacitor, a Krummenacher network returns its output to baseline at a constant 4 nA and sinks up to 5 nA of detector leakage, a CR-RC shaper with gain forms a pulse that peaks near 45 ns and holds its mean at VBL through a slow baseline holder, and a latched discriminator compares it with the threshold pin VTH at 100 MHz. For production test, a 6-bit resistor-string DAC steps a 5 fF injection capacitor, and a SystemVerilog sequencer fires injections, counts hits and bisects the DAC code to the 50% point. The charge amplifier and the Krummenacher network are drawn as one core cell, `frontend`, and every bench simulates its extracted netlist. The channel runs from 1.62 to 1.98 V at 0 to 70 C.
 
 ```
  VDAC  CODE[5:0] INJ DAC_ON
@@ -72,17 +72,17 @@ The spread follows the res and cap corners, which move both time constants toget
 
 ### Noise budget
 
-`make noise-budget` (`runs/noise_budget/result.txt`) lists the integrated output noise by device, on the schematics, where the devices keep their names. ENC there is 106.2 e at typical and 121.3 e at slow, against 112.6 e and 127.5 e with the extracted core (`make enc-cdet`, 30 fF).
+`make noise-budget` (`runs/noise_budget/result.txt`) lists the integrated output noise by device, on the schematics, where the devices keep their names. ENC there is 106.1 e at typical and 120.9 e at slow, against ENC_TYP and ENC_SLOW with the extracted core (`make enc-cdet`, 30 fF). The baseline holder does not appear among the devices listed.
 
 | Device | Share at typical | Share at slow |
 |---|---|---|
-| MKc, Krummenacher sink | 30.7% | 30.4% |
-| M1, charge amplifier input | 15.7% | 13.1% |
+| MKc, Krummenacher sink | 30.9% | 30.6% |
+| M1, charge amplifier input | 15.7% | 13.2% |
 | MPIA, shaper input pair | 7.9% | 8.3% |
 | RSA and RSB, shaper mirror degeneration | 6.1% | 6.1% |
 | MKb | 4.4% | 5.1% |
 | Leakage shot noise | 3.6% | 3.5% |
-| MP5, tail cascode | 2.7% | 2.7% |
+| MP5, tail cascode | 2.8% | 2.7% |
 
 ### Corner crossings
 

@@ -1,6 +1,6 @@
 # consort-charge datasheet
 
-consort-charge reads one pixel of a pixelated X-ray sensor in SKY130. The sensor delivers holes, so a hit is a positive charge of 1 to 20 ke into IN from a detector of about 30 fF that also leaks up to 5 nA into the same node. A cascoded NMOS charge amplifier integrates the charge on a 10 fF MIM capacitor. A Krummenacher network returns its output to baseline at a constant current IK of about 4 nA and sinks the detector leakage through a slow loop, so the leakage never reaches the feedback path. A CR-RC shaper with gain turns the amplifier's step into a unipolar pulse that peaks near 45 ns, and a latched comparator clocked at 100 MHz compares it with the threshold pin VTH.
+consort-charge reads one pixel of a pixelated X-ray sensor in SKY130. The sensor delivers holes, so a hit is a positive charge of 1 to 20 ke into IN from a detector of about 30 fF that also leaks up to 5 nA into the same node. A cascoded NMOS charge amplifier integrates the charge on a 10 fF MIM capacitor. A Krummenacher network returns its output to baseline at a constant current IK of about 4 nA and sinks the detector leakage through a slow loop, so the leakage never reaches the feedback path. A CR-RC shaper with gain turns the amplifier's step into a unipolar pulse that peaks near 45 ns, and a latched comparator clocked at 100 MHz compares it with the threshold pin VTH. A slow baseline holder inside the shaper keeps the mean of SHOUT at VBL, so the offset of the shaper's fast amplifier does not move the threshold.
 
 For production test a 6-bit resistor-string DAC sets the height of a step on a 5 fF MIM injection capacitor, and a SystemVerilog sequencer fires injections, counts hits and bisects the DAC code to the 50% point of the hit curve. The charge amplifier and the Krummenacher network are drawn as one core cell, `frontend`, and every figure of the channel below comes from its extracted netlist unless the table says otherwise.
 
@@ -134,7 +134,7 @@ The routed sequencer leaks about 1.7 nW with its clock stopped (`flow/run.sh`, l
 
 ## Noise
 
-ENC is an estimate from ngspice's `.noise` through the shaper, with the leakage's shot noise as a resistor that gives 2qI. ngspice has no periodic noise analysis, and the comparator's clocked noise is not in it. `make enc-cdet` (`runs/enc_cdet/result.txt`) sweeps the detector capacitance on the extracted core. ENC moves only about 0.45 e/fF, because the series noise of the input device is small beside the parallel noise of the Krummenacher sink MKc and the shaper.
+ENC is an estimate from ngspice's `.noise` through the shaper, with the leakage's shot noise as a resistor that gives 2qI. ngspice has no periodic noise analysis, and the comparator's clocked noise is not in it. `make enc-cdet` (`runs/enc_cdet/result.txt`) sweeps the detector capacitance on the extracted core. ENC moves only about 0.23 e/fF, because the series noise of the input device is small beside the parallel noise of the Krummenacher sink MKc and the shaper.
 
 ![ENC against detector capacitance](plots/enc_cdet.png)
 
