@@ -25,3 +25,4 @@ bthreshold vth_src 0 v=v(vbl_hold)+threshold
 rthreshold vth_src vth 1k
 
 .nodeset v(in)=0.62 v(out)=0.8 v(xchannel.xchannel.xfront.xkrum_c)=0.475
++ v(xchannel.xchannel.xshaper.vr)=0.46 v(xchannel.xchannel.xshaper.vf)=0.46

@@ -27,5 +27,7 @@ vthreshold vth_src 0 dc {0.45+threshold}
 rthreshold vth_src vth 1k
 
 * START POINT
-* The SR latch of the discriminator has a metastable solution with CLK low, so HIT is set low.
+* The SR latch of the discriminator has a metastable solution with CLK low, so HIT is set low. The baseline
+* holder's integrator is started near VBL, where a second operating point with VR at a rail is far away.
 .nodeset v(in)=0.62 v(out)=0.8 v(xchannel.xfront.xkrum_c)=0.475 v(hit)=0 v(xchannel.xdisc.hitb)=1.8
++ v(xchannel.xshaper.vr)=0.46 v(xchannel.xshaper.vf)=0.46

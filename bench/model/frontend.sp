@@ -49,6 +49,7 @@ vth_src vth_level 0 {0.45+0.13}
 rth vth_level vth 1k
 
 .nodeset v(in)=0.62 v(out)=0.8 v(xfront.xkrum_c)=0.475 v(hit)=0 v(xdisc.hitb)=1.8
++ v(xshaper.vr)=0.46 v(xshaper.vf)=0.46
 
 .control
 set wr_singlescale

@@ -72,7 +72,7 @@ The spread follows the res and cap corners, which move both time constants toget
 
 ### Noise budget
 
-`make noise-budget` (`runs/noise_budget/result.txt`) lists the integrated output noise by device, on the schematics, where the devices keep their names. ENC there is 106.1 e at typical and 120.9 e at slow, against ENC_TYP and ENC_SLOW with the extracted core (`make enc-cdet`, 30 fF). The baseline holder does not appear among the devices listed.
+`make noise-budget` (`runs/noise_budget/result.txt`) lists the integrated output noise by device, on the schematics, where the devices keep their names. ENC there is 106.1 e at typical and 120.9 e at slow, against 112.4 e and 127.3 e with the extracted core (`make enc-cdet`, 30 fF). The baseline holder does not appear among the devices listed.
 
 | Device | Share at typical | Share at slow |
 |---|---|---|
@@ -86,16 +86,16 @@ The spread follows the res and cap corners, which move both time constants toget
 
 ### Corner crossings
 
-`make crossings` (`runs/crossings/result.txt`, run on commit ce1f652, the first with CT in the core) ran the shortest bench of each block once at the crossings of the specification's ranges, with the extracted core and no mismatch. Every row holds there.
+`make crossings` (`runs/crossings/result.txt`, run on commit 93c3920, the first with the baseline holder) ran the shortest bench of each block once at the crossings of the specification's ranges, with the extracted core and no mismatch. Every row holds there.
 
 | Crossing | ENC | Gain | Nonlinearity | Supply rejection | Charge amplifier peaking |
 |---|---|---|---|---|---|
-| slow_cold (ss, 1.62 V, 0 C) | 113.9 e | 22.29 mV/ke | 0.11% | 42.6 dB | 0.58 dB |
-| fast and hot at low supply (ff, 1.62 V, 70 C) | 110.6 e | 30.24 mV/ke | 0.83% | 42.1 dB | 0.74 dB |
-| ss with res and cap low (1.62 V, 70 C) | 115.2 e | 32.61 mV/ke | 2.43% | 46.3 dB | 0.79 dB |
-| ff with res and cap high (1.98 V, 0 C) | 117.0 e | 22.10 mV/ke | 0.13% | 42.2 dB | 0.44 dB |
+| slow_cold (ss, 1.62 V, 0 C) | 113.6 e | 22.31 mV/ke | 0.12% | 43.0 dB | 0.58 dB |
+| fast and hot at low supply (ff, 1.62 V, 70 C) | 109.9 e | 30.13 mV/ke | 0.88% | 42.4 dB | 0.74 dB |
+| ss with res and cap low (1.62 V, 70 C) | 114.7 e | 33.08 mV/ke | 2.66% | 47.6 dB | 0.79 dB |
+| ff with res and cap high (1.98 V, 0 C) | 116.9 e | 22.11 mV/ke | 0.14% | 42.4 dB | 0.44 dB |
 
-Before CT the charge amplifier's peaking read 1.014 dB at ss with res and cap low. The peak sat at 1.6 MHz, in the return loop, where the capacitance of the Krummenacher pair's own well on TAIL adds a pole. CT, about 4 fF from OUT to TAIL, damps it and moved the gain at slow_cold by 0.2% (see the drawn core in `doc/failures.md`, which also records the two earlier attempts). The nonlinearity at that crossing rose from 2.13% to 2.43%, the thinnest margin left there.
+Before CT the charge amplifier's peaking read 1.014 dB at ss with res and cap low. The peak sat at 1.6 MHz, in the return loop, where the capacitance of the Krummenacher pair's own well on TAIL adds a pole. CT, about 4 fF from OUT to TAIL, damps it and moved the gain at slow_cold by 0.2% (see the drawn core in `doc/failures.md`, which also records the two earlier attempts). The nonlinearity at that crossing is the thinnest margin left. It read 2.13% before CT, 2.43% with CT (commit ce1f652) and 2.66% with the baseline holder, where the 20 ke peak came out 1.4% higher and the 1 ke peak unchanged.
 
 ## Running it
 

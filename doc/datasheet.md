@@ -69,16 +69,16 @@ The corners of sign-off are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 70 C, r
 
 ## Normal operation
 
-In acquisition mode START is low, the sequencer's clock is stopped by its gate, the DAC string is off and the comparator is clocked at 100 MHz. A hit moves OUT down by Q/Cf within a few ns. The Krummenacher pair returns it exponentially while OUT stays inside the pair's linear range, and as a constant-current ramp at IK beyond it. The shaper differentiates that ramp, so SHOUT falls about 70 mV below its baseline for as long as the return lasts (about 1 us after 20 ke). A second hit inside that time rides on the undershoot and reads low. The curves below are `make pulses` (`runs/pulses/result.txt`) at the four corners. A 5 ke hit 0.4 us after 20 ke peaks at 40% to 60% of a lone 5 ke hit, measured from the baseline.
+In acquisition mode START is low, the sequencer's clock is stopped by its gate, the DAC string is off and the comparator is clocked at 100 MHz. A hit moves OUT down by Q/Cf within a few ns. The Krummenacher pair returns it exponentially while OUT stays inside the pair's linear range, and as a constant-current ramp at IK beyond it. The shaper differentiates that ramp, so SHOUT falls about 70 mV below its baseline for as long as the return lasts (about 1 us after 20 ke). A second hit inside that time rides on the undershoot and reads low. The curves below are `make pulses` (`runs/pulses/result.txt`, commit 93c3920) at the four corners. A 5 ke hit 0.4 us after 20 ke peaks at 40% to 60% of a lone 5 ke hit, measured from the baseline.
 
 ![Shaper output at 1, 5 and 20 ke, and 5 ke during the return from 20 ke](plots/shaper_pulses.png)
 
 | Corner | 1 ke | 5 ke | 20 ke | Undershoot after 20 ke | Its length | 5 ke 0.4 us after 20 ke |
 |---|---|---|---|---|---|---|
-| typical | 25.6 mV | 128.6 mV | 516 mV | -71.6 mV | 0.91 us | 65.1 mV |
-| slow | 22.0 mV | 110.3 mV | 445 mV | -71.4 mV | 1.04 us | 45.1 mV |
-| fast | 29.6 mV | 148.6 mV | 615 mV | -68.6 mV | 0.81 us | 88.6 mV |
-| slow_cold | 22.0 mV | 110.4 mV | 446 mV | -67.9 mV | 1.03 us | 48.2 mV |
+| typical | 25.6 mV | 128.5 mV | 516 mV | -71.9 mV | 0.92 us | 64.6 mV |
+| slow | 22.0 mV | 110.3 mV | 446 mV | -71.7 mV | 1.06 us | 44.6 mV |
+| fast | 29.6 mV | 148.4 mV | 627 mV | -68.9 mV | 0.82 us | 88.0 mV |
+| slow_cold | 22.0 mV | 110.4 mV | 446 mV | -68.3 mV | 1.04 us | 47.7 mV |
 
 ## Results
 
@@ -118,13 +118,13 @@ The routed sequencer (`flow/run.sh` in the same run) has 4.12 ns of setup slack 
 
 ## Power
 
-`make power-blocks` (`runs/power_blocks/result.txt`) runs the acquisition-mode power deck at typical with each block on its own metered supply, with the extracted core and the other blocks and the kit's logic cells as schematics. The whole channel draws 57.5 uW against 60 uW.
+`make power-blocks` (`runs/power_blocks/result.txt`, commit 93c3920) runs the acquisition-mode power deck at typical with each block on its own metered supply, with the extracted core and the other blocks and the kit's logic cells as schematics. The whole channel draws 57.5 uW against 60 uW.
 
 | Block | Power at typical |
 |---|---|
 | frontend (charge amplifier and Krummenacher network) | 20.0 uW |
-| shaper | 13.8 uW |
-| discriminator, clocked at 100 MHz | 12.6 uW |
+| shaper, with its baseline holder | 13.9 uW |
+| discriminator, clocked at 100 MHz | 12.5 uW |
 | clock gates, interface cells and the HIT receiver | 6.2 uW |
 | bias | 4.5 uW |
 | injection DAC, string off | 0.4 uW |
@@ -152,21 +152,21 @@ ENC is an estimate from ngspice's `.noise` through the shaper, with the leakage'
 
 The model (`model/channel_model.sv`) follows the channel's equations. The charge amplifier steps by Q times its charge gain, the Krummenacher pair returns the charge at IK tanh(V/Vlin), which is exponential inside the pair's linear range and a constant-current ramp beyond it, and a slow loop takes up the leakage. A CR-RC stage with gain follows, then a comparator latched on the comparator clock with its offset. The DAC is a fitted line of charge per code. The noise is one normal draw per pulse sized from the ENC of `.noise`, so every S-curve width below is an estimate.
 
-The model bench (`tools/model_bench.py`) takes every parameter from block runs at the corner with their real loads: the extracted frontend with the shaper on OUT, the shaper driven from it, the discriminator with shaped pulses, and the DAC over a few codes. It never fits the 10 ke peak of the channel. The charge gain and rise are the values that the fitted shaper needs (OUT as the shaper sees it), and the comparator's offset is the overdrive at which shaped pulses start to trip it (13.5 to 16.5 mV), not its static trip point. The bench then compares the model's peak at 10 ke with the channel's and bisects the DAC code on transistors against the model's 50% code. At typical (the run of `make scurve`) the parameters are:
+The model bench (`tools/model_bench.py`) takes every parameter from block runs at the corner with their real loads: the extracted frontend with the shaper on OUT, the shaper driven from it, the discriminator with shaped pulses, and the DAC over a few codes. It never fits the 10 ke peak of the channel. The charge gain and rise are the values that the fitted shaper needs (OUT as the shaper sees it), and the comparator's offset is the overdrive at which shaped pulses start to trip it (13.5 to 16.5 mV), not its static trip point. The bench then compares the model's peak at 10 ke with the channel's and bisects the DAC code on transistors against the model's 50% code. At typical (the run of `make scurve`, commit 93c3920) the parameters are:
 
 | Parameter | Typical |
 |---|---|
-| Charge gain at OUT as the shaper sees it | 13.35 uV/e |
-| Rise of OUT, with the shaper's third pole | 16.8 ns |
-| Return current IK | 4.22 nA |
-| Linear range of the pair | 77.5 mV |
-| Shaper gain and both time constants | 6.61, 31.9 ns |
-| SHOUT baseline above VBL | 1.2 mV |
+| Charge gain at OUT as the shaper sees it | 13.36 uV/e |
+| Rise of OUT, with the shaper's third pole | 17.1 ns |
+| Return current IK | 4.21 nA |
+| Linear range of the pair | 76.4 mV |
+| Shaper gain and both time constants | 6.63, 31.9 ns |
+| SHOUT baseline above VBL | 0.2 mV |
 | Comparator overdrive for a shaped pulse | 16.5 mV |
 | DAC charge per code and offset | 484.8 e, -1.3 e |
 | Return ramp of the injection capacitor | 696 ns |
 
-`make scurve` (`runs/scurve/result.txt`) runs the model with the sequencer in count mode, 128 pulses a code, at thresholds of 2, 5 and 10 ke, with the noise sized from an ENC of 112.6 e. The 50% points fall at codes 5.8, 12.0 and 21.9. The DAC's step of 485 e is four times the ENC, so a scan in code has at most one point inside the transition and cannot resolve the width. The record therefore also scans the threshold in steps of a fifth of the ENC under one code near 5 ke, where the fitted width is 117 e, 1.04 times the ENC that the noise was sized from.
+`make scurve` (`runs/scurve/result.txt`) runs the model with the sequencer in count mode, 128 pulses a code, at thresholds of 2, 5 and 10 ke, with the noise sized from an ENC of 112.4 e. The 50% points fall at codes 5.8, 12.0 and 21.9. The DAC's step of 485 e is four times the ENC, so a scan in code has at most one point inside the transition and cannot resolve the width. The record therefore also scans the threshold in steps of a fifth of the ENC under one code near 5 ke, where the fitted width is 117 e, 1.04 times the ENC that the noise was sized from.
 
 ![S-curves on the model](plots/scurve.png)
 
