@@ -5,6 +5,11 @@
 
 .param threshold=0.1325
 
+* SOLVER
+* KLU runs these decks about 1.3 times faster than the default sparse solver. It stays out of the DC decks,
+* whose operating points after an alter failed source stepping under it in a few mismatch samples.
+.options klu
+
 * TEST INPUTS
 * Inputs change while CLK is low, because the clock gates latch their enables then.
 vlow low 0 0
