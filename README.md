@@ -19,25 +19,25 @@ consort-charge is a charge-sensitive readout channel for one pixel of a pixelate
 
 ## Results
 
-The figures come from one run of `.ci/run` (that is, `make check`) on a clean clone of commit 85926d5 with an empty HOME, signoff 1.6c. `signoff/frontend.toml` ends SIGNOFF PASS. `signoff/channel.toml` ends SIGNOFF OPEN, with one row unmet and listed in `signoff/pending`: the project's threshold row reads -598 e at slow against 500 e (see below). The charge amplifier and the Krummenacher network are the drawn core `frontend`, and every bench that holds them simulates its extraction. signoff's own table labels every row "on the schematic" in this kind of configuration, while its notes of the same run list the frontend as extracted. The datasheet (`doc/datasheet.md`) gives every row at every corner, the curves and the power by block.
+The figures come from one run of `.ci/run` (that is, `make check`) on a clean clone of commit 8c6c507 with an empty HOME, signoff 1.6c. `signoff/frontend.toml` ends SIGNOFF PASS. `signoff/channel.toml` ends SIGNOFF OPEN. Every row is met, and the one open item, listed in `signoff/pending`, is the planted fault bias_vbl_filter_to_vdd, which the supply rejection row no longer catches since the shaper gained its baseline holder (see below). The charge amplifier and the Krummenacher network are the drawn core `frontend`, and every bench that holds them simulates its extraction. signoff's own table labels every row "on the schematic" in this kind of configuration, while its notes of the same run list the frontend as extracted. The datasheet (`doc/datasheet.md`) gives every row at every corner, the curves and the power by block.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| ENC at 30 fF, 1 nA, with shot noise (estimate from .noise) | at most 200 e | 127.5 e | slow | met |
-| Gain at the shaper peak | 20 to 35 mV/ke | 22.28 to 30.57 mV/ke | slow, fast | met |
-| Peak nonlinearity, 1 to 20 ke | at most 3% | 1.33% | fast | met |
-| Baseline shift, 0 to 5 nA at 70 C | at most 10 mV | 1.23 mV | typical | met |
-| Supply rejection at 1 MHz | at least 30 dB | 42.3 dB | slow | met |
-| Injected charge, deviation from its line, 5 mismatch samples | at most 2% of full scale | 1.13% | slow_cold | met |
-| Smallest DAC step, 5 mismatch samples | at least 1 e | 354 e | fast | met |
-| Charge at code 63, 5 mismatch samples | at least 20,000 e | 23,935 e | fast | met |
+| ENC at 30 fF, 1 nA, with shot noise (estimate from .noise) | at most 200 e | 127.3 e | slow | met |
+| Gain at the shaper peak | 20 to 35 mV/ke | 22.30 to 31.07 mV/ke | slow, fast | met |
+| Peak nonlinearity, 1 to 20 ke | at most 3% | 1.95% | fast | met |
+| Baseline shift, 0 to 5 nA at 70 C | at most 10 mV | 1.25 mV | typical | met |
+| Supply rejection at 1 MHz | at least 30 dB | 43.0 dB | slow | met |
+| Injected charge, deviation from its line, 5 mismatch samples | at most 2% of full scale | 0.19% | slow_cold | met |
+| Smallest DAC step, 5 mismatch samples | at least 1 e | 351 e | fast | met |
+| Charge at code 63, 5 mismatch samples | at least 20,000 e | 23,948 e | fast | met |
 | Acquisition power | at most 60 uW | 57.5 uW | typical | met |
 | Whole channel with sequencer, wrong or missing hits | 0 | 0 | every corner | met |
 | Charge amplifier peaking, Cdet 0 and 30 fF | at most 1 dB | 0.668 dB | slow, 30 fF | met |
-| Shaper amplifier peaking | at most 1 dB | 0.43 dB | slow | met |
-| Compensation current overshoot, 1 to 3 nA step | at most 10% | 0.054% | slow | met |
-| Start-up from a supply ramp | at most 1000 us | 444 us | slow | met |
-| Model against transistors, shaper peak at 10 ke | at most 5% | 1.33% | slow_cold | met |
+| Shaper amplifier peaking | at most 1 dB | 0.48 dB | slow | met |
+| Compensation current overshoot, 1 to 3 nA step | at most 10% | 0.053% | slow | met |
+| Start-up from a supply ramp | at most 1000 us | 445 us | slow | met |
+| Model against transistors, shaper peak at 10 ke | at most 5% | 1.31% | slow_cold | met |
 | Bisection on transistors against the model's code | at most 1 code | 0 | every corner | met |
 | Sequencer testbench around the model | 0 failures | 0 | logic | met |
 | Icarus reset test with the kit's clock gates | 0 unknown outputs | 0 | logic | met |
@@ -45,17 +45,17 @@ The figures come from one run of `.ci/run` (that is, `make check`) on a clean cl
 | Routing DRC and antenna violations | 0 | 0 | routed | met |
 | Core loop peaking, core alone (`signoff/frontend.toml`) | at most 1 dB | 0.50 dB | slow, 30 fF | met |
 | Count of 20 ke pulses at a 1 ke threshold (project) | 0 errors | 0 | slow | met |
-| Leakage shot noise against the CR-RC value (project) | 0.9 to 1.1 | 0.914 | fast | met |
-| Peaking time at 1 ke (project) | 31.5 to 58.5 ns | 36.1 to 56.1 ns | fast, slow | met |
-| Baseline shift, 30 mismatch samples (project) | at most 10 mV | 1.66 mV | fast | met |
+| Leakage shot noise against the CR-RC value (project) | 0.9 to 1.1 | 0.913 | fast | met |
+| Peaking time at 1 ke (project) | 31.5 to 58.5 ns | 36.4 to 56.2 ns | fast, slow | met |
+| Baseline shift, 30 mismatch samples (project) | at most 10 mV | 2.04 mV | fast | met |
 | Discriminator trip point, 5 samples (project) | within 10 mV | 3.99 mV | fast | met |
 | Discriminator decisions at 2 mV, 5 samples (project) | 0 errors | 0 | slow_cold, fast | met |
-| Threshold seen by a hit, 30 mismatch samples (project) | within 500 e | -598 e | slow, sample 4 | **missed, pending** |
-| Return current IK from the model bench (project) | 3.2 to 4.8 nA | 4.22 nA | typical | met |
-| ENC stretch goal | at most 130 e | 127.5 e | slow | met (stretch) |
-| Return to baseline after 20 ke, stretch goal | at most 1 us | 1.69 us | fast | missed (stretch) |
+| Threshold seen by a hit, 30 mismatch samples (project) | within 500 e | 235 e | slow_cold | met |
+| Return current IK from the model bench (project) | 3.2 to 4.8 nA | 4.21 nA | typical | met |
+| ENC stretch goal | at most 130 e | 127.3 e | slow | met (stretch) |
+| Return to baseline after 20 ke, stretch goal | at most 1 us | 1.77 us | fast | missed (stretch) |
 
-The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 70 C, res and cap high), fast (ff, 1.98 V, 0 C, res and cap low) and slow_cold (ss, 1.62 V, 0 C, res and cap high). The baseline rows run each corner at 70 C. The four planted faults are listed in the two configurations. The threshold row was met at 482 e in the previous run, whose mismatch draws differed because the core gained CT. The spread is about 200 e, so 30 samples reach 500 e, and the fix (a larger shaper input pair and mirror) has not been tried yet. The injected-charge deviation rose from 0.19% to 1.13% at slow_cold when the injection bench went from 2 to 1.5 us a code to save CPU time, which suggests that the return ramp of one mismatch sample does not end within 1.5 us there. The row is met, but that bench should go back to 2 us a code.
+The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 70 C, res and cap high), fast (ff, 1.98 V, 0 C, res and cap low) and slow_cold (ss, 1.62 V, 0 C, res and cap high). The baseline rows run each corner at 70 C. Five faults are planted in the two configurations, and four are caught. The threshold row read -598 e at slow in the run before, because the shaper amplifier's input offset (4.7 mV sigma at slow) reached SHOUT at unity DC gain. Larger devices in that amplifier cost its loop bandwidth at slow (`doc/failures.md` records the attempts), so the shaper now holds a slow baseline holder that sets the fast amplifier's reference, and the row reads -196 to 235 e over its 120 samples. With the holder, VBL's filter decoupled to VDD (the planted fault bias_vbl_filter_to_vdd) leaves 30.2 dB of supply rejection at slow, inside the 30 dB row, so that fault is listed as not caught. The holder has a planted fault of its own, which is caught. The injection bench is back at 2 us a code, and its worst deviation is 0.19%.
 
 ### Peaking time
 
@@ -63,10 +63,10 @@ From the same run, the noise bench (1 ke) and the recovery bench (20 ke), measur
 
 | Corner | 1 ke | 20 ke |
 |---|---|---|
-| typical | 45.0 ns | 45.1 ns |
-| slow | 56.1 ns | 56.1 ns |
-| fast | 36.1 ns | 30.1 ns |
-| slow_cold | 53.1 ns | 54.1 ns |
+| typical | 45.2 ns | 44.1 ns |
+| slow | 56.2 ns | 57.1 ns |
+| fast | 36.4 ns | 31.1 ns |
+| slow_cold | 53.4 ns | 54.1 ns |
 
 The spread follows the res and cap corners, which move both time constants together. At fast the 20 ke pulse peaks early because the shaper's output stage slews on its rising edge and the peak flattens.
 
@@ -144,27 +144,27 @@ The project needs these on the machine, as the image provides them:
 
 ## CPU time
 
-Each ngspice run is single-threaded. The whole `.ci/run` of commit 85926d5 took 37.5 minutes of wall time on 8 cores (2247 s), which is over the 30 minutes that CI aims at. The runs add up to about 15,700 s, so even a perfect packing on 8 cores would take about 33 minutes. The four model benches are dispatched last, in the order of the locked rows, about 13 minutes into the run, and each lasts about 17 minutes, because the bisection on transistors takes six steps of the whole channel. The times below are the spans of single runs in that CI run, with up to eight runs sharing the cores.
+Each ngspice run is single-threaded. The whole `.ci/run` of commit 8c6c507 took 24.6 minutes of wall time on 8 cores (1475 s), of which `signoff run signoff/channel.toml` spent 1322 s on its benches and 139 s on the planted faults. Its runs add up to about 9,600 s. The co-simulated decks set ngspice's xtrtol to 7, because any XSPICE device otherwise lowers trtol from 7 to 1 for the whole circuit, and they use the KLU solver. That more than halved their time against the run of commit 85926d5, which took 37.5 minutes. The times below are the spans of single runs in the run of 8c6c507, with up to eight runs sharing the cores.
 
 | Bench | Simulated | Time per run |
 |---|---|---|
-| channel, whole channel with the sequencer at 100 MHz | 17.6 us | about 1,070 s |
-| model, block runs beside the bisection on transistors (about 20 us of the whole channel) | | about 1,030 s, of which 920 to 1,000 s is the bisection |
-| count_high, whole channel with the sequencer | 7.3 us | 387 s |
-| compensation, with its DC sweeps of node C | 150 us | 320 s |
-| linearity | 20 us | 218 s |
-| power, whole channel with the sequencer | 2 us | 206 s |
-| startup, CLK static | 1.5 ms | 204 s |
-| model_parameters, block runs only | | 141 s |
-| flow, the sequencer through OpenROAD, two threads | | 136 s |
-| injection, one mismatch sample | 96 us | 68 s |
-| sequencer testbench in Icarus | | 17 s |
-| discriminator, one level and sample | clocked ramps | 10 s |
-| baseline, one sample | DC | 6 s |
-| threshold, one sample | DC and 120 ns | 5 s |
+| model, block runs beside the bisection on transistors (about 20 us of the whole channel) | | 479 to 499 s, of which 402 to 419 CPU s is the bisection |
+| channel, whole channel with the sequencer at 100 MHz | 17.6 us | 379 to 395 s |
+| compensation, with its DC sweeps of node C | 150 us | 187 to 524 s |
+| startup, CLK static | 1.5 ms | 165 to 262 s |
+| count_high, whole channel with the sequencer | 7.3 us | 232 s |
+| flow, the sequencer through OpenROAD, two threads | | 195 s |
+| linearity | 20 us | 137 to 159 s |
+| model_parameters, block runs only | | 136 s |
+| injection, one mismatch sample | 128 us | 50 to 65 s |
+| power, whole channel with the sequencer | 2 us | 53 s |
+| sequencer testbench in Icarus | | 26 s |
+| discriminator, one level and sample | clocked ramps | 8 to 11 s |
+| baseline, one sample | DC | 2 to 12 s |
+| threshold, one sample | DC and 120 ns | 3 to 7 s |
 | reset test in Icarus | | under 1 s |
 
-`make cpu-slice` timed the first 2 us of the channel bench at the slow corner at 108 CPU seconds (`runs/cpu_slice/result.txt`). `make crossings` took 2510 CPU seconds over its four corners (`runs/crossings/result.txt`).
+`make cpu-slice` timed the first 2 us of the channel bench at the slow corner at 108 CPU seconds (`runs/cpu_slice/result.txt`, before xtrtol and KLU). `make crossings` took about 2,300 CPU seconds over its four corners (`runs/crossings/result.txt`, commit 93c3920, with KLU for every deck).
 
 ## Layout of the repository
 

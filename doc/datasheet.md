@@ -82,38 +82,38 @@ In acquisition mode START is low, the sequencer's clock is stopped by its gate, 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make check`) on a clean clone of commit 85926d5, with an empty HOME, signoff 1.6c (`spec/values.csv` of `signoff/channel.toml`). The charge amplifier and the Krummenacher network are the extracted core in every deck that holds them, and the shaper, discriminator, injection DAC and bias block are schematics with junction areas and estimated wire loads. signoff labels every row of this kind of configuration "on the schematic", while its notes of the same run list the frontend as extracted, so the last column names what was simulated. Mismatch rows give the range over their samples. Power is specified at typical only, and the project's rows sit at the corners their reasons give.
+Every figure below comes from one run of `.ci/run` (`make check`) on a clean clone of commit 8c6c507, with an empty HOME, signoff 1.6c (`spec/values.csv` of `signoff/channel.toml`). The charge amplifier and the Krummenacher network are the extracted core in every deck that holds them, and the shaper, discriminator, injection DAC and bias block are schematics with junction areas and estimated wire loads. signoff labels every row of this kind of configuration "on the schematic", while its notes of the same run list the frontend as extracted, so the last column names what was simulated. Mismatch rows give the range over their samples. Power is specified at typical only, and the project's rows sit at the corners their reasons give.
 
 | Row | Limit | typical | slow | fast | slow_cold | Netlist of the core |
 |---|---|---|---|---|---|---|
-| ENC at 30 fF, 1 nA, with shot noise (estimate) | at most 200 e | 112.6 e | 127.5 e | 102.1 e | 113.9 e | extracted |
-| Gain at the shaper peak | 20 to 35 mV/ke | 25.8 mV/ke | 22.28 mV/ke | 30.57 mV/ke | 22.29 mV/ke | extracted |
-| Peak nonlinearity, 1 to 20 ke | at most 3% | 0.07213 % | 0.09718 % | 1.332 % | 0.1092 % | extracted |
-| Baseline shift, 0 to 5 nA at 70 C | at most 10 mV | 1.226 mV | 1.164 mV | 0.7095 mV | 1.164 mV | extracted |
-| Supply rejection at 1 MHz | at least 30 dB | 43.7 dB | 42.25 dB | 45.07 dB | 42.62 dB | extracted |
-| Injected charge, deviation from its line, 5 mismatch samples | at most 2% of full scale | 0.06271 to 0.08078 % | 0.06309 to 0.5853 % | 0.0506 to 0.1062 % | 0.1401 to 1.125 % | not in the deck (DAC or comparator alone) |
-| Smallest DAC step, 5 mismatch samples | at least 1 e | 461.6 to 473.2 e | 545 to 595.6 e | 353.6 to 362.3 e | 480.8 to 589.9 e | not in the deck (DAC or comparator alone) |
-| Charge at code 63, 5 mismatch samples | at least 20,000 e | 30,437 to 30,644 e | 37,883 to 38,373 e | 23,935 to 24,128 e | 37,568 to 38,358 e | not in the deck (DAC or comparator alone) |
-| Acquisition power | at most 60 uW | 57.47 uW |  |  |  | extracted |
+| ENC at 30 fF, 1 nA, with shot noise (estimate) | at most 200 e | 112.3 e | 127.3 e | 101.9 e | 113.6 e | extracted |
+| Gain at the shaper peak | 20 to 35 mV/ke | 25.81 mV/ke | 22.3 mV/ke | 31.07 mV/ke | 22.31 mV/ke | extracted |
+| Peak nonlinearity, 1 to 20 ke | at most 3% | 0.05708 % | 0.1016 % | 1.949 % | 0.1155 % | extracted |
+| Baseline shift, 0 to 5 nA at 70 C | at most 10 mV | 1.249 mV | 1.164 mV | 0.7371 mV | 1.164 mV | extracted |
+| Supply rejection at 1 MHz | at least 30 dB | 44.29 dB | 42.97 dB | 45.24 dB | 43 dB | extracted |
+| Injected charge, deviation from its line, 5 mismatch samples | at most 2% of full scale | 0.03877 to 0.07885 % | 0.06304 to 0.09115 % | 0.05226 to 0.1075 % | 0.1273 to 0.1938 % | not in the deck (DAC or comparator alone) |
+| Smallest DAC step, 5 mismatch samples | at least 1 e | 454.5 to 471.9 e | 590.3 to 594.9 e | 351 to 363.2 e | 576.8 to 590.1 e | not in the deck (DAC or comparator alone) |
+| Charge at code 63, 5 mismatch samples | at least 20,000 e | 30,432 to 30,654 e | 38,136 to 38,386 e | 23,948 to 24,124 e | 38,116 to 38,360 e | not in the deck (DAC or comparator alone) |
+| Acquisition power | at most 60 uW | 57.49 uW |  |  |  | extracted |
 | Whole channel with its sequencer, wrong or missing hits | 0 | 0 | 0 | 0 | 0 | extracted |
-| Charge amplifier peaking, Cdet 0 and 30 fF | at most 1 dB | 0.4374 to 0.6186 dB | 0.471 to 0.6678 dB | 0.3691 to 0.5296 dB | 0.4116 to 0.5818 dB | extracted |
-| Shaper amplifier peaking | at most 1 dB | 0.01335 dB | 0.4294 dB | 0.1446 dB | 0.1364 dB | extracted |
-| Compensation current overshoot, 1 to 3 nA step | at most 10% | 0.008015 % | 0.05368 % | 0.001015 % | 0.0176 % | extracted |
-| Start-up from a supply ramp | at most 1000 us | 364.9 us | 444.2 us | 313.6 us | 380.3 us | extracted |
-| Model against transistors, shaper peak at 10 ke | at most 5% | 0.8192 % | 0.8863 % | 0.7314 % | 1.33 % | extracted |
+| Charge amplifier peaking, Cdet 0 and 30 fF | at most 1 dB | 0.4383 to 0.6197 dB | 0.4711 to 0.6679 dB | 0.3713 to 0.5322 dB | 0.4119 to 0.5821 dB | extracted |
+| Shaper amplifier peaking | at most 1 dB | 0.0201 dB | 0.4813 dB | 0.1291 dB | 0.1438 dB | extracted |
+| Compensation current overshoot, 1 to 3 nA step | at most 10% | 0.008325 % | 0.0532 % | 0.001022 % | 0.01558 % | extracted |
+| Start-up from a supply ramp | at most 1000 us | 365.1 us | 445.4 us | 313.7 us | 396.8 us | extracted |
+| Model against transistors, shaper peak at 10 ke | at most 5% | 0.8276 % | 0.8583 % | 0.7365 % | 1.307 % | extracted |
 | Bisection on transistors against the model's code | at most 1 code | 0 codes | 0 codes | 0 codes | 0 codes | extracted |
 | Count of 20 ke pulses at a 1 ke threshold (project) | 0 errors |  | 0 |  |  | extracted |
-| Leakage shot noise over its CR-RC value (project) | 0.9 to 1.1 | 0.9216 | 0.923 | 0.914 | 0.9289 | extracted |
-| Peaking time at 1 ke (project) | 31.5 to 58.5 ns | 44.95 ns | 56.15 ns | 36.15 ns | 53.15 ns | extracted |
-| Baseline shift, 30 mismatch samples (project) | at most 10 mV | 1.121 to 1.429 mV | 1.059 to 1.361 mV | 0.6193 to 1.657 mV | 1.059 to 1.361 mV | extracted |
+| Leakage shot noise over its CR-RC value (project) | 0.9 to 1.1 | 0.921 | 0.9244 | 0.9132 | 0.9283 | extracted |
+| Peaking time at 1 ke (project) | 31.5 to 58.5 ns | 45.15 ns | 56.15 ns | 36.35 ns | 53.35 ns | extracted |
+| Baseline shift, 30 mismatch samples (project) | at most 10 mV | 1.112 to 1.429 mV | 1.056 to 1.361 mV | 0.5471 to 2.035 mV | 1.056 to 1.361 mV | extracted |
 | Discriminator trip point, three levels, 5 samples (project) | within 10 mV |  |  | -2.024 to 3.988 mV | -1.729 to 2.322 mV | not in the deck (DAC or comparator alone) |
 | Discriminator decisions at 2 mV, 5 samples (project) | 0 errors |  |  | 0 | 0 | not in the deck (DAC or comparator alone) |
-| Threshold seen by a hit, 30 mismatch samples (project) | within 500 e | -488 to 385.7 e | -598.4 to 417.9 e | -377.7 to 390.6 e | -587.7 to 427.3 e | extracted |
-| Return current IK from the model bench (project) | 3.2 to 4.8 nA | 4.22 nA |  |  |  | extracted |
-| ENC, stretch | at most 130 e | 112.6 e | 127.5 e | 102.1 e | 113.9 e | extracted |
-| Return to baseline after 20 ke, stretch | at most 1 us | 1.224 us | 1.46 us | 1.693 us | 1.43 us | extracted |
+| Threshold seen by a hit, 30 mismatch samples (project) | within 500 e | -144.1 to 200.4 e | -196 to 206.3 e | -107.9 to 191 e | -169.4 to 235 e | extracted |
+| Return current IK from the model bench (project) | 3.2 to 4.8 nA | 4.205 nA |  |  |  | extracted |
+| ENC, stretch | at most 130 e | 112.3 e | 127.3 e | 101.9 e | 113.6 e | extracted |
+| Return to baseline after 20 ke, stretch | at most 1 us | 1.244 us | 1.488 us | 1.771 us | 1.457 us | extracted |
 
-The routed sequencer (`flow/run.sh` in the same run) has 4.12 ns of setup slack at the slow Liberty corner and 0.20 ns of hold slack at the fast one, both with a 5% derate, and no routing DRC or antenna violation. The sequencer testbench reports 0 failures and the reset test 0 unknown or wrong outputs. The four planted faults (a short IK stack in the bias block, the VBL filter returned to VDD, the Krummenacher pair's well drawn on VDD, and NOHIT taken from the last code tried) are each caught by their rows in that run.
+The routed sequencer (`flow/run.sh` in the same run) has 4.12 ns of setup slack at the slow Liberty corner and 0.20 ns of hold slack at the fast one, both with a 5% derate, and no routing DRC or antenna violation. The sequencer testbench reports 0 failures and the reset test 0 unknown or wrong outputs. Five faults are planted. A short IK stack in the bias block, the baseline holder's input pair with its gates swapped, the Krummenacher pair's well drawn on VDD, and NOHIT taken from the last code tried are each caught by their rows in that run. The fifth, VBL's filter returned to VDD, leaves 30.2 dB of supply rejection at slow since the shaper holds its own reference, and is listed as not caught.
 
 
 ## Power
@@ -185,11 +185,12 @@ A step lasts 330 clock cycles in both modes. INJ rises at cycle 100 of a step, t
 
 ## Limits and open items
 
-- `signoff/pending` holds one row. The project's threshold_offset row (threshold seen by a hit, 30 mismatch samples, within 500 e) reads -598 e at slow and -588 e at slow_cold. The shaper's input offset reaches SHOUT at unity DC gain and the preamplifier adds its own, and the spread of about 200 e lets 30 samples reach 500 e. The fix (a larger shaper input pair and mirror) has not been tried yet. The latch's own offset (1.7 mV sigma at typical) is outside that row as well.
-- The stretch row for the return after 20 ke (1 us) is missed at every corner, at 1.2 to 1.7 us. The stretch row for ENC (130 e) is met, with 2.5 e to spare at slow.
+- `signoff/pending` holds one item, the planted fault bias_vbl_filter_to_vdd. With the baseline holder, VBL's ripple reaches SHOUT only through the holder's 25 kHz loop and through OUT, so VBL decoupled to VDD leaves 30.2 dB of supply rejection at slow (31.0 dB at slow_cold, 31.3 dB at typical, 32.4 dB at fast), inside the 30 dB row. The fault stays planted and listed.
+- The threshold seen by a hit reads -196 to 235 e over 30 mismatch samples at each corner, from the preamplifier's offset (2 to 3 mV sigma) and the holder's own (about 1 mV). The latch's own offset (1.7 mV sigma at typical) is outside that row.
+- The stretch row for the return after 20 ke (1 us) is missed at every corner, at 1.24 to 1.77 us. The stretch row for ENC (130 e) is met, with 2.7 e to spare at slow.
 - ENC is an estimate from `.noise`. ngspice has no periodic noise analysis, so the clocked comparator's noise is not in it, and the model's noise is one normal draw per pulse sized from that ENC.
 - The model's charge gain, rise and comparator offset are effective values that make the model's pulse match the channel as the shaper and the comparator see it. They are not the raw readings at OUT (11.7 uV/e at typical) or the comparator's static trip point (about 0.4 mV).
 - Kickback from the comparator moves SHOUT by 3 to 4.5 mV within 4 ns of each clock edge in the strobe window, more than the 1 mV aimed for in the plan. It is part of the 13.5 to 16.5 mV of overdrive that the model bench measures with shaped pulses, and the bisection on transistors agrees with the model to the code at every corner.
-- The injection bench runs at 1.5 us a code, and its worst deviation from the fitted line rose from 0.19% (at 2 us a code) to 1.13% at slow_cold, sample 5, which points to a return ramp that does not end within the period in that sample. The row is met, and the bench should go back to 2 us a code.
+- The baseline holder makes large pulses peak slightly higher: 627 mV at 20 ke at fast against 615 mV before, which moved the peak nonlinearity at fast from 1.33% to 1.95% and at the ss and res-cap-low crossing from 2.43% to 2.66%.
 - At slow the DAC reaches 38 ke at code 63, so one code is about 600 e there against 485 e at typical. The absolute scale is calibrated on the tester.
 - Synthesis gives 55 flip-flops for the sequencer, against about 45 in the plan, so the plan's estimate of about 200 uW for its running clock grows in proportion. The clock is gated outside a sequence.
