@@ -72,7 +72,7 @@ The spread follows the res and cap corners, which move both time constants toget
 
 ### Noise budget
 
-`make noise-budget` (`runs/noise_budget/result.txt`) lists the integrated output noise by device, on the schematics, where the devices keep their names. ENC there is 106.1 e at typical and 120.9 e at slow, against 112.4 e and 127.3 e with the extracted core (`make enc-cdet`, 30 fF). The baseline holder does not appear among the devices listed.
+`make noise-budget` (`runs/noise_budget/result.txt`, commit 93c3920) lists the integrated output noise by device, on the schematics, where the devices keep their names. ENC there is 106.1 e at typical and 120.9 e at slow, against 112.4 e and 127.3 e with the extracted core (`make enc-cdet` of the same commit, 30 fF). The baseline holder does not appear among the devices listed.
 
 | Device | Share at typical | Share at slow |
 |---|---|---|

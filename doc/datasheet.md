@@ -134,11 +134,11 @@ The routed sequencer leaks about 1.7 nW with its clock stopped (`flow/run.sh`, l
 
 ## Noise
 
-ENC is an estimate from ngspice's `.noise` through the shaper, with the leakage's shot noise as a resistor that gives 2qI. ngspice has no periodic noise analysis, and the comparator's clocked noise is not in it. `make enc-cdet` (`runs/enc_cdet/result.txt`) sweeps the detector capacitance on the extracted core. ENC moves only about 0.23 e/fF, because the series noise of the input device is small beside the parallel noise of the Krummenacher sink MKc and the shaper.
+ENC is an estimate from ngspice's `.noise` through the shaper, with the leakage's shot noise as a resistor that gives 2qI. ngspice has no periodic noise analysis, and the comparator's clocked noise is not in it. `make enc-cdet` (`runs/enc_cdet/result.txt`, commit 93c3920) sweeps the detector capacitance on the extracted core. ENC moves only about 0.23 e/fF, because the series noise of the input device is small beside the parallel noise of the Krummenacher sink MKc and the shaper.
 
 ![ENC against detector capacitance](plots/enc_cdet.png)
 
-`make noise-budget` (`runs/noise_budget/result.txt`) lists the output noise by device on the schematics, where the devices keep their names.
+`make noise-budget` (`runs/noise_budget/result.txt`, commit 93c3920) lists the output noise by device on the schematics, where the devices keep their names.
 
 ![Noise budget by device](plots/noise_budget.png)
 
