@@ -87,7 +87,7 @@ Each note gives what failed, why, and what was changed. They are in the order th
   - degeneration raised from 64 k to 128 k or 160 k: 1.4 and 2.2 dB, with the baseline 2.6 and 4.5 mV low on average.
   A standard-Vt input pair (5.9 mV um) gave 4.1 mV over 30 samples and needs about 0.47 V more above VBL, which by the operating point at slow would leave the tail source about 0.2 V at 1.62 V, and less when cold. A preamplifier pair of twice the area gave 2.0 mV in place of 2.8 mV, but 0.87 dB of shaper peaking at slow and 219 e sigma in all. The shaper now holds a baseline holder: a slow transconductor compares SHOUT, low-passed at about 3 us, with VBL, and sets the fast amplifier's reference VR on a 2 pF capacitor, so the fast amplifier's offset no longer reaches the threshold. Its own pair and mirror are large, since nothing fast passes them. The offset over 30 samples now reads -196 to 206 e at slow and at most 235 e at slow_cold, with shaper peaking at slow 0.48 dB (0.43 dB before) and ENC unchanged.
 - **First baseline holder through VG.** The first holder fed its correction into the virtual ground VG through a 4 Mohm resistor. The resistor's substrate capacitance on VG took shaper peaking at slow to 1.10 dB, and the threshold bench found a wrong operating point in some samples, with SHOUT hundreds of mV from VBL. The holder now drives VR, the fast amplifier's non-inverting reference, which is a gate on its own capacitor, so nothing is added at VG or SHOUT but the input resistor of the low-pass.
-- **No model for the holder's tail at L = 25 um.** ngspice found no model bin for a pfet_01v8 of W = 1, L = 25 um. The tail is W = 0.84, L = 20 um, the same W/L.
+- **No model for the holder's tail at L = 25 um.** ngspice found no model bin for a pfet_01v8 of W = 1, L = 25 um. The tail is W = 0.84, L = 20 um, nearly the same W/L.
 - **Injected-charge deviation of 1.13% at slow_cold.** The injection bench was shortened from 2 to 1.5 us a code to save CPU time, and the worst deviation over the five mismatch samples rose from 0.19% to 1.13% (slow_cold, sample 5), which points to a return ramp that does not end within 1.5 us in that sample. The time was found elsewhere (see CI time below), and the bench is back at 2 us a code.
 - **CI over 30 minutes.** The whole run took 37.5 min on 8 cores, and its runs added up to about 15,700 s. ngspice lowers its truncation tolerance trtol from 7 to 1 in any circuit with an XSPICE device, so the co-simulated decks (channel, the model's bisection, count_high, power) took about 1.6 times the time points of the same circuit at the default, 35,635 against 22,798 on a 5 us cut of the channel deck at typical. The channel configuration now sets xtrtol to 7, and the co-simulated decks choose the KLU solver. On that cut, run side by side, the deck took 224 s as it was, 160 s with xtrtol, 147 s with KLU and 122 s with both, and the whole channel deck at typical printed the same counts and the 10 ke crossing within 0.1 ns.
 - **Baseline holder left at a rail under KLU.** The first whole run with KLU took 22.7 min, but in four mismatch runs the operating point after a change of VTH or leakage failed source stepping, and ngspice's transient fallback left the holder's slow integrator at a rail in one of them (threshold -31,688 e at slow_cold, sample 6). The same deck found the right point with the default solver, or with a nodeset on the holder's nodes. The benches now start VR and VF near VBL. A whole run on the default solver with those nodesets had no transient fallback up to the point where it was stopped, at 29 min with three of its four model benches still running. A whole run with KLU for every deck and the nodesets still left one baseline sample at a rail (873 mV at typical, sample 18). KLU now stays in the co-simulated decks, where the time goes, and the DC decks use the default solver.
