@@ -7,10 +7,10 @@ CELLS := csa krummenacher shaper discriminator injection_dac bias frontend
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist layout rtl test signoff check channel r2-segments cpu-slice crossings noise-budget krummenacher-currents \
+.PHONY: all netlist layout rtl supply test signoff check channel r2-segments cpu-slice crossings noise-budget margins krummenacher-currents \
 	logic flow scurve pulses enc-cdet dac-codes power-blocks plots clean
 
-all: netlist layout rtl
+all: netlist layout rtl supply
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -60,15 +60,28 @@ logic:
 	sh tb/run_bench.sh reset
 
 # ROUTED SEQUENCER
+# Writes runs/flow/result.txt, whose count-mode power sizes the sequencer's current in the loaded-supply bench.
 flow:
-	flow/run.sh
+	@{ echo "Made by make flow: the sequencer through the stock OpenROAD flow, slack, violations and power."; \
+	  flow/run.sh; \
+	} > runs/flow/result.txt 2>&1; status=$$?; cat runs/flow/result.txt; exit $$status
+
+# SEQUENCER SWITCHING CURRENT
+# The two count-mode sequences of bench/supply_loaded.sp, from START to the clock stopping after START falls.
+SEQUENCE_WINDOWS := 0.507u:3.92u,4.207u:7.7u
+
+supply: build/supply/sequencer_load.spice
+
+build/supply/sequencer_load.spice: runs/flow/result.txt tools/supply_load.py
+	@mkdir -p build/supply
+	$(PYTHON) tools/supply_load.py $< --windows $(SEQUENCE_WINDOWS) --seed 1 --output $@
 
 # MEASUREMENT CODE
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # SIGN-OFF
-signoff: netlist layout rtl
+signoff: netlist layout rtl supply
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -80,7 +93,7 @@ check: test signoff
 	@cat signoff/pending
 
 # MAIN JOB
-channel: netlist layout rtl
+channel: netlist layout rtl supply
 	signoff sim signoff/channel.toml channel --corner typical
 
 # RECORDED RUNS
@@ -149,6 +162,17 @@ noise-budget: netlist rtl build/variants/noise_budget.sp
 	    cat build/signoff/noise_budget.sim.noise_budget/spec/noise_budget/$$corner/post.log; \
 	  done; \
 	} > runs/noise_budget/result.txt 2>&1; status=$$?; cat runs/noise_budget/result.txt; exit $$status
+
+# Saturation margins of the core and the shaper at slow and slow_cold, on the schematics.
+# Writes runs/margins/result.txt.
+margins: netlist rtl
+	@{ echo "Made by make margins: drain-source voltage over saturation voltage at the operating point, schematics."; \
+	  for corner in slow slow_cold; do \
+	    signoff sim runs/margins/margins.toml margins --corner $$corner --schematic --samples 0 \
+	      > build/margins.log 2>&1; cat build/margins.log; \
+	    grep -q "margin_mp5_mv=" build/margins.log || exit 1; \
+	  done; \
+	} > runs/margins/result.txt 2>&1; status=$$?; cat runs/margins/result.txt; exit $$status
 
 # Currents of MKa, MKb and MKc against leakage at 70 C, on the schematics. Writes runs/krummenacher_currents/result.txt.
 krummenacher-currents: netlist rtl

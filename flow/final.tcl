@@ -19,6 +19,16 @@ if {$corner eq "typical"} {
   report_power
   set total [lindex [sta::design_power [sta::cmd_scene]] 3]
   puts [format "power_idle_nw = %.4f" [expr {$total * 1e9}]]
+
+  # COUNT-MODE POWER
+  # The clock runs at 100 MHz through a whole test sequence. Only the step counter toggles on most edges,
+  # so the data nets are taken at 0.05 transitions a cycle, about two counter bits out of the design's nets.
+  source $::env(FINAL_SDC)
+  set_power_activity -global -activity 0.05 -duty 0.5
+  set_power_activity -input -activity 0.05 -duty 0.5
+  report_power
+  set total [lindex [sta::design_power [sta::cmd_scene]] 3]
+  puts [format "power_count_uw = %.4f" [expr {$total * 1e6}]]
   exit
 }
 

@@ -419,13 +419,14 @@ via2 $plate_x [expr {$cf_top + 60}]
 lappend stubs [list OUT $plate_x [list [expr {$cf_top + 60}]] none]
 
 # ROW A: INPUT DEVICE, PAIR, NMOS CASCODE
-# M1 and the pair have a dummy finger at each end, shorted to the strip beside it. The pair shares its
-# tail strip between MKa and MKb, and MKb's drain faces MKc so that IN stays short.
+# M1 and the pair have a dummy finger at each end, shorted to the strip beside it. The pair is drawn
+# common-centroid, MKa MKb MKb MKa, with TAIL on the strips that each MKa shares with an MKb and both MKb
+# fingers on one drain strip, so that IN has a single strip in the middle.
 set x [expr {$cx2 + $cf_x + [u 0.5]}]
 set y [row {
     {XM1 nfet_01v8 {w 5 l 0.5 nf 6 botc 1} {sd {VSS VSS X VSS X VSS VSS} g {tie IN IN IN IN tie} b VSS} 0.6}
     {XMKC nfet_01v8 {w 0.42 l 4} {sd {IN VSS} g C b VSS}}
-    {XPAIR pfet_01v8_lvt {w 0.42 l 1 nf 4} {sd {IN IN TAIL C C} g {tie VFB OUT tie} b TAIL}}
+    {XPAIR pfet_01v8_lvt {w 0.42 l 0.5 nf 6} {sd {C C TAIL IN TAIL C C} g {tie OUT VFB VFB OUT tie} b TAIL}}
     {XMP5 pfet_01v8_lvt {w 1.26 l 10} {sd {TAIL TAIL_SUPPLY} g VFB b TAIL_SUPPLY}}
     {XM2 nfet_01v8 {w 5 l 0.5 nf 2} {sd {X OUT X} g VCN b VSS}}
 } {VSS X VFB VCN C OUT TAIL_SUPPLY NBIAS VSS} $x $row_y {TAIL}]

@@ -30,10 +30,12 @@ def session(tmp_path, name, setup, hold):
     return write(tmp_path, name, text)
 
 
-def typical(tmp_path, antennas=0, power="1.7421"):
+def typical(tmp_path, antennas=0, power="1.7421", count_power="449.32"):
     text = "read 6_final.odb with 6_final.spef at typical (sky130_fd_sc_hd__tt_025C_1v80.lib)\n"
     text += f"[INFO ANT-0002] Found {antennas} net violations.\nantenna_violations = {antennas}\n"
     text += f"Total   0.00e+00   0.00e+00   1.74e-09   1.74e-09 100.0%\npower_idle_nw = {power}\n"
+    if count_power is not None:
+        text += f"power_count_uw = {count_power}\n"
     return write(tmp_path, "typical.log", text)
 
 
@@ -127,6 +129,7 @@ def test_report_in_both_orders(tmp_path, capsys):
     assert found["hold_slack_ns"] == pytest.approx(0.1677)
     assert found["violations"] == 3
     assert found["power_idle_nw"] == pytest.approx(1.742)
+    assert found["power_count_uw"] == pytest.approx(449.3)
 
     slow = session(tmp_path, "slow.log", "6.4676", "0.1677")
     fast = session(tmp_path, "fast.log", "3.6063", "0.6366")
@@ -167,6 +170,13 @@ def test_report_without_idle_power_fails(tmp_path):
     slow = session(tmp_path, "slow.log", "3.6", "0.6")
     fast = session(tmp_path, "fast.log", "6.4", "0.1")
     assert flow_report.main(arguments(tmp_path, slow, fast, typical(tmp_path, power="0.0"))) == 1
+
+
+def test_report_without_count_power_fails(tmp_path):
+    slow = session(tmp_path, "slow.log", "3.6", "0.6")
+    fast = session(tmp_path, "fast.log", "6.4", "0.1")
+    assert flow_report.main(arguments(tmp_path, slow, fast, typical(tmp_path, count_power=None))) == 1
+    assert flow_report.main(arguments(tmp_path, slow, fast, typical(tmp_path, count_power="-3.1"))) == 1
 
 
 def test_report_with_fractional_antenna_count_fails(tmp_path):

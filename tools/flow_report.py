@@ -114,7 +114,7 @@ def main(argv=None):
     parser.add_argument("--route-log", required=True, help="the detailed routing step's log")
     parser.add_argument("--slow", required=True, help="final session at the slow corner")
     parser.add_argument("--fast", required=True, help="final session at the fast corner")
-    parser.add_argument("--typical", required=True, help="final session for antennas and idle power")
+    parser.add_argument("--typical", required=True, help="final session for antennas and power")
     args = parser.parse_args(argv)
 
     try:
@@ -137,6 +137,9 @@ def main(argv=None):
         idle_power = take(typical, "power_idle_nw", args.typical)
         if idle_power <= 0:
             raise BadInput(f"{args.typical}: power_idle_nw = {idle_power:g} is not a power")
+        count_power = take(typical, "power_count_uw", args.typical)
+        if count_power <= 0:
+            raise BadInput(f"{args.typical}: power_count_uw = {count_power:g} is not a power")
     except BadInput as error:
         print(f"flow_report: {error}", file=sys.stderr)
         return 1
@@ -154,6 +157,7 @@ def main(argv=None):
     print(f"route_drc_violations = {route_violations}")
     print(f"antenna_violations = {antennas}")
     print(f"power_idle_nw = {idle_power:.4g}")
+    print(f"power_count_uw = {count_power:.4g}")
     print(f"setup_slack_ns = {setup_worst:.4f}")
     print(f"hold_slack_ns = {hold_worst:.4f}")
     print(f"violations = {route_violations + antennas}")

@@ -10,18 +10,18 @@ C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=VFB}
 C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=VSS}
 C {devices/ipin.sym} -300 200 0 0 {name=p6 lab=IBK}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MKA W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MKA W=0.84 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l1 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=TAIL}
-T {pair, own well on TAIL} 100 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MKB W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {pair, two short fingers each, ABBA in its own well on TAIL. Four times the W/L of one long finger lowers Vgs, so MP5 keeps 0.18 V above saturation at slow. The gate area and the well on TAIL stay as they were, because more of either peaks the return loop.} 100 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MKB W=0.84 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l5 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 sig_type=std_logic lab=VFB}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l7 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 sig_type=std_logic lab=TAIL}
-T {minimum drain on IN} 500 60 0 0 0.2 0.2 {}
+T {both fingers share one drain strip on IN} 500 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MKC W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l9 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l10 sig_type=std_logic lab=C}
