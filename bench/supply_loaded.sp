@@ -68,7 +68,6 @@ meas tran near_count1 find v(count1) at=7.6u
 let false_hits = (false_count gt 0.8) + 2 * (false_count1 gt 0.8) + 2 * (false_done lt 0.8)
 let near_misses = abs((near_count gt 0.8) + 2 * (near_count1 gt 0.8) - 1) + 2 * (near_done lt 0.8)
 print supply_droop_mv supply_ripple_mv baseline_move_mv baseline_shift_mv
-wrdata supply_loaded.dat v(shout) v(vdd_pixel)
 print false_hits near_misses
 .endc
 .end
