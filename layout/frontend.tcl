@@ -233,8 +233,9 @@ proc place {name kind params nets x y} {
     set gy [expr {([lindex $side 1] + [lindex $side 3]) / 2 + $oy}]
     stub [dict get $nets b] $gx [list $gy] h
 
+    set pmos [string match pfet* $kind]
     return [list [expr {$x + $bx2 - $bx1}] [expr {$y + $by2 - $by1}] \
-        [expr {[string match pfet* $kind] && [dict get $nets b] eq "VDD"}]]
+        [expr {$pmos && [dict get $nets b] eq "VDD"}] [expr {$pmos && [dict get $nets b] ne "VDD"}]]
 }
 
 # Places a row from x and y, hands its dropped stubs to the channel below, then books its own channel.
@@ -250,8 +251,8 @@ proc row {devices order x y {local {}}} {
         lassign $entry name kind params nets space
         set polarity [string range $kind 0 3]
         if {$split && $previous ne "" && $polarity ne [lindex $previous 0]} { set x [expr {$x + $wide_gap - $gap}] }
-        lassign [place $name $kind $params $nets $x $y] right device_top supply_well
-        lappend outlines [list $x $right $device_top $supply_well]
+        lassign [place $name $kind $params $nets $x $y] right device_top supply_well own_well
+        lappend outlines [list $x $right $device_top $supply_well $own_well]
 
         # The supply well closes the gap between two of its devices up to the channel's well.
         if {$split && $previous ne "" && [lindex $previous 3] && $supply_well} {
@@ -364,14 +365,16 @@ proc route {order bottom stubs heights outlines above} {
     if {$supply_reach eq ""} { return }
     set well_bottom [expr {$bottom - [u 0.4]}]
     set well_right [expr {[lindex $supply_reach end] + [u 1.0]}]
+    # A PMOS in a well of its own keeps the n-well spacing (nwell.2a) to the supply well.
     foreach outline $outlines {
-        lassign $outline ox1 ox2 otop supply_well
+        lassign $outline ox1 ox2 otop supply_well own_well
         if {$ox1 > $well_right} { continue }
+        set clear [expr {$own_well ? [u 1.4] : [u 0.4]}]
         if {$supply_well} {
             rect nwell $ox1 [expr {$otop - [u 0.3]}] $ox2 $well_bottom
             set well_right [expr {max($well_right, $ox2)}]
-        } elseif {$otop + [u 0.6] < $well_bottom} {
-            rect nwell $ox1 [expr {$otop + [u 0.4]}] $ox2 $well_bottom
+        } elseif {$otop + $clear + [u 0.2] < $well_bottom} {
+            rect nwell $ox1 [expr {$otop + $clear}] $ox2 $well_bottom
         }
     }
     set well_top [expr {[lindex $rails(VDD) end] + $pitch / 2}]
@@ -382,8 +385,9 @@ proc route {order bottom stubs heights outlines above} {
     set reach_right [expr {$ground_reach eq "" ? $well_right : [lindex $ground_reach 0] - [u 2.0]}]
     set row_bottom [expr {$bottom + [llength $order] * $pitch + [u 0.8]}]
     foreach outline $above {
-        lassign $outline ox1 ox2 otop supply_well
-        if {!$supply_well} { set reach_right [expr {min($reach_right, $ox1 - [u 0.6])}] }
+        lassign $outline ox1 ox2 otop supply_well own_well
+        set clear [expr {$own_well ? [u 1.4] : [u 0.6]}]
+        if {!$supply_well} { set reach_right [expr {min($reach_right, $ox1 - $clear)}] }
     }
     if {$reach_right > $well_x + [u 1.3]} {
         rect nwell $well_x $well_top $reach_right [expr {$row_bottom + [u 0.3]}]
@@ -445,7 +449,7 @@ set split 1
 
 # ROW B: PMOS LOAD AND CASCODE, IK SINK BESIDE THE TAIL UNITS
 set y [row {
-    {XM4 pfet_01v8_lvt {w 8 l 1 nf 2} {sd {Y OUT Y} g VCP b VDD}}
+    {XM4 pfet_01v8_lvt {w 3 l 0.75 nf 2} {sd {Y OUT Y} g VCP b Y}}
     {XM3 pfet_01v8_lvt {w 2 l 4 nf 2 m 5} {sd {VDD Y VDD} g VLOAD b VDD}}
     {XMP1 pfet_01v8 {w 1 l 8} {sd {VDD TAIL_SUPPLY} g PTAIL b VDD}}
     {XMP2 pfet_01v8 {w 1 l 8} {sd {VDD TAIL_SUPPLY} g PTAIL b VDD}}

@@ -21,12 +21,12 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l6 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l7 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {NMOS cascode} 500 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=M4 W=16 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=M4 W=6 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l9 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l10 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l11 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {PMOS cascode, long for ro} 900 60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l12 sig_type=std_logic lab=Y}
+T {PMOS cascode in its own well on Y. Small, because its gate overlap to VCP and its well on Y carry supply ripple onto OUT in the shaper band.} 900 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=M3 W=2 L=4 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l13 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l14 sig_type=std_logic lab=VLOAD}
