@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 220 -1300 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {gate decoupling to VDD} 230 -1260 0 0 0.2 0.2 {}
 T {INPUT STAGE} 0 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -800 0 0 {name=MPT W=2 L=2 mult=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -770 0 1 {name=l9 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 20 -770 0 1 {name=l9 sig_type=std_logic lab=TX}
 C {devices/lab_pin.sym} -20 -800 0 1 {name=l10 sig_type=std_logic lab=IBSH}
 C {devices/lab_pin.sym} 20 -830 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -800 0 1 {name=l12 sig_type=std_logic lab=VDD}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 880 -600 0 1 {name=l95 sig_type=std_logic lab=VSS}
 T {copy of RSA} 910 -560 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 1100 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -800 0 0 {name=MPL W=2 L=2 mult=10 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -770 0 1 {name=l29 sig_type=std_logic lab=SHOUT}
+C {devices/lab_pin.sym} 1120 -770 0 1 {name=l29 sig_type=std_logic lab=OX}
 C {devices/lab_pin.sym} 1080 -800 0 1 {name=l30 sig_type=std_logic lab=IBSH}
 C {devices/lab_pin.sym} 1120 -830 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 -800 0 1 {name=l32 sig_type=std_logic lab=VDD}
@@ -85,6 +85,38 @@ T {60 k, zero resistor} 1310 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -700 0 0 {name=CC model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -730 0 1 {name=l40 sig_type=std_logic lab=ZC}
 C {devices/lab_pin.sym} 1400 -670 0 1 {name=l41 sig_type=std_logic lab=SHOUT}
+T {OUTPUT STAGE SUPPLY ISOLATION} 0 -1900 0 0 0.3 0.3 {}
+T {The pull-up and the tail reach SHOUT and TAIL through cascodes whose sources are held to VSS, so supply ripple on their gates and drain wells goes into MOCX and MOCT.} 0 -1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1800 0 0 {name=MOC W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -1770 0 1 {name=l228 sig_type=std_logic lab=SHOUT}
+C {devices/lab_pin.sym} -20 -1800 0 1 {name=l229 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 20 -1830 0 1 {name=l230 sig_type=std_logic lab=OX}
+C {devices/lab_pin.sym} 20 -1800 0 1 {name=l231 sig_type=std_logic lab=OX}
+T {Cascode of MPL in its own well. lvt, so that OX sits near 1 V with the gate on VBL.} 30 -1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -1800 0 0 {name=MOT W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 -1770 0 1 {name=l232 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 180 -1800 0 1 {name=l233 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 220 -1830 0 1 {name=l234 sig_type=std_logic lab=TX}
+C {devices/lab_pin.sym} 220 -1800 0 1 {name=l235 sig_type=std_logic lab=TX}
+T {Cascode of MPT in its own well, narrow so that TX sits 0.2 V above TAIL.} 230 -1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -1800 0 0 {name=MOCX W=15 L=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -1830 0 1 {name=l236 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 -1800 0 1 {name=l237 sig_type=std_logic lab=OX}
+C {devices/lab_pin.sym} 420 -1770 0 1 {name=l238 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 -1800 0 1 {name=l239 sig_type=std_logic lab=VSS}
+T {1.9 pF, sets a 4 MHz corner with MOC} 430 -1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -1800 0 0 {name=MOCT W=19 L=19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -1830 0 1 {name=l240 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 580 -1800 0 1 {name=l241 sig_type=std_logic lab=TX}
+C {devices/lab_pin.sym} 620 -1770 0 1 {name=l242 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 -1800 0 1 {name=l243 sig_type=std_logic lab=VSS}
+T {3 pF, sets a 2 MHz corner with MOT} 630 -1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -1800 0 0 {name=MOCB W=15 L=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -1770 0 1 {name=l244 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 780 -1800 0 1 {name=l245 sig_type=std_logic lab=IBSH}
+C {devices/lab_pin.sym} 820 -1830 0 1 {name=l246 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 -1800 0 1 {name=l247 sig_type=std_logic lab=VDD}
+T {IBSH decoupling to VDD, against the bias line capacitance to VSS} 830 -1760 0 0 0.2 0.2 {}
 T {Miller, 20 fF} 1410 -660 0 0 0.2 0.2 {}
 T {SHAPING NETWORK} 0 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -200 0 0 {name=R1A L=126 model=res_high_po_0p35 spiceprefix=X mult=1}
