@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all netlist layout rtl test signoff check channel r2-segments cpu-slice crossings noise-budget krummenacher-currents \
-	logic flow scurve pulses enc-cdet dac-codes power-blocks plots clean
+	logic flow scurve pulses enc-cdet dac-codes power-blocks psrr-band plots clean
 
 all: netlist layout rtl
 
@@ -251,6 +251,20 @@ power-blocks: netlist layout rtl build/variants/cosim_metered.spice
 	  signoff sim runs/power_blocks/power_blocks.toml power_blocks --corner typical --samples 0 --out build/power_blocks; \
 	} > runs/power_blocks/result.txt 2>&1; status=$$?; cat runs/power_blocks/result.txt; \
 	grep -q "logic_uw=" runs/power_blocks/result.txt && exit $$status
+
+# Supply rejection of SHOUT, VBL and VFB from 1 kHz to 100 MHz at typical and slow, nominal devices.
+# Writes runs/psrr_band/result.txt.
+psrr-band: netlist layout rtl
+	@rm -rf build/psrr_band && mkdir -p build/psrr_band
+	@{ echo "Made by make psrr-band: the supply rejection bench, extracted core, no mismatch; gains in dB from VDD."; \
+	  for corner in typical slow; do \
+	    signoff sim signoff/channel.toml psrr --corner $$corner --samples 0 --out build/psrr_band/$$corner \
+	      > build/psrr_band/$$corner.log 2>&1; cat build/psrr_band/$$corner.log; \
+	    data=build/psrr_band/$$corner/spec/psrr/$$corner/psrr.dat; test -s $$data || exit 1; \
+	    echo "== supply sweep, $$corner"; echo "frequency_hz shout_db vbl_db vfb_db"; \
+	    awk 'NF != 6 || $$1 != $$3 || $$1 != $$5 { exit 1 } { print $$1, $$2, $$4, $$6 }' $$data || exit 1; \
+	  done; \
+	} > runs/psrr_band/result.txt 2>&1; status=$$?; cat runs/psrr_band/result.txt; exit $$status
 
 # Datasheet curves from the recorded runs above, the S-curves and the noise budget. make pulses runs first,
 # because its waveforms are not kept in the repository.

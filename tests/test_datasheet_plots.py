@@ -113,3 +113,48 @@ def test_budget_shares_by_corner():
 def test_budget_shares_empty_corner_fails():
     with pytest.raises(plots.BadInput):
         plots.budget_shares("noise_budget typical: enc_e=105\n")
+
+
+# SUPPLY SWEEPS
+
+SWEEP = """\
+psrr typical: psrr_db=48.1, psrr_worst_db=24.8
+== supply sweep, typical
+frequency_hz shout_db vbl_db vfb_db
+1000 -46.2 -46.1 -41.1
+1e6 -48.1 -80.5 -66.0
+1e8 -25.0 -120.0 -101.0
+== supply sweep, slow
+frequency_hz shout_db vbl_db vfb_db
+1000 -45.9 -45.3 -40.2
+1e8 -26.2 -118.0 -99.0
+Not a sign-off.
+"""
+
+
+def test_supply_sweeps_reads_each_corner_in_column_order():
+    sweeps = plots.supply_sweeps(SWEEP)
+    assert list(sweeps) == ["typical", "slow"]
+    assert sweeps["typical"][1] == (1e6, -48.1, -80.5, -66.0)
+    assert len(sweeps["typical"]) == 3
+    assert sweeps["slow"][-1] == (1e8, -26.2, -118.0, -99.0)
+
+
+def test_supply_sweeps_missing_fails():
+    with pytest.raises(plots.BadInput):
+        plots.supply_sweeps("psrr typical: psrr_db=48.1\n")
+
+
+def test_supply_sweeps_garbled_point_fails():
+    with pytest.raises(plots.BadInput):
+        plots.supply_sweeps(SWEEP.replace("-80.5", "-8O.5"))
+
+
+def test_supply_sweeps_falling_frequency_fails():
+    with pytest.raises(plots.BadInput):
+        plots.supply_sweeps(SWEEP.replace("1e6 -48.1", "1e2 -48.1"))
+
+
+def test_supply_sweeps_empty_block_fails():
+    with pytest.raises(plots.BadInput):
+        plots.supply_sweeps("== supply sweep, fast\nfrequency_hz shout_db vbl_db vfb_db\n")

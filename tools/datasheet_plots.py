@@ -108,6 +108,37 @@ def budget_shares(text):
     return shares
 
 
+def supply_sweeps(text):
+    """Blocks headed '== supply sweep, CORNER', a column header, then frequency and three gains in dB."""
+    sweeps = {}
+    corner = None
+    for number, line in enumerate(text.splitlines(), 1):
+        match = re.match(r"^== supply sweep, (\w+)$", line)
+        if match:
+            corner = match.group(1)
+            sweeps[corner] = []
+            continue
+        if corner is None:
+            continue
+        fields = line.split()
+        if fields == ["frequency_hz", "shout_db", "vbl_db", "vfb_db"]:
+            continue
+        if len(fields) != 4:
+            corner = None
+            continue
+        try:
+            sweeps[corner].append(tuple(float(field) for field in fields))
+        except ValueError:
+            raise BadInput(f"line {number}: not a sweep point: {line!r}") from None
+    if not sweeps:
+        raise BadInput("no supply sweep")
+    for name, rows in sweeps.items():
+        frequencies = [row[0] for row in rows]
+        if len(rows) < 2 or any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+            raise BadInput(f"supply sweep of {name} is too short or not in rising frequency")
+    return sweeps
+
+
 # PLOTS
 def stamp(figure, source):
     figure.text(0.01, 0.005, STAMP.format(source), fontsize=6, color="0.4")
@@ -225,11 +256,41 @@ def plot_scurve(plt, runs_folder, out):
     figure.savefig(out / "scurve.png", dpi=80)
 
 
+def plot_psrr(plt, runs_folder, out):
+    sweeps = supply_sweeps((runs_folder / "psrr_band" / "result.txt").read_text())
+    figure, axes = plt.subplots(1, len(sweeps), figsize=(4 * len(sweeps), 3.5), sharey=True, squeeze=False)
+    for axis, (corner, rows) in zip(axes[0], sweeps.items()):
+        hz, shout, vbl, vfb = zip(*rows)
+        for trace, label in ((shout, "SHOUT"), (vbl, "VBL"), (vfb, "VFB")):
+            axis.semilogx(hz, [-gain for gain in trace], label=label, linewidth=1)
+        axis.axhline(30, color="k", linestyle="--", linewidth=0.8, label="limit, SHOUT")
+        axis.set_xlabel("ripple frequency (Hz)")
+        axis.set_title(corner, fontsize=9)
+        axis.grid(alpha=0.3, which="both")
+    axes[0][0].set_ylabel("supply rejection (dB)")
+    axes[0][0].legend(fontsize=7)
+    figure.suptitle("Supply rejection, extracted core (make psrr-band)", fontsize=10)
+    stamp(figure, "runs/psrr_band/result.txt")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out / "psrr_band.png", dpi=80)
+
+
+PLOTS = {
+    "shaper_pulses": plot_pulses,
+    "enc_cdet": plot_enc,
+    "noise_budget": plot_budget,
+    "dac_codes": plot_dac,
+    "scurve": plot_scurve,
+    "psrr_band": plot_psrr,
+}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default="build", help="folder holding the waveforms of make pulses")
     parser.add_argument("--runs", default="runs", help="folder of the recorded runs")
     parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--only", nargs="+", choices=sorted(PLOTS), help="draw these curves alone")
     arguments = parser.parse_args(argv)
 
     import matplotlib
@@ -240,11 +301,8 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     runs_folder = Path(arguments.runs)
     try:
-        plot_pulses(plt, Path(arguments.build), out)
-        plot_enc(plt, runs_folder, out)
-        plot_budget(plt, runs_folder, out)
-        plot_dac(plt, runs_folder, out)
-        plot_scurve(plt, runs_folder, out)
+        for name in arguments.only or PLOTS:
+            PLOTS[name](plt, Path(arguments.build) if name == "shaper_pulses" else runs_folder, out)
     except (BadInput, scurve.BadInput, OSError, StopIteration) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
