@@ -19,7 +19,7 @@ consort-charge is a charge-sensitive readout channel for one pixel of a pixelate
 
 ## Results
 
-The figures come from one run of `.ci/run` (that is, `make check`) on a clean clone of commit 8c6c507 with an empty HOME, signoff 1.6c. `signoff/frontend.toml` ends SIGNOFF PASS. `signoff/channel.toml` ends SIGNOFF OPEN. Every row is met, and the one open item, listed in `signoff/pending`, is the planted fault bias_vbl_filter_to_vdd, which the supply rejection row no longer catches since the shaper gained its baseline holder (see below). The charge amplifier and the Krummenacher network are the drawn core `frontend`, and every bench that holds them simulates its extraction. signoff's own table labels every row "on the schematic" in this kind of configuration, while its notes of the same run list the frontend as extracted. The datasheet (`doc/datasheet.md`) gives every row at every corner, the curves and the power by block.
+The figures come from one run of `.ci/run` (that is, `make check`) on a clean clone of commit 8c6c507 with an empty HOME, signoff 1.6c. `signoff/frontend.toml` ends SIGNOFF PASS. `signoff/channel.toml` ends SIGNOFF OPEN. Every row is met, and the one open item, listed in `signoff/pending`, is the planted fault bias_vbl_filter_to_vdd, which the supply rejection row no longer catches since the shaper gained its baseline holder (see below). The charge amplifier and the Krummenacher network are the drawn core `frontend`, and every bench that holds them simulates its extraction. signoff's own table labels every row "on the schematic" in this kind of configuration, while its notes of the same run list the frontend as extracted. The datasheet (`doc/datasheet.md`) gives every row at every corner, the curves and the power by block. Since that run the supply rejection is also held over its whole band, 1 kHz to 100 MHz (below), and the pending list has changed with it.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
@@ -56,6 +56,19 @@ The figures come from one run of `.ci/run` (that is, `make check`) on a clean cl
 | Return to baseline after 20 ke, stretch goal | at most 1 us | 1.77 us | fast | missed (stretch) |
 
 The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 70 C, res and cap high), fast (ff, 1.98 V, 0 C, res and cap low) and slow_cold (ss, 1.62 V, 0 C, res and cap high). The baseline rows run each corner at 70 C. Five faults are planted in the two configurations, and four are caught. The threshold row read -598 e at slow in the run before, because the shaper amplifier's input offset (4.7 mV sigma at slow) reached SHOUT at unity DC gain. Larger devices in that amplifier cost its loop bandwidth at slow (`doc/failures.md` records the attempts), so the shaper now holds a slow baseline holder that sets the fast amplifier's reference, and the row reads -196 to 235 e over its 120 samples. With the holder, VBL's filter decoupled to VDD (the planted fault bias_vbl_filter_to_vdd) leaves 30.2 dB of supply rejection at slow, inside the 30 dB row, so that fault is listed as not caught. The holder has a planted fault of its own, which is caught. The injection bench is back at 2 us a code, and its worst deviation is 0.19%.
+
+### Supply rejection over the band
+
+The specification's 30 dB of supply rejection holds from 1 kHz to 100 MHz, and the project row supply_rejection_band reads the worst point of the sweep. The bias references, the shaper's output stage and the injection DAC's rest state were reworked for it (see the datasheet). `signoff sim` of the supply rejection bench on commit 2a500ee, with the extracted core, gives:
+
+| Corner | At 1 MHz (locked row) | Worst, 1 kHz to 100 MHz | At |
+|---|---|---|---|
+| typical | 48.3 dB | 24.8 dB | 40 MHz |
+| slow | 46.0 dB | 24.9 dB | 35 MHz |
+| fast | 49.2 dB | 23.6 dB | 45 MHz |
+| slow_cold | 46.3 dB | 26.3 dB | 40 MHz |
+
+The band row is missed and stands in `signoff/pending`. At 35 to 45 MHz the drawn core's own supply gives -27.9 dB at SHOUT and the comparator's -34.3 dB, while the bias, the shaper and the DAC each give -40 dB or less. The planted fault bias_vbl_filter_to_vdd is caught again on a patched copy, by the band row and by the 1 MHz row, but signoff cannot count a catch on a row that is already open, so it is listed as well.
 
 ### Peaking time
 
@@ -119,6 +132,7 @@ Longer records are make targets whose results are committed under `runs/`:
 | `make enc-cdet` | ENC against detector capacitance, 0 to 60 fF, at typical and slow (`runs/enc_cdet/result.txt`) |
 | `make dac-codes` | injected charge at every code, four corners (`runs/dac/result.txt`) |
 | `make power-blocks` | acquisition power by block at typical (`runs/power_blocks/result.txt`) |
+| `make psrr-band` | supply rejection of SHOUT, VBL and VFB from 1 kHz to 100 MHz at typical and slow (`runs/psrr_band/result.txt`) |
 | `make scurve` | S-curves of the model with noise, against DAC code and against threshold (`runs/scurve/result.txt`) |
 | `make plots` | the datasheet's curves in `doc/plots/`, from the runs above (installs matplotlib from PyPI) |
 | `make logic` | the sequencer testbench and the reset test in Icarus |

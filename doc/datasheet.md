@@ -132,6 +132,33 @@ The routed sequencer (`flow/run.sh` in the same run) has 4.12 ns of setup slack 
 
 The routed sequencer leaks about 1.7 nW with its clock stopped (`flow/run.sh`, leakage from the typical Liberty).
 
+## Supply rejection
+
+Supply ripple reaches SHOUT in two bands. Below the baseline holder's 25 kHz loop SHOUT follows VBL, so the references must not follow the supply, and above about 1 MHz each block's own supply couples in through well and gate capacitance where the shaper has little loop gain left. The bias block feeds the string that makes VFB and VBL through lvt cascodes, and the mirror gates see the reference diode through three MOS resistors whose gate follows IREF plus a threshold, into twelve MOS capacitors to VDD (a pole near 1.5 kHz). A start-up switch ties the gates to the diode until the copies run. In the shaper the pull-up and the tail source reach SHOUT and TAIL through cascodes whose sources are held to VSS. The injection capacitor's bottom plate is held to VSS through a switch at rest, closed about 3 us after INJ falls, so the current-limited return is untouched.
+
+`make psrr-band` (`runs/psrr_band/result.txt`, commit 2a500ee) records the sweep of SHOUT, VBL and VFB from 1 kHz to 100 MHz at typical and slow, with the extracted core. The fast and slow_cold figures come from `signoff sim` of the same bench on the same commit.
+
+![Supply rejection of SHOUT, VBL and VFB](plots/psrr_band.png)
+
+| Corner | SHOUT at 1 MHz | SHOUT, worst | At | VBL, worst | VFB, worst |
+|---|---|---|---|---|---|
+| typical | 48.3 dB | 24.8 dB | 40 MHz | 45.3 dB | 40.3 dB |
+| slow | 46.0 dB | 24.9 dB | 35 MHz | 44.7 dB | 39.7 dB |
+| fast | 49.2 dB | 23.6 dB | 45 MHz | 45.8 dB | 40.8 dB |
+| slow_cold | 46.3 dB | 26.3 dB | 40 MHz | 43.8 dB | 38.8 dB |
+
+We split VDD per block as `build/variants/channel.spice` does and rippled one block's supply at a time in a copy of the deck (not a make target). The worst over the sweep for each block, on the same commit:
+
+| Block | typical | slow |
+|---|---|---|
+| frontend (drawn core) | -27.9 dB | -27.9 dB |
+| discriminator | -34.3 dB | -34.3 dB |
+| shaper | -41.0 dB | -40.3 dB |
+| bias | -45.3 dB | -44.2 dB |
+| injection DAC, at rest | -71.3 dB | -69.6 dB |
+
+The row over the band (30 dB from 1 kHz to 100 MHz) is therefore missed at every corner, at 35 to 45 MHz, where the drawn core and the comparator dominate. In the core, the PMOS cascode M4 of the charge amplifier has its drain in the VDD well on OUT. On a copy of commit 2a500ee with every cell as a schematic, M4 in its own well tied to its source Y took the core's own part at typical from -25.6 to -37.8 dB and the whole sweep's worst from 23.3 to 30.0 dB, while the figure at 1 MHz fell from 54.2 to 47.9 dB. At slow the core's part went only from -25.9 to -29.8 dB (whole sweep 23.6 to 26.1 dB), because M4's well then loads Y and lets it move against VDD. The drawn core and the discriminator were not changed here.
+
 ## Noise
 
 ENC is an estimate from ngspice's `.noise` through the shaper, with the leakage's shot noise as a resistor that gives 2qI. ngspice has no periodic noise analysis, and the comparator's clocked noise is not in it. `make enc-cdet` (`runs/enc_cdet/result.txt`, commit 93c3920) sweeps the detector capacitance on the extracted core. ENC moves only about 0.23 e/fF, because the series noise of the input device is small beside the parallel noise of the Krummenacher sink MKc and the shaper.
@@ -185,7 +212,7 @@ A step lasts 330 clock cycles in both modes. INJ rises at cycle 100 of a step, t
 
 ## Limits and open items
 
-- `signoff/pending` holds one item, the planted fault bias_vbl_filter_to_vdd. With the baseline holder, VBL's ripple reaches SHOUT only through the holder's 25 kHz loop and through OUT, so VBL decoupled to VDD leaves 30.2 dB of supply rejection at slow (31.0 dB at slow_cold, 31.3 dB at typical, 32.4 dB at fast), inside the 30 dB row. The fault stays planted and listed.
+- `signoff/pending` holds the row over the band (see Supply rejection above) and the planted fault bias_vbl_filter_to_vdd, which that row catches (-4.3 dB at typical, -3.3 dB at slow on a patched copy) but cannot count while it is open. The same copy reads 19.0 and 17.4 dB at 1 MHz, so the locked row catches it too.
 - The threshold seen by a hit reads -196 to 235 e over 30 mismatch samples at each corner, from the preamplifier's offset (2 to 3 mV sigma) and the holder's own (about 1 mV). The latch's own offset (1.7 mV sigma at typical) is outside that row.
 - The stretch row for the return after 20 ke (1 us) is missed at every corner, at 1.24 to 1.77 us. The stretch row for ENC (130 e) is met, with 2.7 e to spare at slow.
 - ENC is an estimate from `.noise`. ngspice has no periodic noise analysis, so the clocked comparator's noise is not in it, and the model's noise is one normal draw per pulse sized from that ENC.

@@ -33,6 +33,13 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Shaper amplifier a third of the channel's noise.** The per-device integrated noise at SHOUT put the NMOS mirror of the first stage (W = 2 um, L = 0.5 um) at 32% of the output noise power, more than its input pair, and ENC at slow was 143.9 e. Raising the tail current did not help, because both the pair and the mirror sit in moderate inversion and their gm rise together. The mirror is now lvt with 64 kohm of res_high_po in each source. Its share fell to about 6% and ENC at slow to 125.6 e on the schematics, and the lvt device returns the headroom that the resistors take, so the drain of the diode side sits lower than before (0.60 V against 0.62 V at typical).
 - **Gain of 21.2 mV/ke and peaking time of 58.9 ns at slow on the extracted core.** The core's wiring adds 0.75 fF from IN to OUT, which adds to Cf, and about 10 fF on IN, which slows the charge amplifier's rise. The shaper's gain was raised from 5.1 to 5.7 (C1 from 126 to 140 fF, R1 from 300 to 252 kohm) and both time constants were cut by about 8% (R2 from 1.53 to 1.44 Mohm). The peak at typical is back near 45 ns, and the gain at slow near 23 mV/ke.
 - **Nonlinearity of 3.6% at fast.** After the gain was raised, the 20 ke pulse at fast overshot its line by 10%. The output stage slewed on the rising edge, because the eight-unit pull-up of 4 uA could not drive the comparator's enlarged input pair at 30 mV/ns, and the loop overshot when it caught up. With ten units (5 uA) the same pulse lies within 1.3% of the line. Twelve units gave 0.1% but would have left too little of the power budget.
+- **Supply rejection of 15.5 dB at 31.6 MHz.** With the shaper alone on a rippled supply at typical, SHOUT read -30 dB at 3 MHz and -19 dB at 30 MHz. IBSH was 28 dB below VDD above 3 MHz, held off it by the bias line's capacitance to VSS, and both MPL and the tail source MPT carried that into the amplifier. MPT's drain well, on VDD, also fed TAIL directly. What we tried:
+  - MPL's gate on an ideal copy of IBSH: worse at 3 to 30 MHz (-16 dB at 30 MHz), because MPL's ripple had partly cancelled the tail's;
+  - a cascode on MPL alone, gate on VBL: under 1 dB better up to 30 MHz;
+  - MPL and MPT on a gate filtered from IBSH through 300 kohm of res_high_po: the resistor's capacitance to VSS left -30 dB at 10 MHz;
+  - the final arrangement with 0.84, 0.84 and 1.2 pF in place of 1.9, 3 and 1.9 pF: -35 dB at 30 MHz.
+
+  MPL and MPT now reach SHOUT and TAIL through lvt cascodes (MOC, MOT) in their own wells, gates on VBL, whose sources are held to VSS by MOCX and MOCT, and IBSH has 1.9 pF more to VDD (MOCB). The shaper alone gives -41 dB at worst at typical and slow. The shaper's loop peaking at slow rose from 0.48 to 0.75 dB.
 
 ## Discriminator
 
@@ -47,6 +54,13 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **VFB ripple of -23 dB at 1 MHz.** The 1 pF of the reference source to VSS made the Vsg of the IREF diode follow supply ripple. The mirror gates now see the diode through a slow filter (ten long nfets into 3.4 pF to VDD), and VFB and VBL each pass an RC filter.
 - **String current 25% low.** Only the geometry of the copy had been changed, so it no longer matched the diode. Every PMOS unit is now W = 8 um, L = 8 um.
 - **No operating point at slow_cold.** BSIM4 stops with "Pclm < 0" for W = 0.42 um at L near 20 um at ss, for both nfet_01v8 and pfet_01v8. The filter devices went to W = 0.55 um.
+- **Supply rejection of 17.8 dB at 10 kHz once the shaper held its reference at VBL.** VFB and VBL followed the supply for two reasons. The string copies' own output conductance left VFB at -26 dB at DC, and the filter of the mirror gates had its pole near 30 kHz, not below 1 kHz, because the ten MR devices sat at about 100 kohm each with their gates on VDD. The reference pin's ripple (the source's 1 pF to VSS) therefore reached the copies and was amplified about 16 times by gm R. We tried, on the bias alone at typical:
+  - a PMOS cascode on the string copies with its gate from a diode fed by NG, which found no current at the operating point, since NG itself comes from the filtered gate;
+  - three MR devices and 16 capacitors, which only followed the reference pin's ripple (-30 dB at SHOUT at 10 kHz);
+  - 100 and 200 kohm of source degeneration in the diode and the copies, which gained under 1 dB;
+  - the MR gates driven from a copy on PG, which again found no current at the operating point.
+
+  The string copies now have an lvt cascode (MPSC) with its gate on IREF, and the MR gates sit on RG, an NMOS diode above IREF fed by a copy of the unfiltered diode (MPG). Three MR devices near threshold and twelve capacitors give a pole near 1.5 kHz (about 100 us), and the bias contributes -46 dB at SHOUT at typical and slow.
 
 ## Injection DAC
 
@@ -54,6 +68,7 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Fast 22 mV step when INJ fell.** The channel charge of the injection switch was dumped onto the bottom plate. The switch is now turned off slowly.
 - **Return ramp of 0.45 us.** A mirror ratio of 8 was too fast for the 0.5 to 1 us window. The ratio is now 12 (about 8.3 nA).
 - **INL of 2.8% and 8.7% in one mismatch sample at the slow corners.** Mismatch in a W = 0.42 um, L = 1 um return device left the ramp unfinished before the next code. The device is now L = 4 um, and the bench steps every 2 us.
+- **Bottom plate held through 8 nA at rest.** The return device was the only path from BP to VSS in acquisition, so the wells of the injection switch carried supply ripple onto Cinj (-36 dB at SHOUT at 3 to 10 MHz). Tying the PMOS switch's well to VSEL gave -48 dB. A rest switch gave under -70 dB, and it is closed about 3 us after INJ falls so that it never shortens the current-limited return.
 
 ## Drawn core
 
