@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 620 -1830 0 1 {name=l240 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 -1800 0 1 {name=l241 sig_type=std_logic lab=TX}
 C {devices/lab_pin.sym} 620 -1770 0 1 {name=l242 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -1800 0 1 {name=l243 sig_type=std_logic lab=VSS}
-T {3 pF, sets a 2 MHz corner with MOT} 630 -1760 0 0 0.2 0.2 {}
+T {3 pF, sets a corner near 1 MHz with MOT} 630 -1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -1800 0 0 {name=MOCB W=15 L=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -1770 0 1 {name=l244 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 780 -1800 0 1 {name=l245 sig_type=std_logic lab=IBSH}

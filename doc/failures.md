@@ -54,13 +54,13 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **VFB ripple of -23 dB at 1 MHz.** The 1 pF of the reference source to VSS made the Vsg of the IREF diode follow supply ripple. The mirror gates now see the diode through a slow filter (ten long nfets into 3.4 pF to VDD), and VFB and VBL each pass an RC filter.
 - **String current 25% low.** Only the geometry of the copy had been changed, so it no longer matched the diode. Every PMOS unit is now W = 8 um, L = 8 um.
 - **No operating point at slow_cold.** BSIM4 stops with "Pclm < 0" for W = 0.42 um at L near 20 um at ss, for both nfet_01v8 and pfet_01v8. The filter devices went to W = 0.55 um.
-- **Supply rejection of 17.8 dB at 10 kHz once the shaper held its reference at VBL.** VFB and VBL followed the supply for two reasons. The string copies' own output conductance left VFB at -26 dB at DC, and the filter of the mirror gates had its pole near 30 kHz, not below 1 kHz, because the ten MR devices sat at about 100 kohm each with their gates on VDD. The reference pin's ripple (the source's 1 pF to VSS) therefore reached the copies and was amplified about 16 times by gm R. We tried, on the bias alone at typical:
+- **Supply rejection of 17.8 dB at 10 kHz once the shaper held its reference at VBL.** VFB and VBL followed the supply for two reasons. The string copies' own output conductance left VFB at -26 dB at DC, and the filter of the mirror gates had its pole near 6 kHz, not below 1 kHz, because the ten MR devices sat at about 0.4 Mohm each with their gates on VDD. The reference pin's ripple (the source's 1 pF to VSS) therefore reached the copies and was amplified about 16 times by gm R. We tried, on the bias alone at typical:
   - a PMOS cascode on the string copies with its gate from a diode fed by NG, which found no current at the operating point, since NG itself comes from the filtered gate;
   - three MR devices and 16 capacitors, which only followed the reference pin's ripple (-30 dB at SHOUT at 10 kHz);
   - 100 and 200 kohm of source degeneration in the diode and the copies, which gained under 1 dB;
   - the MR gates driven from a copy on PG, which again found no current at the operating point.
 
-  The string copies now have an lvt cascode (MPSC) with its gate on IREF, and the MR gates sit on RG, an NMOS diode above IREF fed by a copy of the unfiltered diode (MPG). Three MR devices near threshold and twelve capacitors give a pole near 1.5 kHz (about 100 us), and the bias contributes -46 dB at SHOUT at typical and slow.
+  The string copies now have an lvt cascode (MPSC) with its gate on IREF, and the MR gates sit on RG, an NMOS diode above IREF fed by a copy of the unfiltered diode (MPG). Three MR devices near threshold and twelve capacitors give a pole near 400 Hz (about 10 Mohm each into 13 pF), and the bias contributes -46 dB at SHOUT at typical and slow.
 
 ## Injection DAC
 
