@@ -134,7 +134,7 @@ The routed sequencer leaks about 1.7 nW with its clock stopped (`flow/run.sh`, l
 
 ## Supply rejection
 
-Supply ripple reaches SHOUT in two bands. Below the baseline holder's 25 kHz loop SHOUT follows VBL, so the references must not follow the supply, and above about 1 MHz each block's own supply couples in through well and gate capacitance where the shaper has little loop gain left. The bias block feeds the string that makes VFB and VBL through lvt cascodes, and the mirror gates see the reference diode through three MOS resistors whose gate follows IREF plus a threshold, into twelve MOS capacitors to VDD (a pole near 400 Hz). A start-up switch ties the gates to the diode until the copies run. In the shaper the pull-up and the tail source reach SHOUT and TAIL through cascodes whose sources are held to VSS. The injection capacitor's bottom plate is held to VSS through a switch at rest, closed about 3 us after INJ falls, so the current-limited return is untouched.
+Supply ripple reaches SHOUT in two bands. Below the baseline holder's 25 kHz loop SHOUT follows VBL, so the references must not follow the supply, and above about 1 MHz each block's own supply couples in through well and gate capacitance where the shaper has little loop gain left. The bias block feeds the string that makes VFB and VBL through lvt cascodes, and the mirror gates see the reference diode through three MOS resistors whose gate follows IREF plus a threshold, into twelve MOS capacitors to VDD (a pole near 400 Hz). A start-up switch ties the gates to the diode until the copies run. In the shaper the pull-up and the tail source reach SHOUT and TAIL through cascodes whose sources are held to VSS. The injection capacitor's bottom plate is held to VSS through a switch at rest, closed about 2.4 us after INJ falls, so the current-limited return (at most 1.2 us) is untouched.
 
 `make psrr-band` (`runs/psrr_band/result.txt`, commit 2a500ee) records the sweep of SHOUT, VBL and VFB from 1 kHz to 100 MHz at typical and slow, with the extracted core. The fast and slow_cold figures come from `signoff sim` of the same bench on the same commit.
 

@@ -39,7 +39,7 @@ Each note gives what failed, why, and what was changed. They are in the order th
   - MPL and MPT on a gate filtered from IBSH through 300 kohm of res_high_po: the resistor's capacitance to VSS left -30 dB at 10 MHz;
   - the final arrangement with 0.84, 0.84 and 1.2 pF in place of 1.9, 3 and 1.9 pF: -35 dB at 30 MHz.
 
-  MPL and MPT now reach SHOUT and TAIL through lvt cascodes (MOC, MOT) in their own wells, gates on VBL, whose sources are held to VSS by MOCX and MOCT, and IBSH has 1.9 pF more to VDD (MOCB). The shaper alone gives -41 dB at worst at typical and slow. The shaper's loop peaking at slow rose from 0.48 to 0.75 dB.
+  MPL and MPT now reach SHOUT and TAIL through lvt cascodes (MOC, MOT) in their own wells, gates on VBL, whose sources are held to VSS by MOCX and MOCT, and IBSH has 1.9 pF more to VDD (MOCB). The shaper alone gives -41 dB at worst at typical and -40 dB at slow. The shaper's loop peaking at slow rose from 0.48 to 0.75 dB.
 
 ## Discriminator
 
@@ -60,7 +60,8 @@ Each note gives what failed, why, and what was changed. They are in the order th
   - 100 and 200 kohm of source degeneration in the diode and the copies, which gained under 1 dB;
   - the MR gates driven from a copy on PG, which again found no current at the operating point.
 
-  The string copies now have an lvt cascode (MPSC) with its gate on IREF, and the MR gates sit on RG, an NMOS diode above IREF fed by a copy of the unfiltered diode (MPG). Three MR devices near threshold and twelve capacitors give a pole near 400 Hz (about 10 Mohm each into 13 pF), and the bias contributes -46 dB at SHOUT at typical and slow.
+  The string copies now have an lvt cascode (MPSC) with its gate on IREF, and the MR gates sit on RG, an NMOS diode above IREF fed by a copy of the unfiltered diode (MPG). Three MR devices near threshold and twelve capacitors give a pole near 400 Hz (about 10 Mohm each into 13 pF), and the bias contributes -45 dB at SHOUT at typical and -44 dB at slow.
+- **No start-up within 1.5 ms with the new filter.** Near threshold the three MR devices pass only a few nA once PG is far from IREF, and the twelve capacitors had lifted PG with the supply ramp, so the ramped copy in the start-up bench had not settled at 1.5 ms at typical. A switch (MSU) now ties PG to IREF until NB is up. Released by a fast pull-down, it let go while the reference current was still ramping, which left 676.5 us at slow. SU now falls through about 20 nA onto 0.84 pF, and start-up reads 329 us at typical, 468 us at slow and 350 us at slow_cold.
 
 ## Injection DAC
 
@@ -68,7 +69,7 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Fast 22 mV step when INJ fell.** The channel charge of the injection switch was dumped onto the bottom plate. The switch is now turned off slowly.
 - **Return ramp of 0.45 us.** A mirror ratio of 8 was too fast for the 0.5 to 1 us window. The ratio is now 12 (about 8.3 nA).
 - **INL of 2.8% and 8.7% in one mismatch sample at the slow corners.** Mismatch in a W = 0.42 um, L = 1 um return device left the ramp unfinished before the next code. The device is now L = 4 um, and the bench steps every 2 us.
-- **Bottom plate held through 8 nA at rest.** The return device was the only path from BP to VSS in acquisition, so the wells of the injection switch carried supply ripple onto Cinj (-36 dB at SHOUT at 3 to 10 MHz). Tying the PMOS switch's well to VSEL gave -48 dB. A rest switch gave under -70 dB, and it is closed about 3 us after INJ falls so that it never shortens the current-limited return.
+- **Bottom plate held through 8 nA at rest.** The return device was the only path from BP to VSS in acquisition, so the wells of the injection switch carried supply ripple onto Cinj (-36 dB at SHOUT at 3 to 10 MHz). Tying the PMOS switch's well to VSEL gave -48 dB. A rest switch gave under -70 dB, and it is closed about 2.4 us after INJ falls (2.3 us at slow, where the return takes 1.2 us at code 63), so that it never shortens the current-limited return.
 
 ## Drawn core
 
