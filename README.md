@@ -68,7 +68,7 @@ The specification's 30 dB of supply rejection holds from 1 kHz to 100 MHz, and t
 | fast | 49.2 dB | 23.6 dB | 45 MHz |
 | slow_cold | 46.3 dB | 26.3 dB | 40 MHz |
 
-The band row is missed and stands in `signoff/pending`. At 35 to 45 MHz the drawn core's own supply gives -27.9 dB at SHOUT and the comparator's -34.3 dB, while the bias, the shaper and the DAC each give -40 dB or less. The planted fault bias_vbl_filter_to_vdd is caught again on a patched copy, by the band row and by the 1 MHz row, but signoff cannot count a catch on a row that is already open, so it is listed as well.
+The band row is missed and stands in `signoff/pending`. At 35 to 45 MHz the drawn core's own supply gives -26.2 to -29.8 dB at SHOUT and the comparator's about -34 dB, while the bias, the shaper and the DAC each give -40 dB or less. The planted fault bias_vbl_filter_to_vdd is caught again on a patched copy, by the band row and by the 1 MHz row, but signoff cannot count a catch on a row that is already open, so it is listed as well.
 
 ### Peaking time
 
