@@ -157,7 +157,7 @@ We split VDD per block as `build/variants/channel.spice` does and rippled one bl
 | bias | -45.3 dB | -44.2 dB | -45.9 dB | -43.8 dB |
 | injection DAC, at rest | -71.3 dB | -69.6 dB | -71.9 dB | -70.9 dB |
 
-The row over the band (30 dB from 1 kHz to 100 MHz) is therefore missed at every corner, at 35 to 45 MHz, where the drawn core and the comparator dominate. In the core, the PMOS cascode M4 of the charge amplifier has its drain in the VDD well on OUT. On a copy of commit 2a500ee with every cell as a schematic, M4 in its own well tied to its source Y took the core's own part at typical from -25.6 to -37.8 dB and the whole sweep's worst from 23.3 to 30.0 dB, while the figure at 1 MHz fell from 54.2 to 47.9 dB. At slow the core's part went only from -25.9 to -29.8 dB (whole sweep 23.6 to 26.1 dB), because M4's well then loads Y and lets it move against VDD. The drawn core and the discriminator were not changed here.
+The row over the band (30 dB from 1 kHz to 100 MHz) is therefore missed at every corner, at 35 to 45 MHz, where the drawn core and the comparator dominate. In the core, the PMOS cascode M4 of the charge amplifier has its drain in the VDD well on OUT. On a copy with every cell as a schematic, M4 in its own well tied to its source Y took the core's own part at typical from -25.6 to -37.8 dB (commit c8e85c3) and the whole sweep's worst from 23.3 to 30.0 dB (commit 2a500ee), while the figure at 1 MHz fell from 54.2 to 47.9 dB. At slow the core's part went only from -25.9 to -29.8 dB (commit 02c2c77), and the whole sweep from 23.6 to 26.1 dB (commit 2a500ee), because M4's well then loads Y and lets it move against VDD. The drawn core and the discriminator were not changed here.
 
 ## Noise
 
