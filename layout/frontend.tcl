@@ -470,7 +470,7 @@ set y [row {
 
 # ROW D: CHARGE AMPLIFIER BIAS
 set y [row {
-    {XM0 pfet_01v8_lvt {w 1 l 4} {sd {IBCSA VDD} g IBCSA b VDD}}
+    {XM0 pfet_01v8_lvt {w 0.5 l 4} {sd {IBCSA VDD} g IBCSA b VDD}}
     {XM9 pfet_01v8_lvt {w 4 l 4} {sd {VDD VDD} g IBCSA b VDD}}
     {XM12 pfet_01v8_lvt {w 0.5 l 20} {sd {VDD VFEED} g IBCSA b VDD}}
     {XM13 nfet_01v8 {w 1 l 8} {sd {VFEED VSS} g VFEED b VSS}}

@@ -33,12 +33,12 @@ C {devices/lab_pin.sym} 1380 0 0 0 {name=l14 sig_type=std_logic lab=VLOAD}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {load, ten units of 1 uA} 1300 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M0 W=0.5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l17 sig_type=std_logic lab=IBCSA}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l18 sig_type=std_logic lab=IBCSA}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {pin diode, 1 uA} 1700 60 0 0 0.2 0.2 {}
+T {pin diode, 0.5 uA} 1700 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 0 0 0 {name=C1 model=cap_mim_m3_1 W=2.09 L=2.09 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 -30 0 0 {name=l21 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 2200 30 0 0 {name=l22 sig_type=std_logic lab=OUT}
