@@ -84,6 +84,10 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **OUT shorted to X during that rework.** Rising stubs of row A and dropping stubs of row B crossed in the channel between them, and LVS caught it. The routing step now stops the build when stubs of two nets come within 0.37 um.
 - **Charge amplifier peaking of 0.95 dB at slow, 30 fF, on the extracted core.** The schematic reads 0.46 dB. TAIL carries 3.3 fF to VSS, most of it the pair's own well, and about 3 fF to VFB, node C and IN, which puts a pole in the Krummenacher return near the frequency where its conductance equals the admittance of Cf. Capacitance from TAIL to OUT helps and capacitance to ground hurts. A 9 fF MIM from OUT to TAIL took the peaking to 0.41 dB, but it turned the pair into a faster small-signal return and cut the gain at slow by 8%, so it was removed. A Cf 20% larger gave only 0.09 dB. The row was then met with 0.05 dB to spare at slow, and the crossing at ss with res and cap low read 1.014 dB (see `runs/crossings`). The peak sits at 1.6 MHz, below the flat band, so it belongs to the return loop and not to the amplifier's own loop. A sweep of an OUT to TAIL capacitor added to the extracted netlist gave 0.79 dB at 3 fF and 0.64 dB at 5 fF at that crossing, and 3 fF moved the gain at slow_cold by only 0.2% (22.34 against 22.39 mV/ke), so the 9 fF of the first try was far more than needed. The core now holds CT, a 1.3 x 1.3 um MIM (about 4 fF) from OUT to TAIL between TAIL's own track and the channel of row A, with its top plate on TAIL. On the extraction the peaking reads 0.79 dB at that crossing and 0.67 dB at slow, and the core's own loop 0.50 dB.
 
+- **Tail cascode 43 to 52 mV from triode at slow and slow_cold.** MP5's drain-source voltage is its own Vsg less the pair's, and the pair (one finger each, W = 0.42 um, L = 1 um) ran at a high current density for 4 nA. A first common-centroid pair with two fingers each at L = 1 um doubled its W/L and gave MP5 87 to 93 mV, but the larger gate and well on TAIL took the charge amplifier's peaking at ss with res and cap low to 1.03 dB. With fingers of L = 0.5 um the gate area and the well stay as they were, MP5 has 177 mV at slow and 184 mV at slow_cold (`make margins`), and the peaking at that crossing reads 0.83 dB.
+- **The core's own supply at -27.5 dB at SHOUT near 30 MHz.** With the core alone on a rippled supply, OUT followed VDD through the drain of the PMOS cascode M4 in the VDD well and through M4's gate overlap to VCP, which is decoupled to VDD. M4 moved to its own well on Y, which gave -31 dB at typical and -28 dB at fast on the extraction: the well's own 3 to 4 fF to the substrate loads Y, and M4 must then take that current out of OUT. Smaller M4 devices cut both paths. W = 8 um, L = 0.5 um read -33 dB at slow, and W = 8 um, L = 1 um -31 dB at fast, because the extraction's wiring (about 0.45 fF from OUT to VCP and 0.65 fF to Y) shifts where the paths cancel. M4 is now W = 6 um, L = 0.75 um, and the core gives -33 dB at fast, -37 dB at typical, -38 dB at slow and -42 dB at slow_cold. Decoupling VCP to VSS instead of VDD, tried on the schematic, gave -11 dB.
+- **Power of 60.2 uW with the comparator's clock drawn from VDD.** The power bench used to charge the clock pins from its own source. Through a kit clock buffer on VDD the channel drew 60.2 uW, of which the buffer and the clock pins take 2.7 uW and the sequencer's idle clock gate about 2 uW. The charge amplifier's reference went from 1 to 0.5 uA (five sink units in the bias block, a pin diode of half the width), which gave 59.8 uW.
+
 ## Benches
 
 - **Leakage shot noise missing from ENC.** The shot-noise resistor was written as 2k(temper + 273.15)/(q ileak). A value that names `temper` makes ngspice build a behavioural resistor, which is silent, so the resistor was absent from the per-source noise list and ENC read 123.6 e at typical instead of 125.4 e. The resistor is now a constant 51.7 Mohm (its value at 27 C) with tc1 = 1/300.15 K, which scales it with the absolute temperature, and the noise bench checks its own contribution against the CR-RC value.
