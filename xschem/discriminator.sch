@@ -24,6 +24,25 @@ C {devices/lab_pin.sym} 180 -1300 0 1 {name=l6 sig_type=std_logic lab=IBD}
 C {devices/lab_pin.sym} 220 -1330 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 -1300 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {gate decoupling to VDD} 230 -1260 0 0 0.2 0.2 {}
+T {CASCODE BIAS} 600 -1400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -1300 0 0 {name=MPB2 W=0.5 L=8 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -1270 0 1 {name=l123 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 580 -1300 0 1 {name=l124 sig_type=std_logic lab=IBD}
+C {devices/lab_pin.sym} 620 -1330 0 1 {name=l125 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 -1300 0 1 {name=l126 sig_type=std_logic lab=VDD}
+T {1/16 of MPB0, 31 nA, paid for by the smaller latch inputs} 630 -1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -1300 0 0 {name=MNCS W=20 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 -1330 0 1 {name=l127 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 780 -1300 0 1 {name=l128 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 820 -1270 0 1 {name=l129 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 -1300 0 1 {name=l130 sig_type=std_logic lab=VSS}
+T {weak-inversion diode, VCAS 0.28 to 0.37 V over the corners} 830 -1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -1300 0 0 {name=MCS W=5 L=5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -1330 0 1 {name=l131 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 980 -1300 0 1 {name=l132 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 1020 -1270 0 1 {name=l133 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 -1300 0 1 {name=l134 sig_type=std_logic lab=VDD}
+T {PMOS gate capacitor to VDD, inverted at every corner, holds VCAS at the clock edges} 1030 -1260 0 0 0.2 0.2 {}
 T {PREAMPLIFIER} 0 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1000 0 0 {name=MPT W=2 L=2 mult=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -970 0 1 {name=l9 sig_type=std_logic lab=TAIL}
@@ -37,42 +56,39 @@ C {devices/lab_pin.sym} 180 -1000 0 1 {name=l14 sig_type=std_logic lab=SHOUT}
 C {devices/lab_pin.sym} 220 -1030 0 1 {name=l15 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 220 -1000 0 1 {name=l16 sig_type=std_logic lab=TAIL}
 T {area for 2.7 mV offset sigma} 230 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -800 0 0 {name=MPKA W=8 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -800 0 0 {name=MPKA W=4 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -770 0 1 {name=l17 sig_type=std_logic lab=PA}
-C {devices/lab_pin.sym} 180 -800 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 -800 0 1 {name=l18 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 220 -830 0 1 {name=l19 sig_type=std_logic lab=KA}
 C {devices/lab_pin.sym} 220 -800 0 1 {name=l20 sig_type=std_logic lab=KA}
-T {cascode, keeps kickback off SHOUT} 230 -760 0 0 0.2 0.2 {}
+T {cascode on VCAS, saturated with 1 uA steered at slow and kicked PA} 230 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -1000 0 0 {name=MPIB W=16 L=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -970 0 1 {name=l21 sig_type=std_logic lab=KB}
 C {devices/lab_pin.sym} 380 -1000 0 1 {name=l22 sig_type=std_logic lab=VTH}
 C {devices/lab_pin.sym} 420 -1030 0 1 {name=l23 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 420 -1000 0 1 {name=l24 sig_type=std_logic lab=TAIL}
 T {area for 2.7 mV offset sigma} 430 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=MPKB W=8 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=MPKB W=4 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -770 0 1 {name=l25 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 380 -800 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 -800 0 1 {name=l26 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 420 -830 0 1 {name=l27 sig_type=std_logic lab=KB}
 C {devices/lab_pin.sym} 420 -800 0 1 {name=l28 sig_type=std_logic lab=KB}
-T {cascode, keeps kickback off SHOUT} 430 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 -650 0 0 {name=RLA L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {cascode, as MPKA} 430 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 -650 0 0 {name=RLA L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -680 0 1 {name=l29 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 200 -620 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 -650 0 1 {name=l31 sig_type=std_logic lab=VSS}
-T {500 k, gain about 4} 210 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -650 0 0 {name=RLB L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {365 k, gain 3.1 to 3.8. Its own poly capacitance sets the pole, so shorter than before} 210 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 -650 0 0 {name=RLB L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -680 0 1 {name=l32 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 400 -620 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 -650 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {500 k, gain about 4} 410 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -800 0 0 {name=CPA model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -830 0 1 {name=l35 sig_type=std_logic lab=PA}
-C {devices/lab_pin.sym} 1000 -770 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {absorbs latch kickback} 1010 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -800 0 0 {name=CPB model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 -830 0 1 {name=l37 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1100 -770 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {absorbs latch kickback} 1110 -760 0 0 0.2 0.2 {}
+T {365 k, as RLA} 410 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -800 0 0 {name=CT model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -830 0 1 {name=l35 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 1000 -770 0 1 {name=l36 sig_type=std_logic lab=VDD}
+T {100 fF holds TAIL against the kick from KA and KB, which SHOUT would see through the pair's gates} 1010 -760 0 0 0.2 0.2 {}
+T {No MIM on PA and PB: the preamplifier pole is 32 MHz at slow with the loads' own capacitance} 1010 -700 0 0 0.2 0.2 {}
 T {CLOCK} 1400 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -1000 0 0 {name=MPCK W=1 L=0.15 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -970 0 1 {name=l39 sig_type=std_logic lab=CLKB}
@@ -93,18 +109,18 @@ C {devices/lab_pin.sym} -20 -500 0 1 {name=l48 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 20 -530 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l50 sig_type=std_logic lab=VDD}
 T {clocked tail} 30 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=MPSA W=4 L=0.6 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=MPSA W=1 L=0.3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -470 0 1 {name=l51 sig_type=std_logic lab=YA}
 C {devices/lab_pin.sym} 180 -500 0 1 {name=l52 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 220 -530 0 1 {name=l53 sig_type=std_logic lab=TS}
 C {devices/lab_pin.sym} 220 -500 0 1 {name=l54 sig_type=std_logic lab=VDD}
-T {PMOS for 0.25 V inputs, area halves latch offset} 230 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=MPSB W=4 L=0.6 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {PMOS for 0.2 V inputs. Small gate keeps PA fast and its kick low, offset divided by the preamplifier gain} 230 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=MPSB W=1 L=0.3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=l55 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} 380 -500 0 1 {name=l56 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 420 -530 0 1 {name=l57 sig_type=std_logic lab=TS}
 C {devices/lab_pin.sym} 420 -500 0 1 {name=l58 sig_type=std_logic lab=VDD}
-T {PMOS for 0.25 V inputs, area halves latch offset} 430 -460 0 0 0.2 0.2 {}
+T {PMOS for 0.2 V inputs, as MPSA} 430 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPRA W=1 L=0.15 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l59 sig_type=std_logic lab=QA}
 C {devices/lab_pin.sym} 180 -300 0 1 {name=l60 sig_type=std_logic lab=QB}
