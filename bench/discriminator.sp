@@ -95,6 +95,7 @@ set trip_error = "$&trip_error_mv"
 * each step are judged, because the preamplifier settles with a time constant near 25 ns. HIT is read
 * 4.8 ns after each edge, before CLK falls.
 let centre = $vth_level + $trip_error / 1000
+set centre = "$&centre"
 alter vshout_level dc = $&centre
 let low_side = -overdrive
 let high_side = overdrive
@@ -120,5 +121,17 @@ repeat 3
   let hold = hold + 1
 end
 print decision_errors
+
+* KICKBACK
+* SHOUT rests 10 mV above the trip point behind its 20 kohm, so every edge decides high. Its ripple from the
+* clock edges is taken peak to peak over two cycles after 70 ns.
+let resting = $centre + 0.01
+alter vshout_level dc = $&resting
+alter @vshout_wave[pwl] = [ 0 0 1u 0 ]
+tran 0.1n 92n
+meas tran shout_top max v(shout) from=72n to=92n
+meas tran shout_bottom min v(shout) from=72n to=92n
+let kickback_pp_mv = 1000 * (shout_top - shout_bottom)
+print kickback_pp_mv
 .endc
 .end

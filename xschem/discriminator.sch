@@ -56,19 +56,19 @@ C {devices/lab_pin.sym} 180 -1000 0 1 {name=l14 sig_type=std_logic lab=SHOUT}
 C {devices/lab_pin.sym} 220 -1030 0 1 {name=l15 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 220 -1000 0 1 {name=l16 sig_type=std_logic lab=TAIL}
 T {area for 2.7 mV offset sigma} 230 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -800 0 0 {name=MPKA W=4 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -800 0 0 {name=MPKA W=1 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -770 0 1 {name=l17 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 180 -800 0 1 {name=l18 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 220 -830 0 1 {name=l19 sig_type=std_logic lab=KA}
 C {devices/lab_pin.sym} 220 -800 0 1 {name=l20 sig_type=std_logic lab=KA}
-T {cascode on VCAS, saturated with 1 uA steered at slow and kicked PA} 230 -760 0 0 0.2 0.2 {}
+T {cascode on VCAS, 0.36 V across it against a Vdsat of 0.17 V when steered at slow. Narrow, because its drain junction on its own well carries the kick on PA into KA and the pair's well} 230 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -1000 0 0 {name=MPIB W=16 L=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -970 0 1 {name=l21 sig_type=std_logic lab=KB}
 C {devices/lab_pin.sym} 380 -1000 0 1 {name=l22 sig_type=std_logic lab=VTH}
 C {devices/lab_pin.sym} 420 -1030 0 1 {name=l23 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 420 -1000 0 1 {name=l24 sig_type=std_logic lab=TAIL}
 T {area for 2.7 mV offset sigma} 430 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=MPKB W=4 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=MPKB W=1 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -770 0 1 {name=l25 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 380 -800 0 1 {name=l26 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 420 -830 0 1 {name=l27 sig_type=std_logic lab=KB}
@@ -84,11 +84,7 @@ C {devices/lab_pin.sym} 400 -680 0 1 {name=l32 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 400 -620 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 -650 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {365 k, as RLA} 410 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -800 0 0 {name=CT model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -830 0 1 {name=l35 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1000 -770 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {100 fF holds TAIL against the kick from KA and KB, which SHOUT would see through the pair's gates} 1010 -760 0 0 0.2 0.2 {}
-T {No MIM on PA and PB: the preamplifier pole is 32 MHz at slow with the loads' own capacitance} 1010 -700 0 0 0.2 0.2 {}
+T {No MIM on PA and PB: the preamplifier's pole is 33 MHz at slow with the loads' own capacitance} 1010 -800 0 0 0.2 0.2 {}
 T {CLOCK} 1400 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -1000 0 0 {name=MPCK W=1 L=0.15 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -970 0 1 {name=l39 sig_type=std_logic lab=CLKB}
@@ -109,13 +105,13 @@ C {devices/lab_pin.sym} -20 -500 0 1 {name=l48 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 20 -530 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l50 sig_type=std_logic lab=VDD}
 T {clocked tail} 30 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=MPSA W=1 L=0.3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=MPSA W=1.5 L=0.3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -470 0 1 {name=l51 sig_type=std_logic lab=YA}
 C {devices/lab_pin.sym} 180 -500 0 1 {name=l52 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 220 -530 0 1 {name=l53 sig_type=std_logic lab=TS}
 C {devices/lab_pin.sym} 220 -500 0 1 {name=l54 sig_type=std_logic lab=VDD}
-T {PMOS for 0.2 V inputs. Small gate keeps PA fast and its kick low, offset divided by the preamplifier gain} 230 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=MPSB W=1 L=0.3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {PMOS for 0.2 V inputs. A quarter of the old gate area keeps PA fast and its kick low, and saves 2 uW of clock power} 230 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=MPSB W=1.5 L=0.3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=l55 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} 380 -500 0 1 {name=l56 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 420 -530 0 1 {name=l57 sig_type=std_logic lab=TS}
@@ -133,18 +129,18 @@ C {devices/lab_pin.sym} 380 -300 0 1 {name=l64 sig_type=std_logic lab=QA}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l65 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l66 sig_type=std_logic lab=VDD}
 T {regeneration} 430 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MNRA W=0.5 L=0.15 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MNRA W=1 L=0.3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -130 0 1 {name=l67 sig_type=std_logic lab=QA}
 C {devices/lab_pin.sym} 180 -100 0 1 {name=l68 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {regeneration} 230 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MNRB W=0.5 L=0.15 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {longer than minimum, their mismatch dominated the trip point with the small inputs} 230 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MNRB W=1 L=0.3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l71 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 380 -100 0 1 {name=l72 sig_type=std_logic lab=QA}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l74 sig_type=std_logic lab=VSS}
-T {regeneration} 430 -60 0 0 0.2 0.2 {}
+T {as MNRA} 430 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MNZ1 W=0.42 L=0.15 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -330 0 1 {name=l75 sig_type=std_logic lab=YA}
 C {devices/lab_pin.sym} 580 -300 0 1 {name=l76 sig_type=std_logic lab=CLKB}
