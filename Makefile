@@ -164,7 +164,7 @@ krummenacher-currents: netlist rtl
 # The model's parameters come from the block runs at typical (bench model_parameters), and its noise from the
 # ENC of the noise bench at typical. Writes runs/scurve/result.txt.
 MODEL_PARAMETERS := csa_gain_uv_per_e csa_rise_ns ik_na vlin_mv shaper_gain tau_diff_ns tau_int_ns baseline_mv \
-	offset_mv dac_e_per_code dac_offset_e release_ns
+	threshold_gain offset_mv dac_e_per_code dac_offset_e release_ns
 SC_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 build/scurve/scurve_tb.vvp: model/scurve_tb.sv model/channel_model.sv rtl/test_sequencer.sv tb/clock_gates.sv

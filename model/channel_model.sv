@@ -26,7 +26,8 @@ module channel_model (
   real tau_diff_ns       = 45.0;      // R1 C1
   real tau_int_ns        = 45.0;      // R2 C2
   real baseline_mv       = 0.0;       // SHOUT against VBL at idle
-  real offset_mv         = 0.0;       // comparator input offset
+  real threshold_gain    = 1.0;       // comparator: a pulse must peak above threshold_gain * vth + offset
+  real offset_mv         = 0.0;
   real dac_e_per_code    = 380.0;
   real dac_offset_e      = 0.0;
   real release_ns        = 700.0;     // injection capacitor's return ramp
@@ -44,6 +45,7 @@ module channel_model (
     void'($value$plusargs("tau_diff_ns=%f", tau_diff_ns));
     void'($value$plusargs("tau_int_ns=%f", tau_int_ns));
     void'($value$plusargs("baseline_mv=%f", baseline_mv));
+    void'($value$plusargs("threshold_gain=%f", threshold_gain));
     void'($value$plusargs("offset_mv=%f", offset_mv));
     void'($value$plusargs("dac_e_per_code=%f", dac_e_per_code));
     void'($value$plusargs("dac_offset_e=%f", dac_offset_e));
@@ -139,8 +141,10 @@ module channel_model (
   end
 
   // DISCRIMINATOR
+  // The gain and the offset hold what a shaped pulse needs beyond VTH: the preamplifier's lag, which grows with
+  // the threshold, and the offsets and kickback at the corner.
   always @(posedge clk_cmp)
-    hit <= shout > vth + offset_mv * 1.0e-3;
+    hit <= shout > threshold_gain * vth + offset_mv * 1.0e-3;
 
   function automatic real tanh_of(input real x);
     real e2;

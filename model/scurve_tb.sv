@@ -101,7 +101,9 @@ module scurve_tb;
     charge_e = model.dac_offset_e + scan_code * model.dac_e_per_code;
     $display("== threshold scan");
     for (int step = -15; step <= 15; step++) begin
-      threshold_e = charge_e - model.offset_mv * 1.0e-3 / volts_per_electron - step * model.enc_e / 5.0;
+      threshold_e = (charge_e * volts_per_electron - model.offset_mv * 1.0e-3
+                     + (1.0 - model.threshold_gain) * model.baseline_mv * 1.0e-3)
+                    / (model.threshold_gain * volts_per_electron) - step * model.enc_e / 5.0;
       vth = model.baseline_mv * 1.0e-3 + threshold_e * volts_per_electron;
       count_at(scan_code, hits);
       $display("%0d %0d %0d %0d", scan_code, $rtoi(charge_e - threshold_e), hits, 1 << NPULSE);

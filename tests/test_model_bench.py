@@ -283,6 +283,32 @@ def test_pulse_trip_refuses_unbracketed_or_unordered_decisions():
         modelmeas.pulse_trip(times, hit, 1.8, starts, overdrives[::-1], 300e-9)
 
 
+def test_threshold_line_gain_and_offset():
+    # 2 mV at 25 mV and 24 mV at 300 mV: a gain of 1.08 on VTH and an offset of 0 V
+    gain, offset = modelmeas.threshold_line([25e-3, 300e-3], [2e-3, 24e-3])
+    assert gain == pytest.approx(1.08)
+    assert offset == pytest.approx(0.0, abs=1e-12)
+    gain, offset = modelmeas.threshold_line([300e-3, 25e-3], [24e-3, 2e-3])
+    assert gain == pytest.approx(1.08)
+
+
+def test_threshold_line_keeps_a_negative_slope_and_offset():
+    gain, offset = modelmeas.threshold_line([0.1, 0.3], [-1e-3, -5e-3])
+    assert gain == pytest.approx(0.98)
+    assert offset == pytest.approx(1e-3)
+
+
+def test_threshold_line_refuses_one_level_or_garbled_input():
+    with pytest.raises(modelmeas.BadInput):
+        modelmeas.threshold_line([0.1], [1e-3])
+    with pytest.raises(modelmeas.BadInput):
+        modelmeas.threshold_line([0.1, 0.1], [1e-3, 2e-3])
+    with pytest.raises(modelmeas.BadInput):
+        modelmeas.threshold_line([0.1, float("nan")], [1e-3, 2e-3])
+    with pytest.raises(modelmeas.BadInput):
+        modelmeas.threshold_line([-0.1, 0.3], [1e-3, 2e-3])
+
+
 # PULSES
 
 def test_pulse_peak_above_its_baseline():
@@ -409,3 +435,18 @@ def test_write_deck_puts_settings_ahead_of_the_control_block(tmp_path, monkeypat
     assert lines[0] == "Probe deck"
     assert lines[1:3] == [f".include {tmp_path}/header.spice", f".include {tmp_path}/cells.spice"]
     assert lines.index(".param level=0.25") == lines.index(".control") - 1
+
+
+def test_write_deck_under_a_label_names_its_deck_and_data_file(tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    write(decks, "bisection.sp", "Bisection\nr1 a 0 1k\n.control\ntran 1n 10n\nwrdata bisection.dat v(a)\n.endc\n.end\n")
+    monkeypatch.setattr(model_bench, "DECKS", decks)
+    run = {"dir": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    labelled = model_bench.write_deck(run, "bisection", {"threshold": 0.05}, label="bisection_2ke")
+    assert labelled.name == "bisection_2ke.sp"
+    assert "wrdata bisection_2ke.dat v(a)" in labelled.read_text().splitlines()
+    plain = model_bench.write_deck(run, "bisection", {"threshold": 0.13})
+    assert plain.name == "bisection.sp"
+    assert "wrdata bisection.dat v(a)" in plain.read_text().splitlines()
+    assert ".param threshold=0.05" in labelled.read_text()

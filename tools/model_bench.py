@@ -30,7 +30,9 @@ DAC_CODES = [0, 4, 8, 16, 32, 48, 63]
 DAC_PERIOD, DAC_RISE, DAC_HIGH = 2.5e-6, 0.5e-6, 0.5e-6
 PEAK_HIT = 300e-9
 PEAK_CHARGE = 10000
-THRESHOLD_CHARGE = 5000
+THRESHOLD_CHARGE = 5000               # the locked bisection
+CHECK_CHARGE = 2000                    # a second bisection, away from the comparator's fit points
+FIT_CHARGES = (1000, 12000)            # thresholds at which the comparator's gain and offset are fitted
 TRIP_FIRST_EDGE, CLOCK_PERIOD = 2.05e-9, 10e-9
 TRIP_RISING, TRIP_FALLING = (52e-9, 502e-9), (502e-9, 902e-9)
 TRIP_PULSES = [1003.25e-9 + 500e-9 * index for index in range(12)]
@@ -81,16 +83,19 @@ def kit_cells(lines):
     return cells
 
 
-def write_deck(run, name, parameters=None):
+def write_deck(run, name, parameters=None, label=None):
     """The deck bench/model/NAME.sp for this corner: the corner's header and cells after its title line, the kit
-    cells that it uses, and later .param lines for what this run sets."""
+    cells that it uses, and later .param lines for what this run sets. Under a label, the deck and the data file
+    that it writes take the label's name, so that two runs of one deck can share the folder."""
     lines = expand(DECKS / f"{name}.sp")
+    if label:
+        lines = [line.replace(f"{name}.dat", f"{label}.dat") for line in lines]
     body = lines[1:]
     control = next((n for n, line in enumerate(body) if line.strip().lower() == ".control"), len(body))
     overrides = [f".param {key}={value:.9g}" for key, value in (parameters or {}).items()]
     deck = ([lines[0], f".include {run['header']}", f".include {run['netlist']}"] + kit_cells(body)
             + body[:control] + overrides + body[control:])
-    path = run["dir"] / f"{name}.sp"
+    path = run["dir"] / f"{label or name}.sp"
     path.write_text("\n".join(deck) + "\n")
     return path
 
@@ -124,21 +129,23 @@ def check_log(name, text):
             raise BenchFailure(f"{name}: '{line.strip()}' in {name}.log")
 
 
-def spice(run, name, parameters=None, outputs=()):
+def spice(run, name, parameters=None, outputs=(), label=None):
     """Simulate one deck. An error line, an aborted analysis, a transient fallback for the operating point or a
     missing output fails it."""
-    deck = write_deck(run, name, parameters)
+    deck = write_deck(run, name, parameters, label)
+    label = label or name
     for output in outputs:
         (run["dir"] / output).unlink(missing_ok=True)
-    check_log(name, execute(run, name, ["ngspice", "-b", str(deck)], f"{name}.log"))
+    check_log(label, execute(run, label, ["ngspice", "-b", str(deck)], f"{label}.log"))
     for output in outputs:
         if not (run["dir"] / output).is_file():
-            raise BenchFailure(f"{name}: ngspice wrote no {output}")
+            raise BenchFailure(f"{label}: ngspice wrote no {output}")
 
 
-def start_spice(run, name, parameters=None, outputs=()):
+def start_spice(run, name, parameters=None, outputs=(), label=None):
     """Start one deck in the background, so that the block runs can share its wall time."""
-    deck = write_deck(run, name, parameters)
+    deck = write_deck(run, name, parameters, label)
+    name = label or name
     for output in outputs:
         (run["dir"] / output).unlink(missing_ok=True)
     log = open(run["dir"] / f"{name}.log", "w")
@@ -251,12 +258,12 @@ def dac_parameters(run):
             "dac_code63_e": charges[-1]}
 
 
-def comparator_offset(run, threshold, peaking):
-    """The discriminator against VTH at the bisection threshold, in mV: its trip point on slow ramps, and the
-    overdrive at which shaped pulses of the channel's peaking time start to hit. The second is the model's
-    offset, because it holds the preamplifier's lag and the kickback onto SHOUT that a pulse meets."""
-    spice(run, "discriminator", {"level": threshold, "tp": peaking}, outputs=["discriminator.dat"])
-    times, shout, vth, hit = modelmeas.trace(run["dir"] / "discriminator.dat", 4)
+def comparator_trip(run, label, threshold, peaking):
+    """The discriminator against VTH at one threshold, in mV: its trip point on slow ramps, and the overdrive at
+    which shaped pulses of the channel's peaking time start to hit. The second holds the preamplifier's lag and
+    the kickback onto SHOUT that a pulse meets."""
+    spice(run, "discriminator", {"level": threshold, "tp": peaking}, outputs=[f"{label}.dat"], label=label)
+    times, shout, vth, hit = modelmeas.trace(run["dir"] / f"{label}.dat", 4)
     static = modelmeas.trip_offset(times, shout, vth, hit, run["vdd"], TRIP_FIRST_EDGE, CLOCK_PERIOD,
                                    TRIP_RISING, TRIP_FALLING)
     overdrives = [TRIP_STEP * (index - 2) for index in range(len(TRIP_PULSES))]
@@ -264,10 +271,26 @@ def comparator_offset(run, threshold, peaking):
     return 1e3 * static, 1e3 * pulsed
 
 
+def comparator_parameters(run, thresholds, peaking):
+    """The model's comparator as a gain and an offset on VTH, through the pulse overdrives at two thresholds."""
+    figures, levels, overdrives = {}, [], []
+    for charge, threshold in thresholds.items():
+        tag = f"{charge // 1000}ke"
+        static, pulsed = comparator_trip(run, f"discriminator_{tag}", threshold, peaking)
+        figures[f"trip_static_{tag}_mv"] = static
+        figures[f"pulse_overdrive_{tag}_mv"] = pulsed
+        levels.append(threshold)
+        overdrives.append(1e-3 * pulsed)
+    gain, offset = modelmeas.threshold_line(levels, overdrives)
+    figures.update({"threshold_gain": gain, "offset_mv": 1e3 * offset})
+    return figures
+
+
 # MODEL AND TRANSISTORS
 
 MODEL_PARAMETERS = ["csa_gain_uv_per_e", "csa_rise_ns", "ik_na", "vlin_mv", "shaper_gain", "tau_diff_ns",
-                    "tau_int_ns", "baseline_mv", "offset_mv", "dac_e_per_code", "dac_offset_e", "release_ns"]
+                    "tau_int_ns", "baseline_mv", "threshold_gain", "offset_mv", "dac_e_per_code", "dac_offset_e",
+                    "release_ns"]
 
 
 def model_peak(run, parameters):
@@ -285,15 +308,15 @@ def transistor_peak(run):
     return modelmeas.pulse_peak(times, shout, PEAK_HIT, 500e-9)[0]
 
 
-def model_code(run, parameters, threshold):
+def model_code(run, parameters, threshold, label):
     arguments = {key: parameters[key] for key in MODEL_PARAMETERS}
     arguments.update({"tb_run": "bisect", "tb_threshold_v": threshold})
-    return modelmeas.model_bisection(model(run, "model_bisection", arguments))
+    return modelmeas.model_bisection(model(run, label, arguments))
 
 
 def transistor_code(run, bisection, model_length):
     finish_spice(run, bisection)
-    rows = np.array(modelmeas.read_columns(run["dir"] / "bisection.dat", 10))
+    rows = np.array(modelmeas.read_columns(run["dir"] / f"{bisection['name']}.dat", 10))
     code, nohit = modelmeas.bisection_code(list(rows[-1]), run["vdd"])
     busy, done = (modelmeas.first_rise(rows[:, 0], rows[:, column], 0.5 * run["vdd"]) for column in (1, 2))
     modelmeas.same_sequence(done - busy, model_length, CLOCK_PERIOD)
@@ -326,24 +349,28 @@ def main(argv=None):
                         help="block runs and the model's parameters, without the comparison with the channel")
     arguments = parser.parse_args(argv)
     started = time.time()
-    bisection = None
+    bisections = {}
     try:
         run = environment()
         compile_model(run)
 
-        # Threshold near 5 ke from the transistors' own peak per electron, so that the bisection on transistors,
-        # the longest run, can start at once and share its wall time with the block runs.
+        # Thresholds from the transistors' own peak per electron, so that the two bisections on transistors, the
+        # longest runs, can start at once and share their wall time with the block runs.
         peak_transistors = transistor_peak(run)
-        threshold = THRESHOLD_CHARGE * peak_transistors / PEAK_CHARGE
+        per_electron = peak_transistors / PEAK_CHARGE
+        threshold = THRESHOLD_CHARGE * per_electron
+        check_threshold = CHECK_CHARGE * per_electron
         if not arguments.parameters_only:
-            bisection = start_spice(run, "bisection", {"threshold": threshold}, outputs=["bisection.dat"])
+            for label, level in (("bisection", threshold), ("bisection_2ke", check_threshold)):
+                bisections[label] = start_spice(run, "bisection", {"threshold": level}, outputs=[f"{label}.dat"],
+                                                label=label)
 
         parameters = frontend_parameters(run)
         parameters.update(dac_parameters(run))
-        parameters["offset_mv"] = 0.0
+        parameters.update({"threshold_gain": 1.0, "offset_mv": 0.0})
         peak_model = model_peak(run, parameters)
-        parameters["trip_static_mv"], parameters["offset_mv"] = comparator_offset(
-            run, threshold, 1e-9 * parameters["peaking_1ke_ns"])
+        parameters.update(comparator_parameters(run, {charge: charge * per_electron for charge in FIT_CHARGES},
+                                                1e-9 * parameters["peaking_1ke_ns"]))
 
         if arguments.parameters_only:
             for name, value in parameters.items():
@@ -353,28 +380,39 @@ def main(argv=None):
             print(f"transistor_peak_mv = {1e3 * peak_transistors:.6g}")
             return 0
 
-        code_model, nohit_model, length_model = model_code(run, parameters, threshold)
-        code_transistors, nohit_transistors, length_transistors = transistor_code(run, bisection, length_model)
-        if nohit_model or nohit_transistors:
-            raise BenchFailure(f"NOHIT is set (model {int(nohit_model)}, transistors {int(nohit_transistors)}) "
-                               f"at a threshold of {1e3 * threshold:.1f} mV")
+        codes = {}
+        for label, level in (("bisection", threshold), ("bisection_2ke", check_threshold)):
+            code_model, nohit_model, length_model = model_code(run, parameters, level, f"model_{label}")
+            code_transistors, nohit_transistors, length_transistors = transistor_code(run, bisections[label],
+                                                                                      length_model)
+            if nohit_model or nohit_transistors:
+                raise BenchFailure(f"NOHIT is set (model {int(nohit_model)}, transistors {int(nohit_transistors)}) "
+                                   f"at a threshold of {1e3 * level:.1f} mV")
+            codes[label] = (code_model, code_transistors, length_transistors)
     except (BenchFailure, BadInput) as error:
-        if bisection is not None and bisection["process"].returncode is None:
-            bisection["process"].kill()
+        for started_run in bisections.values():
+            if started_run["process"].returncode is None:
+                started_run["process"].kill()
+                started_run["process"].wait()
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
     figures = dict(parameters)
     figures.update({
         "threshold_mv": 1e3 * threshold,
+        "threshold_2ke_mv": 1e3 * check_threshold,
         "model_peak_mv": 1e3 * peak_model,
         "transistor_peak_mv": 1e3 * peak_transistors,
         "peak_error_pct": modelmeas.peak_error_pct(peak_model, peak_transistors),
-        "model_code": code_model,
-        "transistor_code": code_transistors,
-        "code_error": abs(code_transistors - code_model),
-        "sequence_us": 1e6 * length_transistors,
     })
+    for label, suffix in (("bisection", ""), ("bisection_2ke", "_2ke")):
+        code_model, code_transistors, length_transistors = codes[label]
+        figures.update({
+            f"model_code{suffix}": code_model,
+            f"transistor_code{suffix}": code_transistors,
+            f"code_error{suffix}": abs(code_transistors - code_model),
+            f"sequence{suffix}_us": 1e6 * length_transistors,
+        })
     figures.update({f"cpu_{label}_s": seconds for label, seconds in run["cpu"].items()})
     figures["wall_s"] = time.time() - started
     for name, value in figures.items():

@@ -344,6 +344,18 @@ def pulse_trip(times, hit, vdd, starts, overdrives, span):
     return 0.5 * (overdrives[first - 1] + overdrives[first])
 
 
+def threshold_line(levels, overdrives):
+    """The comparator as a gain and an offset on VTH, from the overdrive that shaped pulses needed at two or more
+    threshold levels (V): a pulse hits once it peaks above gain * level + offset."""
+    values = list(levels) + list(overdrives)
+    if not all(math.isfinite(value) for value in values):
+        raise BadInput("threshold levels and overdrives must be numbers")
+    if any(level <= 0 for level in levels):
+        raise BadInput("threshold levels must lie above VBL")
+    slope, offset = line_fit(list(levels), list(overdrives))
+    return 1 + slope, offset
+
+
 # PULSES
 
 def pulse_peak(times, values, event, span):

@@ -1,4 +1,4 @@
-Discriminator against VTH at the bisection threshold: trip point on slow ramps and on shaped pulses, at 100 MHz
+Discriminator against VTH at one threshold: trip point on slow ramps and on shaped pulses, at 100 MHz
 
 .param level=0.13 span=20m tp=45n step=3m
 .csparam level={level}
