@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 220 -470 0 1 {name=l51 sig_type=std_logic lab=YA}
 C {devices/lab_pin.sym} 180 -500 0 1 {name=l52 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 220 -530 0 1 {name=l53 sig_type=std_logic lab=TS}
 C {devices/lab_pin.sym} 220 -500 0 1 {name=l54 sig_type=std_logic lab=VDD}
-T {PMOS for 0.2 V inputs. A quarter of the old gate area keeps PA fast and its kick low, and saves 2 uW of clock power} 230 -460 0 0 0.2 0.2 {}
+T {PMOS for 0.2 V inputs. A fifth of the old gate area keeps PA fast and its kick low, and saves about 2 uW of clock power} 230 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=MPSB W=1.5 L=0.3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=l55 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} 380 -500 0 1 {name=l56 sig_type=std_logic lab=PB}
