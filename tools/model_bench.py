@@ -36,7 +36,7 @@ FIT_CHARGES = (1000, 12000)            # thresholds at which the comparator's ga
 TRIP_FIRST_EDGE, CLOCK_PERIOD = 2.05e-9, 10e-9
 TRIP_RISING, TRIP_FALLING = (52e-9, 502e-9), (502e-9, 902e-9)
 TRIP_PULSES = [1003.25e-9 + 500e-9 * index for index in range(12)]
-TRIP_STEP = 3e-3                       # overdrive from one pulse to the next, from -2 steps
+TRIP_STEP = 1e-3                       # overdrive from one pulse to the next, from -4 steps
 
 
 class BenchFailure(Exception):
@@ -266,7 +266,7 @@ def comparator_trip(run, label, threshold, peaking):
     times, shout, vth, hit = modelmeas.trace(run["dir"] / f"{label}.dat", 4)
     static = modelmeas.trip_offset(times, shout, vth, hit, run["vdd"], TRIP_FIRST_EDGE, CLOCK_PERIOD,
                                    TRIP_RISING, TRIP_FALLING)
-    overdrives = [TRIP_STEP * (index - 2) for index in range(len(TRIP_PULSES))]
+    overdrives = [TRIP_STEP * (index - 4) for index in range(len(TRIP_PULSES))]
     pulsed = modelmeas.pulse_trip(times, hit, run["vdd"], TRIP_PULSES, overdrives, 300e-9)
     return 1e3 * static, 1e3 * pulsed
 
