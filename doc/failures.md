@@ -44,7 +44,7 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Shaped pulses met a threshold 10 to 17% above VTH - VBL.** The preamplifier's pole sat at 9.2 MHz at typical and 6.8 MHz at slow, against a shaper band near 5 MHz. Its 456 kohm loads carried a 3 um MIM, the StrongARM gates (W = 4 um, L = 0.6 um) and the loads' own poly capacitance. The MIMs left PA and PB, the loads were shortened to 365 kohm and the StrongARM inputs cut to W = 1.5 um, L = 0.3 um. In a scratch deck of the discriminator and bias alone this puts the pole at 33 MHz at slow and 41 MHz at typical, with a gain of 3.0 to 3.7.
 - **Trip point at -13.7 mV at fast with StrongARM inputs of W = 1 um, L = 0.3 um.** With inputs that small the minimum-size regeneration devices set the latch's offset, and three of the five samples at fast fell outside 10 mV at every level (slow_cold held at -7.9 mV). MNRA and MNRB went to W = 1 um, L = 0.3 um and the inputs to W = 1.5 um. Regeneration devices of L = 0.5 um did as well on the trip point but cost about 3.5 uW more clock power in the scratch deck, so they were not kept. The trip point's sigma at typical is now 5.3 mV over 30 samples at VBL + 1 ke (preamplifier 2.7 mV, latch 4.8 mV, against 3.2 mV in all before), and one of the 30 reads 15.2 mV, so the plan's 5 mV sigma is missed by a little. A larger latch input buys it back only with PA's bandwidth and kick.
 - **Cascode gates on a tap of their own loads.** A gate taken from the middle of its own load costs no current, but it follows the kick on PA, and the kickback at SHOUT doubled. VCAS now comes from a 31 nA branch off IBD into an lvt diode (MNCS) with a PMOS gate capacitor, at 0.28 to 0.37 V over the corners.
-- **Shaped 12 ke threshold 6.3% high at fast with a MIM on TAIL.** A 7 x 7 um MIM from TAIL to VDD cut the kickback at SHOUT from 11.6 to 3.8 mV peak to peak (scratch deck, typical), but TAIL must follow the pulse at the pair's common mode, and 1 uA into about 100 fF slews at 10 mV/ns against about 17 mV/ns on the rising edge of a 12 ke pulse at fast. The shaped-threshold bench read +6.3% at fast and 12 ke, against +3.5% with a 4 x 4 um MIM and +2.1% without. The MIM was removed. The kickback is lowered instead by narrowing the cascodes from W = 4 um to 1 um, because their drain junctions on their own wells carried the kick on PA into KA, and from there through the input pair's drain junctions into TAIL.
+- **Shaped 12 ke threshold 6.3% high at fast with a MIM on TAIL.** A 7 x 7 um MIM from TAIL to VDD cut the kickback at SHOUT from 11.6 to 3.8 mV peak to peak (scratch deck, typical), but TAIL must follow the pulse at the pair's common mode, and 1 uA into about 100 fF slews at 10 mV/ns against about 17 mV/ns on the rising edge of a 12 ke pulse at fast. The shaped-threshold bench read +6.3% at fast and 12 ke, against +3.5% with a 4 x 4 um MIM and +2.1% without. The MIM was removed. The kickback is lowered instead by narrowing the cascodes from W = 4 um to 1 um, because their drain junctions on their own wells carried the kick on PA into KA, and from there through the input pair's drain junctions into TAIL. The discriminator bench now prints the ripple at SHOUT through its 20 kohm: 5.5, 3.2, 8.5 and 2.6 mV peak to peak at typical, slow, fast and slow_cold, against 11.2, 6.7, 17.4 and 5.3 mV for the previous preamplifier in the same bench. That is still above the 1 mV of the plan.
 - **Input pair in triode at fast with L = 1 um cascodes.** Cascodes of L = 1 um halved the kickback but raised KA to within 0.1 V of TAIL at fast with SHOUT at VBL, and the gain there fell to between 1.5 and 2.6. The cascodes stay at L = 0.5 um.
 
 ## Bias
