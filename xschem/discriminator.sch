@@ -38,15 +38,15 @@ C {devices/lab_pin.sym} 820 -1270 0 1 {name=l129 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 -1300 0 1 {name=l130 sig_type=std_logic lab=VSS}
 T {weak-inversion diode, VCAS 0.28 to 0.37 V over the corners} 830 -1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -1300 0 0 {name=MCS W=5 L=5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -1330 0 1 {name=l131 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 -1330 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 980 -1300 0 1 {name=l132 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 1020 -1270 0 1 {name=l133 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 -1300 0 1 {name=l134 sig_type=std_logic lab=VDD}
-T {PMOS gate capacitor to VDD, inverted at every corner, holds VCAS at the clock edges} 1030 -1260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1020 -1270 0 1 {name=l133 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 -1300 0 1 {name=l134 sig_type=std_logic lab=VSS}
+T {PMOS gate capacitor in accumulation, well and diffusions on VSS. It holds VCAS at the clock edges, and referred to VSS it keeps supply ripple off the cascode gates, which would reach SHOUT through the input pair.} 1030 -1260 0 0 0.2 0.2 {}
 T {PREAMPLIFIER} 0 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1000 0 0 {name=MPT W=2 L=2 mult=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -970 0 1 {name=l9 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} -20 -1000 0 1 {name=l10 sig_type=std_logic lab=IBD}
+C {devices/lab_pin.sym} -20 -1000 0 1 {name=l10 sig_type=std_logic lab=IBDF}
 C {devices/lab_pin.sym} 20 -1030 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -1000 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {tail 1 uA} 30 -960 0 0 0.2 0.2 {}
@@ -217,3 +217,16 @@ T {NOR} 2330 -60 0 0 0.2 0.2 {}
 T {QA rises when SHOUT is above VTH, so it sets HIT} 1500 -650 0 0 0.2 0.2 {}
 T {The SR latch keeps a metastable DC solution whatever the skew, so benches with CLK held low set HIT with .nodeset} 1500 -950 0 0 0.2 0.2 {}
 T {MNL2 and MPL4 are twice the width of their partners, so HIT comes up low at power-up} 1500 -1000 0 0 0.2 0.2 {}
+T {TAIL GATE FILTER} 1400 -1400 0 0 0.3 0.3 {}
+T {The tail gate is filtered from IBD, whose wire and sink carry capacitance to VSS, so that its Vsg follows VDD in the shaper's band and above. Without it the tail current moved with the ripple and TAIL reached SHOUT through the pair's Cgs.} 1400 -1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -1300 0 0 {name=RTF L=220 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 -1330 0 1 {name=l200 sig_type=std_logic lab=IBD}
+C {devices/lab_pin.sym} 1400 -1270 0 1 {name=l201 sig_type=std_logic lab=IBDF}
+C {devices/lab_pin.sym} 1380 -1300 0 1 {name=l202 sig_type=std_logic lab=VSS}
+T {about 200 kohm, no DC current} 1410 -1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -1300 0 0 {name=MCT W=5 L=5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -1270 0 1 {name=l203 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 -1300 0 1 {name=l204 sig_type=std_logic lab=IBDF}
+C {devices/lab_pin.sym} 1620 -1330 0 1 {name=l205 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1620 -1300 0 1 {name=l206 sig_type=std_logic lab=VDD}
+T {gate decoupling to VDD, pole near 4 MHz} 1630 -1260 0 0 0.2 0.2 {}
