@@ -210,6 +210,18 @@ def test_noise_budget_fails_when_sources_do_not_add_up():
         chanmeas.noise_budget(listing(3e-3, 4e-3))
 
 
+SHARES = [("xchannel.xkrum.xmkc", 0.5), ("xchannel.xshaper.xmpia", 0.3), ("rshot", 0.15), ("xchannel.xshaper.xmpha", 0.05)]
+
+
+def test_listed_shares_adds_named_devices_after_the_top():
+    listed = chanmeas.listed_shares(SHARES, 2, ["xshaper.xmpha", "xshaper.xmpia"])
+    assert listed == [("xchannel.xkrum.xmkc", 0.5), ("xchannel.xshaper.xmpia", 0.3), ("xchannel.xshaper.xmpha", 0.05)]
+
+
+def test_listed_shares_missing_device_fails():
+    with pytest.raises(chanmeas.BadInput):
+        chanmeas.listed_shares(SHARES, 2, ["xshaper.xrf"])
+
 @pytest.mark.parametrize("text", ["", "onoise_total.m.x.msky130 = 1e-3\n", "onoise_total = abc\n", "onoise_total 5e-3\n"])
 def test_noise_budget_fails_on_bad_listing(text):
     with pytest.raises(chanmeas.BadInput):

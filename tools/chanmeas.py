@@ -213,6 +213,19 @@ def noise_budget(lines):
     return total, shares
 
 
+def listed_shares(shares, top, devices=()):
+    """The first `top` of the (device, share) pairs, then each device named in `devices` (without the channel's
+    own prefix) that is not among them. A named device missing from the listing is an error."""
+    listed = list(shares[:top])
+    for wanted in devices:
+        found = [pair for pair in shares if pair[0].removeprefix("xchannel.") == wanted]
+        if not found:
+            raise BadInput(f"no noise source of device {wanted}")
+        if found[0] not in listed:
+            listed.append(found[0])
+    return listed
+
+
 # FIGURES
 
 def linearity_figures(path):
@@ -329,6 +342,7 @@ def main(argv=None):
     budget.add_argument("file")
     budget.add_argument("--gain-file", required=True, help="file holding the peak gain in V per electron")
     budget.add_argument("--top", type=int, default=12, help="number of devices listed")
+    budget.add_argument("--device", action="append", default=[], help="a device listed whatever its share, as xshaper.xmpha")
     noise = commands.add_parser("noise")
     noise.add_argument("file")
     noise.add_argument("--gain-file", required=True, help="file holding the peak gain in V per electron")
@@ -353,7 +367,7 @@ def main(argv=None):
             gain = read_columns(args.gain_file, 1)
             total, shares = noise_budget(listing)
             print(f"enc_e = {enc_electrons(total, gain[0][0]):.6g}")
-            for device, share in shares[:args.top]:
+            for device, share in listed_shares(shares, args.top, args.device):
                 label = device.removeprefix("xchannel.").replace(".", "_")
                 print(f"share_pct_{label} = {100 * share:.3g}")
             return 0
