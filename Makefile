@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all netlist layout rtl test signoff check channel r2-segments cpu-slice crossings noise-budget krummenacher-currents \
-	logic flow scurve pulses enc-cdet dac-codes power-blocks plots clean
+	logic flow scurve pulses overload enc-cdet dac-codes power-blocks plots clean
 
 all: netlist layout rtl
 
@@ -147,6 +147,9 @@ noise-budget: netlist rtl build/variants/noise_budget.sp
 	      > build/noise_budget.log 2>&1; cat build/noise_budget.log; \
 	    grep -q "share_pct_" build/noise_budget.log || exit 1; \
 	    cat build/signoff/noise_budget.sim.noise_budget/spec/noise_budget/$$corner/post.log; \
+	    echo "== baseline holder in the per-source list, $$corner"; \
+	    grep -E 'xshaper\.x(mph|mnh|rf|mhs)' build/signoff/noise_budget.sim.noise_budget/spec/noise_budget/$$corner/budget.txt \
+	      || exit 1; \
 	  done; \
 	} > runs/noise_budget/result.txt 2>&1; status=$$?; cat runs/noise_budget/result.txt; exit $$status
 
@@ -209,6 +212,18 @@ pulses: netlist layout rtl
 	  done; \
 	} > runs/pulses/result.txt 2>&1; status=$$?; cat runs/pulses/result.txt; exit $$status
 
+# Recovery from 100 ke, alone and with a 5 ke hit 2 us after it, at the four corners.
+# Writes runs/overload/result.txt; the waveforms stay in build/overload for the plots.
+overload: netlist layout rtl
+	@rm -rf build/overload && mkdir -p build/overload
+	@{ echo "Made by make overload: the whole channel with CLK static, extracted core, no mismatch."; \
+	  for corner in $(DATASHEET_CORNERS); do \
+	    signoff sim runs/overload/overload.toml overload_record --corner $$corner --samples 0 --out build/overload/$$corner \
+	      > build/overload/$$corner.log 2>&1; cat build/overload/$$corner.log; \
+	    grep -q "peak_5ke_mv=" build/overload/$$corner.log || exit 1; \
+	  done; \
+	} > runs/overload/result.txt 2>&1; status=$$?; cat runs/overload/result.txt; exit $$status
+
 # ENC against detector capacitance at typical and slow. Writes runs/enc_cdet/result.txt.
 enc-cdet: netlist layout rtl
 	@rm -rf build/enc_cdet && mkdir -p build/enc_cdet
@@ -252,9 +267,9 @@ power-blocks: netlist layout rtl build/variants/cosim_metered.spice
 	} > runs/power_blocks/result.txt 2>&1; status=$$?; cat runs/power_blocks/result.txt; \
 	grep -q "logic_uw=" runs/power_blocks/result.txt && exit $$status
 
-# Datasheet curves from the recorded runs above, the S-curves and the noise budget. make pulses runs first,
-# because its waveforms are not kept in the repository.
-plots: pulses
+# Datasheet curves from the recorded runs above, the S-curves and the noise budget. make pulses and make overload
+# run first, because their waveforms are not kept in the repository.
+plots: pulses overload
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) tools/datasheet_plots.py --build build --runs runs --out doc/plots
 

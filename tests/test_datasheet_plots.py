@@ -74,6 +74,29 @@ def test_wrdata_missing_file_fails(tmp_path):
         plots.wrdata_columns(tmp_path / "none.dat", 2)
 
 
+def test_overload_trace_against_the_mean_before_the_hit(tmp_path):
+    path = tmp_path / "overload.dat"
+    rows = [(0.4e-6, 0.8, 0.44), (0.6e-6, 0.8, 0.45), (0.9e-6, 0.8, 0.47), (1.0e-6, 0.05, 1.5), (3.0e-6, 0.3, 0.43)]
+    path.write_text("".join(f" {time} {out} {shout}\n" for time, out, shout in rows))
+    times, values = plots.overload_trace(path)
+    assert times == pytest.approx([-0.6, -0.4, -0.1, 0.0, 2.0])
+    assert values[3] == pytest.approx(1040.0)
+    assert values[4] == pytest.approx(-30.0)
+
+
+def test_overload_trace_without_samples_before_the_hit_fails(tmp_path):
+    path = tmp_path / "overload.dat"
+    path.write_text(" 1.0e-6 0.05 1.5\n 2.0e-6 0.3 0.43\n")
+    with pytest.raises(plots.BadInput):
+        plots.overload_trace(path)
+
+
+def test_overload_trace_garbled_fails(tmp_path):
+    path = tmp_path / "overload.dat"
+    path.write_text(" 0.6e-6 0.8 0.45\n 1.0e-6 0.05 nan?\n")
+    with pytest.raises(plots.BadInput):
+        plots.overload_trace(path)
+
 # CHARGE TABLES
 
 def table(corner, step=380.0, skip=None):

@@ -65,6 +65,17 @@ def wrdata_columns(path, count):
     return [list(column) for column in zip(*rows)]
 
 
+def overload_trace(path, hit_time=1e-6):
+    """ngspice wrdata of OUT and SHOUT around a hit at hit_time: time after the hit in us and SHOUT against its
+    mean over the 0.5 us before the hit, in mV."""
+    times, _, shout = wrdata_columns(path, 2)
+    quiet = [value for time, value in zip(times, shout) if hit_time - 0.5e-6 <= time < hit_time]
+    if not quiet:
+        raise BadInput(f"{path}: no samples before the hit")
+    baseline = sum(quiet) / len(quiet)
+    return [(time - hit_time) * 1e6 for time in times], [(value - baseline) * 1e3 for value in shout]
+
+
 def charge_tables(text):
     """Blocks headed '== charge by code, CORNER' with code and charge lines."""
     tables = {}
@@ -139,6 +150,27 @@ def plot_pulses(plt, build, out):
     stamp(figure, "runs of make pulses")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(out / "shaper_pulses.png", dpi=80)
+
+
+def plot_overload(plt, build, out):
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5.5), sharex=True, sharey=True)
+    for axis, corner in zip(axes.flat, CORNERS):
+        folder = build / "overload" / corner / "spec" / "overload_record" / corner
+        for name, label in (("overload_both.dat", "100 ke, then 5 ke 2 us later"), ("overload_alone.dat", "100 ke alone")):
+            times, values = overload_trace(folder / name)
+            axis.plot(times, values, label=label, linewidth=1)
+        axis.set_ylim(-150, 150)
+        axis.set_title(corner, fontsize=9)
+        axis.grid(alpha=0.3)
+    for axis in axes[1]:
+        axis.set_xlabel("time after the 100 ke hit (us)")
+    for axis in axes[:, 0]:
+        axis.set_ylabel("SHOUT - baseline (mV)")
+    axes[0, 0].legend(fontsize=7)
+    figure.suptitle("Recovery from 100 ke, extracted core (make overload)", fontsize=10)
+    stamp(figure, "runs of make overload")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure.savefig(out / "overload.png", dpi=80)
 
 
 def plot_enc(plt, runs_folder, out):
@@ -225,11 +257,22 @@ def plot_scurve(plt, runs_folder, out):
     figure.savefig(out / "scurve.png", dpi=80)
 
 
+PLOTS = {
+    "pulses": (plot_pulses, "build"),
+    "overload": (plot_overload, "build"),
+    "enc": (plot_enc, "runs"),
+    "budget": (plot_budget, "runs"),
+    "dac": (plot_dac, "runs"),
+    "scurve": (plot_scurve, "runs"),
+}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default="build", help="folder holding the waveforms of make pulses")
     parser.add_argument("--runs", default="runs", help="folder of the recorded runs")
     parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--only", choices=sorted(PLOTS), action="append", help="draw these curves alone")
     arguments = parser.parse_args(argv)
 
     import matplotlib
@@ -238,13 +281,11 @@ def main(argv=None):
 
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    runs_folder = Path(arguments.runs)
+    folders = {"build": Path(arguments.build), "runs": Path(arguments.runs)}
     try:
-        plot_pulses(plt, Path(arguments.build), out)
-        plot_enc(plt, runs_folder, out)
-        plot_budget(plt, runs_folder, out)
-        plot_dac(plt, runs_folder, out)
-        plot_scurve(plt, runs_folder, out)
+        for name in arguments.only or PLOTS:
+            plot, folder = PLOTS[name]
+            plot(plt, folders[folder], out)
     except (BadInput, scurve.BadInput, OSError, StopIteration) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
