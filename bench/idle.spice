@@ -29,7 +29,7 @@ rthreshold vth_src vth 1k
 * START POINT
 * The SR latch of the discriminator has a metastable solution with CLK low, so HIT is set low. The baseline
 * holder's integrator is started near VBL, where a second operating point with VR at a rail is far away.
-* The overload hold is started released, with HG near the supply, since source stepping fails at slow without it.
+* The overload hold is started released, with HG near the supply, so that no run starts with VF left floating.
 .nodeset v(in)=0.62 v(out)=0.8 v(xchannel.xfront.xkrum_c)=0.475 v(hit)=0 v(xchannel.xdisc.hitb)=1.8
 + v(xchannel.xshaper.vr)=0.46 v(xchannel.xshaper.vf)=0.46
 + v(xchannel.xshaper.hs)=0.46 v(xchannel.xshaper.hk)=0 v(xchannel.xshaper.hf)=0 v(xchannel.xshaper.hn)=1.6 v(xchannel.xshaper.hr)=1.6

@@ -33,6 +33,11 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Shaper amplifier a third of the channel's noise.** The per-device integrated noise at SHOUT put the NMOS mirror of the first stage (W = 2 um, L = 0.5 um) at 32% of the output noise power, more than its input pair, and ENC at slow was 143.9 e. Raising the tail current did not help, because both the pair and the mirror sit in moderate inversion and their gm rise together. The mirror is now lvt with 64 kohm of res_high_po in each source. Its share fell to about 6% and ENC at slow to 125.6 e on the schematics, and the lvt device returns the headroom that the resistors take, so the drain of the diode side sits lower than before (0.60 V against 0.62 V at typical).
 - **Gain of 21.2 mV/ke and peaking time of 58.9 ns at slow on the extracted core.** The core's wiring adds 0.75 fF from IN to OUT, which adds to Cf, and about 10 fF on IN, which slows the charge amplifier's rise. The shaper's gain was raised from 5.1 to 5.7 (C1 from 126 to 140 fF, R1 from 300 to 252 kohm) and both time constants were cut by about 8% (R2 from 1.53 to 1.44 Mohm). The peak at typical is back near 45 ns, and the gain at slow near 23 mV/ke.
 - **Nonlinearity of 3.6% at fast.** After the gain was raised, the 20 ke pulse at fast overshot its line by 10%. The output stage slewed on the rising edge, because the eight-unit pull-up of 4 uA could not drive the comparator's enlarged input pair at 30 mV/ns, and the loop overshot when it caught up. With ten units (5 uA) the same pulse lies within 1.3% of the line. Twelve units gave 0.1% but would have left too little of the power budget.
+- **Baseline moved by a 100 ke hit.** The overload bench on the first holder (commit 0dae25e) read SHOUT 2.9 mV high 10 us after the hit at typical, 2.2 mV at slow and 3.5 mV at fast. SHOUT sits at the rail for about 100 ns, then near its baseline while OUT is saturated, then about 80 mV low during the constant-current return, and the holder's pair saturated on the first lobe but not on the last. Because the holder's loop (about 6 us) is as slow as the event, even a linear holder would keep a few mV. In exploratory runs with an ideal switch, freezing VF from 20 ns after the hit to 6 us gave -0.76 mV, while freezing the holder's output gave +2.4 mV, because VF had moved by 45 mV by then and that error came back on release. The holder's input is now opened (see below).
+- **Hold switch opened too late.** An lvt PMOS from VBL (MHP) detects OUT below VBL within 3 ns, but its node can rise no higher than VBL, and an lvt NMOS with 0.45 V on its gate drives only about 0.6 uA (W = 4 um). Driving the switch gate and its delay capacitor from that device opened the switch 20 to 200 ns after the hit, and VF took up to 55 mV of the SHOUT spike (-28.7 mV at typical with 50 fF of delay). An NMOS with its source on OUT and its gate on VBL was weaker still (-33.9 mV). The detector now drives a small node HN, an inverter makes the full swing, and a minimum NMOS empties the delay capacitor. At slow_cold (ss, 0 C) the lvt NMOS was still too slow and VF took 5 mV (-10.6 mV). A second path (MHF, SHOUT against OUT) and 100 fF at each inner node of RF, which delay the edge of SHOUT on its way to CF by about 50 ns, took that corner to -0.76 mV.
+- **VBL loaded during the hold.** With HK returned to VSS by 2.5 nA from the holder mirror, MHP kept drawing that current from VBL for the whole overload, VBL sagged by up to 2.5 mV, and the holder integrated it (-1.4 mV at typical). HK is now returned by an NMOS whose gate is OUT, which is off while OUT is low. The charge that HK takes at the hit still moves VBL by about 1.5 mV for a few us, the largest error left.
+- **Channel charge of the switch on 800 fF.** With CF at 800 fF, opening MHS moved VF by 1.5 mV. CF is now 2 pF and RF 0.8 Mohm, which keeps the low-pass near 1.6 us.
+- **ngspice stops at ss on W = 0.42 um, L = 20 um.** Both the pfet_01v8 and the nfet_01v8 of that size give a negative Pclm at the ss corner, which ngspice treats as fatal. The long devices of the hold are W = 0.84 um.
 
 ## Discriminator
 
