@@ -32,5 +32,4 @@ rthreshold vth_src vth 1k
 .nodeset v(in)=0.62 v(out)=0.8 v(xchannel.xchannel.xfront.xkrum_c)=0.475
 + v(xchannel.xchannel.xshaper.vr)=0.46 v(xchannel.xchannel.xshaper.vf)=0.46
 + v(xchannel.xchannel.xshaper.hs)=0.46 v(xchannel.xchannel.xshaper.hk)=0 v(xchannel.xchannel.xshaper.hf)=0 v(xchannel.xchannel.xshaper.hn)=1.6
-+ v(xchannel.xchannel.xshaper.hr)=1.6 v(xchannel.xchannel.xshaper.hx)=0 v(xchannel.xchannel.xshaper.hg)=1.6 v(xchannel.xchannel.xshaper.hu1)=1.6
-+ v(xchannel.xchannel.xshaper.hu2)=1.6 v(xchannel.xchannel.xshaper.hu3)=1.6
++ v(xchannel.xchannel.xshaper.hr)=1.6 v(xchannel.xchannel.xshaper.hx)=0 v(xchannel.xchannel.xshaper.hg)=1.6

@@ -33,4 +33,4 @@ rthreshold vth_src vth 1k
 .nodeset v(in)=0.62 v(out)=0.8 v(xchannel.xfront.xkrum_c)=0.475 v(hit)=0 v(xchannel.xdisc.hitb)=1.8
 + v(xchannel.xshaper.vr)=0.46 v(xchannel.xshaper.vf)=0.46
 + v(xchannel.xshaper.hs)=0.46 v(xchannel.xshaper.hk)=0 v(xchannel.xshaper.hf)=0 v(xchannel.xshaper.hn)=1.6 v(xchannel.xshaper.hr)=1.6
-+ v(xchannel.xshaper.hx)=0 v(xchannel.xshaper.hg)=1.6 v(xchannel.xshaper.hu1)=1.6 v(xchannel.xshaper.hu2)=1.6 v(xchannel.xshaper.hu3)=1.6
++ v(xchannel.xshaper.hx)=0 v(xchannel.xshaper.hg)=1.6

@@ -233,7 +233,7 @@ C {devices/lab_pin.sym} 2680 -500 0 1 {name=l344 sig_type=std_logic lab=HF}
 C {devices/lab_pin.sym} 2720 -470 0 1 {name=l345 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2720 -500 0 1 {name=l346 sig_type=std_logic lab=VSS}
 T {pulls HN down with HF near SHOUT} 2730 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2950 -1300 0 0 {name=MHR W=0.84 L=20 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2950 -1300 0 0 {name=MHR W=0.42 L=16 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2970 -1330 0 1 {name=l347 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2930 -1300 0 1 {name=l348 sig_type=std_logic lab=IBSH}
 C {devices/lab_pin.sym} 2970 -1270 0 1 {name=l349 sig_type=std_logic lab=HR}
@@ -257,40 +257,22 @@ C {devices/lab_pin.sym} 2930 -550 0 1 {name=l360 sig_type=std_logic lab=HN}
 C {devices/lab_pin.sym} 2970 -520 0 1 {name=l361 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2970 -550 0 1 {name=l362 sig_type=std_logic lab=VSS}
 T {long, so that the inverter trips early as HN falls} 2980 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3150 -700 0 0 {name=MHG W=0.42 L=0.15 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3150 -700 0 0 {name=MHG W=1 L=0.15 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3170 -730 0 1 {name=l363 sig_type=std_logic lab=HG}
 C {devices/lab_pin.sym} 3130 -700 0 1 {name=l364 sig_type=std_logic lab=HX}
 C {devices/lab_pin.sym} 3170 -670 0 1 {name=l365 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3170 -700 0 1 {name=l366 sig_type=std_logic lab=VSS}
-T {empties CHD in under 1 ns} 3180 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3350 -1400 0 0 {name=MHUA W=0.84 L=20 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3370 -1430 0 1 {name=l367 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3330 -1400 0 1 {name=l368 sig_type=std_logic lab=IBSH}
-C {devices/lab_pin.sym} 3370 -1370 0 1 {name=l369 sig_type=std_logic lab=HU1}
-C {devices/lab_pin.sym} 3370 -1400 0 1 {name=l370 sig_type=std_logic lab=VDD}
-T {MHUA to MHUC in series give about 7 nA from the 0.5 uA diode. W = 0.42 um with L = 20 um stops ngspice at ss.} 3380 -1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3350 -1250 0 0 {name=MHUB W=0.84 L=20 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3370 -1280 0 1 {name=l371 sig_type=std_logic lab=HU1}
-C {devices/lab_pin.sym} 3330 -1250 0 1 {name=l372 sig_type=std_logic lab=IBSH}
-C {devices/lab_pin.sym} 3370 -1220 0 1 {name=l373 sig_type=std_logic lab=HU2}
-C {devices/lab_pin.sym} 3370 -1250 0 1 {name=l374 sig_type=std_logic lab=VDD}
-T {} 3380 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3350 -1100 0 0 {name=MHUC W=0.84 L=20 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3370 -1130 0 1 {name=l375 sig_type=std_logic lab=HU2}
-C {devices/lab_pin.sym} 3330 -1100 0 1 {name=l376 sig_type=std_logic lab=IBSH}
-C {devices/lab_pin.sym} 3370 -1070 0 1 {name=l377 sig_type=std_logic lab=HU3}
-C {devices/lab_pin.sym} 3370 -1100 0 1 {name=l378 sig_type=std_logic lab=VDD}
-T {} 3380 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3350 -950 0 0 {name=MHUD W=0.42 L=0.15 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3370 -980 0 1 {name=l379 sig_type=std_logic lab=HU3}
-C {devices/lab_pin.sym} 3330 -950 0 1 {name=l380 sig_type=std_logic lab=IBSH}
-C {devices/lab_pin.sym} 3370 -920 0 1 {name=l381 sig_type=std_logic lab=HG}
-C {devices/lab_pin.sym} 3370 -950 0 1 {name=l382 sig_type=std_logic lab=VDD}
-T {short cascode, so that the channels of MHUA to MHUC do not load HG} 3380 -910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3550 -900 0 0 {name=CHD model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3550 -930 0 1 {name=l383 sig_type=std_logic lab=HG}
-C {devices/lab_pin.sym} 3550 -870 0 1 {name=l384 sig_type=std_logic lab=VSS}
-T {CHD 18 fF with MHUA to MHUC sets the release delay} 3560 -860 0 0 0.2 0.2 {}
+T {empties CHD in about 1 ns} 3180 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3350 -1100 0 0 {name=MHU W=0.42 L=12 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3370 -1130 0 1 {name=l367 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3330 -1100 0 1 {name=l368 sig_type=std_logic lab=IBSH}
+C {devices/lab_pin.sym} 3370 -1070 0 1 {name=l369 sig_type=std_logic lab=HG}
+C {devices/lab_pin.sym} 3370 -1100 0 1 {name=l370 sig_type=std_logic lab=VDD}
+T {about 50 nA} 3380 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3550 -1000 0 0 {name=CHD model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3550 -1030 0 1 {name=l371 sig_type=std_logic lab=HG}
+C {devices/lab_pin.sym} 3550 -970 0 1 {name=l372 sig_type=std_logic lab=VDD}
+T {CHD 130 fF with MHU sets the release delay. It returns to VDD, so that HG follows the supply. Returned to VSS it cost 3 to 4 dB of supply rejection at 1 MHz.} 3560 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -1200 0 0 {name=CF model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 -1230 0 1 {name=l208 sig_type=std_logic lab=VF}
 C {devices/lab_pin.sym} 2300 -1170 0 1 {name=l209 sig_type=std_logic lab=VSS}

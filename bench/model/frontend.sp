@@ -51,7 +51,6 @@ rth vth_level vth 1k
 .nodeset v(in)=0.62 v(out)=0.8 v(xfront.xkrum_c)=0.475 v(hit)=0 v(xdisc.hitb)=1.8
 + v(xshaper.vr)=0.46 v(xshaper.vf)=0.46
 + v(xshaper.hs)=0.46 v(xshaper.hk)=0 v(xshaper.hf)=0 v(xshaper.hn)=1.6 v(xshaper.hr)=1.6 v(xshaper.hx)=0 v(xshaper.hg)=1.6
-+ v(xshaper.hu1)=1.6 v(xshaper.hu2)=1.6 v(xshaper.hu3)=1.6
 
 .control
 set wr_singlescale

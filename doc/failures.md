@@ -37,6 +37,7 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Hold switch opened too late.** An lvt PMOS from VBL (MHP) detects OUT below VBL within 3 ns, but its node can rise no higher than VBL, and an lvt NMOS with 0.45 V on its gate drives only about 0.6 uA (W = 4 um). Driving the switch gate and its delay capacitor from that device opened the switch 20 to 200 ns after the hit, and VF took up to 55 mV of the SHOUT spike (-28.7 mV at typical with 50 fF of delay). An NMOS with its source on OUT and its gate on VBL was weaker still (-33.9 mV). The detector now drives a small node HN, an inverter makes the full swing, and a minimum NMOS empties the delay capacitor. At slow_cold (ss, 0 C) the lvt NMOS was still too slow and VF took 5 mV (-10.6 mV). A second path (MHF, SHOUT against OUT) and 100 fF at each inner node of RF, which delay the edge of SHOUT on its way to CF by about 50 ns, took that corner to -0.76 mV.
 - **VBL loaded during the hold.** With HK returned to VSS by 2.5 nA from the holder mirror, MHP kept drawing that current from VBL for the whole overload, VBL sagged by up to 2.5 mV, and the holder integrated it (-1.4 mV at typical). HK is now returned by an NMOS whose gate is OUT, which is off while OUT is low. The charge that HK takes at the hit still moves VBL by about 1.5 mV for a few us, the largest error left.
 - **Channel charge of the switch on 800 fF.** With CF at 800 fF, opening MHS moved VF by 1.5 mV. CF is now 2 pF and RF 0.8 Mohm, which keeps the low-pass near 1.6 us.
+- **Supply rejection 4 dB lower with the hold.** With the release capacitor CHD returned to VSS and a weak pull-up (MHU as three 0.84 x 20 um devices, or one 0.42 x 12 um), supply rejection at 1 MHz fell from 44.3 to 40.1 dB at typical and from 43.0 to 38.4 dB at slow. Removing the pull-ups, or making MHU short (0.42 x 4 um, with less delay), restored it, and a larger CHD to VSS took it down again, so HG lagging the supply through the pull-up was the cause. CHD now returns to VDD, and the row reads 44.5 dB at typical and 43.1 dB at slow.
 - **ngspice stops at ss on W = 0.42 um, L = 20 um.** Both the pfet_01v8 and the nfet_01v8 of that size give a negative Pclm at the ss corner, which ngspice treats as fatal. The long devices of the hold are W = 0.84 um.
 
 ## Discriminator
