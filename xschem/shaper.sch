@@ -160,118 +160,102 @@ C {devices/lab_pin.sym} 1780 -1200 0 1 {name=l202 sig_type=std_logic lab=IBSH}
 C {devices/lab_pin.sym} 1820 -1230 0 1 {name=l203 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1820 -1200 0 1 {name=l204 sig_type=std_logic lab=VDD}
 T {tail 20 to 30 nA, W/L a 24th of the 0.5 uA diode} 1830 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 -1200 0 0 {name=RFA L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 -1200 0 0 {name=RFA L=560 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -1230 0 1 {name=l301 sig_type=std_logic lab=SHOUT}
 C {devices/lab_pin.sym} 2100 -1170 0 1 {name=l302 sig_type=std_logic lab=HR1}
 C {devices/lab_pin.sym} 2080 -1200 0 1 {name=l303 sig_type=std_logic lab=VSS}
-T {RF 0.8 M in four segments, so that SHOUT carries an eighth of its substrate capacitance. With CF it is a low-pass of about 1.6 us, as before.} 2110 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 -1050 0 0 {name=RFB L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2100 -1080 0 1 {name=l304 sig_type=std_logic lab=HR1}
-C {devices/lab_pin.sym} 2100 -1020 0 1 {name=l305 sig_type=std_logic lab=HR2}
-C {devices/lab_pin.sym} 2080 -1050 0 1 {name=l306 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 -1050 0 0 {name=RFC L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2200 -1080 0 1 {name=l307 sig_type=std_logic lab=HR2}
-C {devices/lab_pin.sym} 2200 -1020 0 1 {name=l308 sig_type=std_logic lab=HR3}
-C {devices/lab_pin.sym} 2180 -1050 0 1 {name=l309 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 -1200 0 0 {name=RFD L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2200 -1230 0 1 {name=l310 sig_type=std_logic lab=HR3}
-C {devices/lab_pin.sym} 2200 -1170 0 1 {name=l311 sig_type=std_logic lab=HS}
-C {devices/lab_pin.sym} 2180 -1200 0 1 {name=l312 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 -1050 0 0 {name=CRA model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2350 -1080 0 1 {name=l313 sig_type=std_logic lab=HR1}
-C {devices/lab_pin.sym} 2350 -1020 0 1 {name=l314 sig_type=std_logic lab=VSS}
-T {CRA to CRC 100 fF each. They delay the edge of SHOUT through RF by about 50 ns, which the hold needs at slow_cold.} 2360 -1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 -1050 0 0 {name=CRB model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2450 -1080 0 1 {name=l315 sig_type=std_logic lab=HR2}
-C {devices/lab_pin.sym} 2450 -1020 0 1 {name=l316 sig_type=std_logic lab=VSS}
-T {} 2460 -1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2550 -1050 0 0 {name=CRC model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2550 -1080 0 1 {name=l317 sig_type=std_logic lab=HR3}
-C {devices/lab_pin.sym} 2550 -1020 0 1 {name=l318 sig_type=std_logic lab=VSS}
-T {} 2560 -1010 0 0 0.2 0.2 {}
+T {RF 0.8 M in two. With CF it is a low-pass of about 1.6 us, as before. SHOUT sees RFA first, whose line impedance near 35 MHz (about 0.4 M, against 0.9 M for the old res_xhigh_po) lifts the shaper's peaking at slow from 0.48 to 0.6 dB.} 2110 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 -1200 0 0 {name=RFB L=240 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 -1230 0 1 {name=l304 sig_type=std_logic lab=HR1}
+C {devices/lab_pin.sym} 2200 -1170 0 1 {name=l305 sig_type=std_logic lab=HS}
+C {devices/lab_pin.sym} 2180 -1200 0 1 {name=l306 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -1050 0 0 {name=CRA model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -1080 0 1 {name=l307 sig_type=std_logic lab=HR1}
+C {devices/lab_pin.sym} 2400 -1020 0 1 {name=l308 sig_type=std_logic lab=VSS}
+T {CRA 400 fF with RFA delays the edge of SHOUT on its way to CF by about 200 ns, which the hold needs at slow_cold. Hidden from SHOUT by RFA.} 2410 -1010 0 0 0.2 0.2 {}
 T {OVERLOAD HOLD} 2700 -1400 0 0 0.3 0.3 {}
 T {A hit that takes OUT far below VBL opens MHS, so VF keeps its value until the channel has recovered and the holder never sees the overload. MHS must open before the edge of SHOUT has passed RF, and closes about 2 us after OUT is back. No current flows here at rest.} 2700 -1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 -1200 0 0 {name=MHS W=0.42 L=0.15 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -1230 0 1 {name=l319 sig_type=std_logic lab=HS}
-C {devices/lab_pin.sym} 2680 -1200 0 1 {name=l320 sig_type=std_logic lab=HG}
-C {devices/lab_pin.sym} 2720 -1170 0 1 {name=l321 sig_type=std_logic lab=VF}
-C {devices/lab_pin.sym} 2720 -1200 0 1 {name=l322 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 -1230 0 1 {name=l309 sig_type=std_logic lab=HS}
+C {devices/lab_pin.sym} 2680 -1200 0 1 {name=l310 sig_type=std_logic lab=HG}
+C {devices/lab_pin.sym} 2720 -1170 0 1 {name=l311 sig_type=std_logic lab=VF}
+C {devices/lab_pin.sym} 2720 -1200 0 1 {name=l312 sig_type=std_logic lab=VSS}
 T {minimum, for the least channel charge on VF} 2730 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -1000 0 0 {name=MHP W=2 L=0.35 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -1030 0 1 {name=l323 sig_type=std_logic lab=VBL}
-C {devices/lab_pin.sym} 2680 -1000 0 1 {name=l324 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 2720 -970 0 1 {name=l325 sig_type=std_logic lab=HK}
-C {devices/lab_pin.sym} 2720 -1000 0 1 {name=l326 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 2720 -1030 0 1 {name=l313 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 2680 -1000 0 1 {name=l314 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2720 -970 0 1 {name=l315 sig_type=std_logic lab=HK}
+C {devices/lab_pin.sym} 2720 -1000 0 1 {name=l316 sig_type=std_logic lab=VBL}
 T {on only with OUT 0.35 V under VBL, which 20 ke never reaches and 100 ke does. Own well on VBL. Small, since the charge that HK takes comes from VBL.} 2730 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 -800 0 0 {name=MHK W=0.42 L=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -830 0 1 {name=l327 sig_type=std_logic lab=HK}
-C {devices/lab_pin.sym} 2680 -800 0 1 {name=l328 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 2720 -770 0 1 {name=l329 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2720 -800 0 1 {name=l330 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 -830 0 1 {name=l317 sig_type=std_logic lab=HK}
+C {devices/lab_pin.sym} 2680 -800 0 1 {name=l318 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2720 -770 0 1 {name=l319 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 -800 0 1 {name=l320 sig_type=std_logic lab=VSS}
 T {returns HK to VSS once OUT is back, and is off while OUT is low} 2730 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2950 -1000 0 0 {name=MHN W=4 L=0.15 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2970 -1030 0 1 {name=l331 sig_type=std_logic lab=HN}
-C {devices/lab_pin.sym} 2930 -1000 0 1 {name=l332 sig_type=std_logic lab=HK}
-C {devices/lab_pin.sym} 2970 -970 0 1 {name=l333 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2970 -1000 0 1 {name=l334 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2970 -1030 0 1 {name=l321 sig_type=std_logic lab=HN}
+C {devices/lab_pin.sym} 2930 -1000 0 1 {name=l322 sig_type=std_logic lab=HK}
+C {devices/lab_pin.sym} 2970 -970 0 1 {name=l323 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2970 -1000 0 1 {name=l324 sig_type=std_logic lab=VSS}
 T {lvt, 0.6 uA with HK at VBL, so HN must stay a small node} 2980 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -700 0 0 {name=MHF W=0.42 L=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 -730 0 1 {name=l335 sig_type=std_logic lab=SHOUT}
-C {devices/lab_pin.sym} 2480 -700 0 1 {name=l336 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 2520 -670 0 1 {name=l337 sig_type=std_logic lab=HF}
-C {devices/lab_pin.sym} 2520 -700 0 1 {name=l338 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2520 -730 0 1 {name=l325 sig_type=std_logic lab=SHOUT}
+C {devices/lab_pin.sym} 2480 -700 0 1 {name=l326 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2520 -670 0 1 {name=l327 sig_type=std_logic lab=HF}
+C {devices/lab_pin.sym} 2520 -700 0 1 {name=l328 sig_type=std_logic lab=VDD}
 T {fast path, on with SHOUT 1 V above OUT, which only an overload gives. Body on VDD, so that it stays off with SHOUT near 1 V at 20 ke.} 2530 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 -500 0 0 {name=MHFR W=0.84 L=20 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 -530 0 1 {name=l339 sig_type=std_logic lab=HF}
-C {devices/lab_pin.sym} 2480 -500 0 1 {name=l340 sig_type=std_logic lab=HD}
-C {devices/lab_pin.sym} 2520 -470 0 1 {name=l341 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2520 -500 0 1 {name=l342 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 -530 0 1 {name=l329 sig_type=std_logic lab=HF}
+C {devices/lab_pin.sym} 2480 -500 0 1 {name=l330 sig_type=std_logic lab=HD}
+C {devices/lab_pin.sym} 2520 -470 0 1 {name=l331 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 -500 0 1 {name=l332 sig_type=std_logic lab=VSS}
 T {2.5 nA from the holder mirror returns HF to VSS} 2530 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 -500 0 0 {name=MHFN W=0.42 L=0.15 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -530 0 1 {name=l343 sig_type=std_logic lab=HN}
-C {devices/lab_pin.sym} 2680 -500 0 1 {name=l344 sig_type=std_logic lab=HF}
-C {devices/lab_pin.sym} 2720 -470 0 1 {name=l345 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2720 -500 0 1 {name=l346 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 -530 0 1 {name=l333 sig_type=std_logic lab=HN}
+C {devices/lab_pin.sym} 2680 -500 0 1 {name=l334 sig_type=std_logic lab=HF}
+C {devices/lab_pin.sym} 2720 -470 0 1 {name=l335 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 -500 0 1 {name=l336 sig_type=std_logic lab=VSS}
 T {pulls HN down with HF near SHOUT} 2730 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2950 -1300 0 0 {name=MHR W=0.42 L=16 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2970 -1330 0 1 {name=l347 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2930 -1300 0 1 {name=l348 sig_type=std_logic lab=IBSH}
-C {devices/lab_pin.sym} 2970 -1270 0 1 {name=l349 sig_type=std_logic lab=HR}
-C {devices/lab_pin.sym} 2970 -1300 0 1 {name=l350 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2970 -1330 0 1 {name=l337 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2930 -1300 0 1 {name=l338 sig_type=std_logic lab=IBSH}
+C {devices/lab_pin.sym} 2970 -1270 0 1 {name=l339 sig_type=std_logic lab=HR}
+C {devices/lab_pin.sym} 2970 -1300 0 1 {name=l340 sig_type=std_logic lab=VDD}
 T {about 20 nA pull-up of HN} 2980 -1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2950 -1150 0 0 {name=MHRC W=0.42 L=0.15 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2970 -1180 0 1 {name=l351 sig_type=std_logic lab=HR}
-C {devices/lab_pin.sym} 2930 -1150 0 1 {name=l352 sig_type=std_logic lab=IBSH}
-C {devices/lab_pin.sym} 2970 -1120 0 1 {name=l353 sig_type=std_logic lab=HN}
-C {devices/lab_pin.sym} 2970 -1150 0 1 {name=l354 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2970 -1180 0 1 {name=l341 sig_type=std_logic lab=HR}
+C {devices/lab_pin.sym} 2930 -1150 0 1 {name=l342 sig_type=std_logic lab=IBSH}
+C {devices/lab_pin.sym} 2970 -1120 0 1 {name=l343 sig_type=std_logic lab=HN}
+C {devices/lab_pin.sym} 2970 -1150 0 1 {name=l344 sig_type=std_logic lab=VDD}
 T {short cascode, so that the channel of MHR does not load HN} 2980 -1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2950 -700 0 0 {name=MHIP W=0.42 L=0.15 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2970 -730 0 1 {name=l355 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2930 -700 0 1 {name=l356 sig_type=std_logic lab=HN}
-C {devices/lab_pin.sym} 2970 -670 0 1 {name=l357 sig_type=std_logic lab=HX}
-C {devices/lab_pin.sym} 2970 -700 0 1 {name=l358 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2970 -730 0 1 {name=l345 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2930 -700 0 1 {name=l346 sig_type=std_logic lab=HN}
+C {devices/lab_pin.sym} 2970 -670 0 1 {name=l347 sig_type=std_logic lab=HX}
+C {devices/lab_pin.sym} 2970 -700 0 1 {name=l348 sig_type=std_logic lab=VDD}
 T {inverter} 2980 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2950 -550 0 0 {name=MHIN W=0.42 L=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2970 -580 0 1 {name=l359 sig_type=std_logic lab=HX}
-C {devices/lab_pin.sym} 2930 -550 0 1 {name=l360 sig_type=std_logic lab=HN}
-C {devices/lab_pin.sym} 2970 -520 0 1 {name=l361 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2970 -550 0 1 {name=l362 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2970 -580 0 1 {name=l349 sig_type=std_logic lab=HX}
+C {devices/lab_pin.sym} 2930 -550 0 1 {name=l350 sig_type=std_logic lab=HN}
+C {devices/lab_pin.sym} 2970 -520 0 1 {name=l351 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2970 -550 0 1 {name=l352 sig_type=std_logic lab=VSS}
 T {long, so that the inverter trips early as HN falls} 2980 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3150 -700 0 0 {name=MHG W=1 L=0.15 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3170 -730 0 1 {name=l363 sig_type=std_logic lab=HG}
-C {devices/lab_pin.sym} 3130 -700 0 1 {name=l364 sig_type=std_logic lab=HX}
-C {devices/lab_pin.sym} 3170 -670 0 1 {name=l365 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3170 -700 0 1 {name=l366 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3170 -730 0 1 {name=l353 sig_type=std_logic lab=HG}
+C {devices/lab_pin.sym} 3130 -700 0 1 {name=l354 sig_type=std_logic lab=HX}
+C {devices/lab_pin.sym} 3170 -670 0 1 {name=l355 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3170 -700 0 1 {name=l356 sig_type=std_logic lab=VSS}
 T {empties CHD in about 1 ns} 3180 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3350 -1100 0 0 {name=MHU W=0.42 L=12 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3370 -1130 0 1 {name=l367 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3330 -1100 0 1 {name=l368 sig_type=std_logic lab=IBSH}
-C {devices/lab_pin.sym} 3370 -1070 0 1 {name=l369 sig_type=std_logic lab=HG}
-C {devices/lab_pin.sym} 3370 -1100 0 1 {name=l370 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3370 -1130 0 1 {name=l357 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3330 -1100 0 1 {name=l358 sig_type=std_logic lab=IBSH}
+C {devices/lab_pin.sym} 3370 -1070 0 1 {name=l359 sig_type=std_logic lab=HG}
+C {devices/lab_pin.sym} 3370 -1100 0 1 {name=l360 sig_type=std_logic lab=VDD}
 T {about 50 nA} 3380 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3550 -1000 0 0 {name=CHD model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3550 -1030 0 1 {name=l371 sig_type=std_logic lab=HG}
-C {devices/lab_pin.sym} 3550 -970 0 1 {name=l372 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3550 -1030 0 1 {name=l361 sig_type=std_logic lab=HG}
+C {devices/lab_pin.sym} 3550 -970 0 1 {name=l362 sig_type=std_logic lab=VDD}
 T {CHD 130 fF with MHU sets the release delay. It returns to VDD, so that HG follows the supply. Returned to VSS it cost 3 to 4 dB of supply rejection at 1 MHz.} 3560 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -1200 0 0 {name=CF model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 -1230 0 1 {name=l208 sig_type=std_logic lab=VF}

@@ -34,10 +34,11 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Gain of 21.2 mV/ke and peaking time of 58.9 ns at slow on the extracted core.** The core's wiring adds 0.75 fF from IN to OUT, which adds to Cf, and about 10 fF on IN, which slows the charge amplifier's rise. The shaper's gain was raised from 5.1 to 5.7 (C1 from 126 to 140 fF, R1 from 300 to 252 kohm) and both time constants were cut by about 8% (R2 from 1.53 to 1.44 Mohm). The peak at typical is back near 45 ns, and the gain at slow near 23 mV/ke.
 - **Nonlinearity of 3.6% at fast.** After the gain was raised, the 20 ke pulse at fast overshot its line by 10%. The output stage slewed on the rising edge, because the eight-unit pull-up of 4 uA could not drive the comparator's enlarged input pair at 30 mV/ns, and the loop overshot when it caught up. With ten units (5 uA) the same pulse lies within 1.3% of the line. Twelve units gave 0.1% but would have left too little of the power budget.
 - **Baseline moved by a 100 ke hit.** The overload bench on the first holder (commit 0dae25e) read SHOUT 2.9 mV high 10 us after the hit at typical, 2.2 mV at slow and 3.5 mV at fast. SHOUT sits at the rail for about 100 ns, then near its baseline while OUT is saturated, then about 80 mV low during the constant-current return, and the holder's pair saturated on the first lobe but not on the last. Because the holder's loop (about 6 us) is as slow as the event, even a linear holder would keep a few mV. In exploratory runs with an ideal switch, freezing VF from 20 ns after the hit to 6 us gave -0.76 mV, while freezing the holder's output gave +2.4 mV, because VF had moved by 45 mV by then and that error came back on release. The holder's input is now opened (see below).
-- **Hold switch opened too late.** An lvt PMOS from VBL (MHP) detects OUT below VBL within 3 ns, but its node can rise no higher than VBL, and an lvt NMOS with 0.45 V on its gate drives only about 0.6 uA (W = 4 um). Driving the switch gate and its delay capacitor from that device opened the switch 20 to 200 ns after the hit, and VF took up to 55 mV of the SHOUT spike (-28.7 mV at typical with 50 fF of delay). An NMOS with its source on OUT and its gate on VBL was weaker still (-33.9 mV). The detector now drives a small node HN, an inverter makes the full swing, and a minimum NMOS empties the delay capacitor. At slow_cold (ss, 0 C) the lvt NMOS was still too slow and VF took 5 mV (-10.6 mV). A second path (MHF, SHOUT against OUT) and 100 fF at each inner node of RF, which delay the edge of SHOUT on its way to CF by about 50 ns, took that corner to -0.76 mV.
+- **Hold switch opened too late.** An lvt PMOS from VBL (MHP) detects OUT below VBL within 3 ns, but its node can rise no higher than VBL, and an lvt NMOS with 0.45 V on its gate drives only about 0.6 uA (W = 4 um). Driving the switch gate and its delay capacitor from that device opened the switch 20 to 200 ns after the hit, and VF took up to 55 mV of the SHOUT spike (-28.7 mV at typical with 50 fF of delay). An NMOS with its source on OUT and its gate on VBL was weaker still (-33.9 mV). The detector now drives a small node HN, an inverter makes the full swing, and a minimum NMOS empties the delay capacitor. At slow_cold (ss, 0 C) the lvt NMOS was still too slow and VF took 5 mV (-10.6 mV). A second path (MHF, SHOUT against OUT) and a capacitor inside RF, which delays the edge of SHOUT on its way to CF, took that corner to under 1 mV.
 - **VBL loaded during the hold.** With HK returned to VSS by 2.5 nA from the holder mirror, MHP kept drawing that current from VBL for the whole overload, VBL sagged by up to 2.5 mV, and the holder integrated it (-1.4 mV at typical). HK is now returned by an NMOS whose gate is OUT, which is off while OUT is low. The charge that HK takes at the hit still moves VBL by about 1.5 mV for a few us, the largest error left.
 - **Channel charge of the switch on 800 fF.** With CF at 800 fF, opening MHS moved VF by 1.5 mV. CF is now 2 pF and RF 0.8 Mohm, which keeps the low-pass near 1.6 us.
 - **Supply rejection 4 dB lower with the hold.** With the release capacitor CHD returned to VSS and a weak pull-up (MHU as three 0.84 x 20 um devices, or one 0.42 x 12 um), supply rejection at 1 MHz fell from 44.3 to 40.1 dB at typical and from 43.0 to 38.4 dB at slow. Removing the pull-ups, or making MHU short (0.42 x 4 um, with less delay), restored it, and a larger CHD to VSS took it down again, so HG lagging the supply through the pull-up was the cause. CHD now returns to VDD, and the row reads 44.5 dB at typical and 43.1 dB at slow.
+- **Shaper peaking of 0.85 dB at slow with RF in res_high_po.** RF as four 200 um segments of res_high_po with 100 fF at each inner node took the shaper's peaking at slow from 0.48 to 0.85 dB. Near 35 MHz a res_high_po line presents about 0.4 Mohm to SHOUT whatever its length, against about 0.9 Mohm for the 2 Mohm of res_xhigh_po, and the inner capacitors close to SHOUT loaded it further. One 800 um segment gave 0.60 dB but, with nothing to delay the edge of SHOUT, -6.1 mV at slow_cold. RF is now 560 um, then 400 fF (CRA), then 240 um, which reads 0.60 dB at slow and keeps the delay.
 - **ngspice stops at ss on W = 0.42 um, L = 20 um.** Both the pfet_01v8 and the nfet_01v8 of that size give a negative Pclm at the ss corner, which ngspice treats as fatal. The long devices of the hold are W = 0.84 um.
 
 ## Discriminator
