@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 2400 -1080 0 1 {name=l307 sig_type=std_logic lab=HR1}
 C {devices/lab_pin.sym} 2400 -1020 0 1 {name=l308 sig_type=std_logic lab=VSS}
 T {CRA 400 fF with RFA delays the edge of SHOUT on its way to CF by about 200 ns, which the hold needs at slow_cold. Hidden from SHOUT by RFA.} 2410 -1010 0 0 0.2 0.2 {}
 T {OVERLOAD HOLD} 2700 -1400 0 0 0.3 0.3 {}
-T {A hit that takes OUT far below VBL opens MHS, so VF keeps its value until the channel has recovered and the holder never sees the overload. MHS must open before the edge of SHOUT has passed RF, and closes about 2 us after OUT is back. No current flows here at rest.} 2700 -1360 0 0 0.2 0.2 {}
+T {A hit that takes OUT far below VBL opens MHS, so VF keeps its value until the channel has recovered and the holder never sees the overload. MHS must open before the edge of SHOUT has passed RF, and closes a few us after OUT rises past VBL. No current flows here at rest.} 2700 -1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 -1200 0 0 {name=MHS W=0.42 L=0.15 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -1230 0 1 {name=l309 sig_type=std_logic lab=HS}
 C {devices/lab_pin.sym} 2680 -1200 0 1 {name=l310 sig_type=std_logic lab=HG}
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 2970 -1330 0 1 {name=l337 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2930 -1300 0 1 {name=l338 sig_type=std_logic lab=IBSH}
 C {devices/lab_pin.sym} 2970 -1270 0 1 {name=l339 sig_type=std_logic lab=HR}
 C {devices/lab_pin.sym} 2970 -1300 0 1 {name=l340 sig_type=std_logic lab=VDD}
-T {about 20 nA pull-up of HN} 2980 -1260 0 0 0.2 0.2 {}
+T {weak pull-up of HN} 2980 -1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2950 -1150 0 0 {name=MHRC W=0.42 L=0.15 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2970 -1180 0 1 {name=l341 sig_type=std_logic lab=HR}
 C {devices/lab_pin.sym} 2930 -1150 0 1 {name=l342 sig_type=std_logic lab=IBSH}
