@@ -39,6 +39,7 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Channel charge of the switch on 800 fF.** With CF at 800 fF, opening MHS moved VF by 1.5 mV. CF is now 2 pF and RF 0.8 Mohm, which keeps the low-pass near 1.6 us.
 - **Supply rejection 4 dB lower with the hold.** With the release capacitor CHD returned to VSS and a weak pull-up (MHU as three 0.84 x 20 um devices, or one 0.42 x 12 um), supply rejection at 1 MHz fell from 44.3 to 40.1 dB at typical and from 43.0 to 38.4 dB at slow. Removing the pull-ups, or making MHU short (0.42 x 4 um, with less delay), restored it, and a larger CHD to VSS took it down again, so HG lagging the supply through the pull-up was the cause. CHD now returns to VDD, and the row reads 44.5 dB at typical and 43.1 dB at slow.
 - **Shaper peaking of 0.85 dB at slow with RF in res_high_po.** RF as four 200 um segments of res_high_po with 100 fF at each inner node took the shaper's peaking at slow from 0.48 to 0.85 dB. Near 35 MHz a res_high_po line presents about 0.4 Mohm to SHOUT whatever its length, against about 0.9 Mohm for the 2 Mohm of res_xhigh_po, and the inner capacitors close to SHOUT loaded it further. One 800 um segment gave 0.60 dB but, with nothing to delay the edge of SHOUT, -6.1 mV at slow_cold. RF is now 560 um, then 400 fF (CRA), then 240 um, which reads 0.60 dB at slow and keeps the delay.
+- **Nonlinearity of 2.77% at fast with RF in res_high_po.** The 20 ke peak at fast rose from 625 to 645 mV and the peak nonlinearity from 1.88% to 2.77%, against 3%. With the same hold and the same delay capacitor but a 2 Mohm res_xhigh_po in place of RFA, it reads 1.88% again, so the cause is the substrate capacitance of the res_high_po line (about 0.03 fF per um) on SHOUT, which ngspice leaves out of res_xhigh_po altogether, while the output stage slews on the rising edge of a large pulse. A longer RFA made it worse (3.08% with 1.2 mm, 3.66% with 2 mm), and a short first segment of 40 or 100 um ahead of the rest helped little (2.72% and 2.66%). RF stays at 560 um and 240 um. The crossing at ss with res and cap low, which read 2.66% with the old RF, was not run again.
 - **ngspice stops at ss on W = 0.42 um, L = 20 um.** Both the pfet_01v8 and the nfet_01v8 of that size give a negative Pclm at the ss corner, which ngspice treats as fatal. The long devices of the hold are W = 0.84 um.
 
 ## Discriminator
