@@ -1,6 +1,6 @@
 # consort-charge
 
-consort-charge is a charge-sensitive readout channel for one pixel of a pixelated X-ray sensor, in SKY130. A cascoded NMOS charge amplifier integrates the hit on a 10 fF MIM capacitor, a Krummenacher network returns its output to baseline at a constant 4 nA and sinks up to 5 nA of detector leakage, a CR-RC shaper with gain forms a pulse that peaks near 45 ns and holds its mean at VBL through a slow baseline holder, and a latched discriminator compares it with the threshold pin VTH at 100 MHz. For production test, a 6-bit resistor-string DAC steps a 5 fF injection capacitor, and a SystemVerilog sequencer fires injections, counts hits and bisects the DAC code to the 50% point. The charge amplifier and the Krummenacher network are drawn as one core cell, `frontend`, and every bench simulates its extracted netlist. The channel runs from 1.62 to 1.98 V at 0 to 70 C.
+consort-charge is a charge-sensitive readout channel for one pixel of a pixelated X-ray sensor, in SKY130. A cascoded NMOS charge amplifier integrates the hit on a 10 fF MIM capacitor, a Krummenacher network returns its output to baseline at a constant 4 nA and sinks up to 5 nA of detector leakage, a CR-RC shaper with gain forms a pulse that peaks near 45 ns and holds its mean at VBL through a slow baseline holder, whose input is held while an overload passes, and a latched discriminator compares it with the threshold pin VTH at 100 MHz. For production test, a 6-bit resistor-string DAC steps a 5 fF injection capacitor, and a SystemVerilog sequencer fires injections, counts hits and bisects the DAC code to the 50% point. The charge amplifier and the Krummenacher network are drawn as one core cell, `frontend`, and every bench simulates its extracted netlist. The channel runs from 1.62 to 1.98 V at 0 to 70 C.
 
 ```
  VDAC  CODE[5:0] INJ DAC_ON
@@ -70,6 +70,25 @@ From the same run, the noise bench (1 ke) and the recovery bench (20 ke), measur
 
 The spread follows the res and cap corners, which move both time constants together. At fast the 20 ke pulse peaks early because the shaper's output stage slews on its rising edge and the peak flattens.
 
+### Overload recovery
+
+A 100 ke hit used to pump the baseline holder, and SHOUT's baseline was still 2.2 to 3.5 mV high 10 us later (the overload bench on the first holder, commit 0dae25e, typical, slow and fast). The holder's input is now held open while OUT is overloaded (see the datasheet), and the project row overload_baseline bounds the baseline 10 us after a 100 ke hit within 2 mV at every corner. The rows that the shaper touches were run again one bench at a time with `signoff sim` on commit 2560ce6, with the extracted core. The whole CI was not run, so the table above is still that of 8c6c507.
+
+| Row | Limit | typical | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| Baseline 10 us after 100 ke (project) | within 2 mV | -0.15 mV | -0.21 mV | -0.14 mV | -0.97 mV |
+| Supply rejection at 1 MHz | at least 30 dB | 44.5 dB | 43.1 dB | 45.6 dB | 43.2 dB |
+| Shaper amplifier peaking | at most 1 dB | 0.05 dB | 0.60 dB | 0.07 dB | 0.20 dB |
+| Charge amplifier peaking, Cdet 0 and 30 fF | at most 1 dB | 0.63 dB | 0.67 dB | 0.54 dB | 0.58 dB |
+| ENC at 30 fF, 1 nA (estimate) | at most 200 e | 111.6 e | 126.3 e | 101.1 e | 113.0 e |
+| Gain at the shaper peak | 20 to 35 mV/ke | 26.02 mV/ke | 22.30 mV/ke | 31.89 mV/ke | 22.31 mV/ke |
+| Peak nonlinearity, 1 to 20 ke | at most 3% | 0.35% | 0.13% | 2.77% | 0.14% |
+| Peaking time at 1 ke (project) | 31.5 to 58.5 ns | 45.5 ns | 56.7 ns | 36.5 ns | 53.7 ns |
+| Threshold seen by a hit, 30 samples (project) | within 500 e | -215 to 231 e | -277 to 241 e | -165 to 221 e | -246 to 274 e |
+| Return to baseline after 20 ke, stretch | at most 1 us | 1.25 us | 1.50 us | 1.73 us | 1.46 us |
+
+The res_high_po filter resistor loads SHOUT with its substrate capacitance, which the old res_xhigh_po did not have in ngspice at all. That took shaper peaking at slow from 0.48 to 0.60 dB and the nonlinearity at fast from 1.95% to 2.77%, the thinnest margin now (see `doc/failures.md`). The crossing at ss with res and cap low, which read 2.66% before, was not run again. The planted fault shaper_holder_inputs_swapped was applied to a copy of commit 2560ce6 and reads 12.0 dB of supply rejection at typical, so it is still caught.
+
 ### Noise budget
 
 `make noise-budget` (`runs/noise_budget/result.txt`, commit 93c3920) lists the integrated output noise by device, on the schematics, where the devices keep their names. ENC there is 106.1 e at typical and 120.9 e at slow, against 112.4 e and 127.3 e with the extracted core (`make enc-cdet` of the same commit, 30 fF). The baseline holder does not appear among the devices listed.
@@ -116,6 +135,7 @@ Longer records are make targets whose results are committed under `runs/`:
 | `make noise-budget` | integrated output noise by device at typical and slow, on the schematics (`runs/noise_budget/result.txt`) |
 | `make krummenacher-currents` | currents of MKa, MKb and MKc against leakage, on the schematics (`runs/krummenacher_currents/result.txt`) |
 | `make pulses` | shaper output at 1, 5 and 20 ke and a 5 ke hit during the return from 20 ke, four corners (`runs/pulses/result.txt`) |
+| `make overload` | recovery of SHOUT from 100 ke, alone and with a 5 ke hit 2 us after it, four corners (`runs/overload/result.txt`) |
 | `make enc-cdet` | ENC against detector capacitance, 0 to 60 fF, at typical and slow (`runs/enc_cdet/result.txt`) |
 | `make dac-codes` | injected charge at every code, four corners (`runs/dac/result.txt`) |
 | `make power-blocks` | acquisition power by block at typical (`runs/power_blocks/result.txt`) |
@@ -161,6 +181,7 @@ Each ngspice run is single-threaded. The whole `.ci/run` of commit 8c6c507 took 
 | sequencer testbench in Icarus | | 26 s |
 | discriminator, one level and sample | clocked ramps | 8 to 11 s |
 | baseline, one sample | DC | 2 to 12 s |
+| overload, 100 ke (`signoff sim`, not the CI run) | 11.1 us | 29 to 36 s |
 | threshold, one sample | DC and 120 ns | 3 to 7 s |
 | reset test in Icarus | | under 1 s |
 

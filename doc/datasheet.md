@@ -80,6 +80,29 @@ In acquisition mode START is low, the sequencer's clock is stopped by its gate, 
 | fast | 29.6 mV | 148.4 mV | 627 mV | -68.9 mV | 0.82 us | 88.0 mV |
 | slow_cold | 22.0 mV | 110.4 mV | 446 mV | -68.3 mV | 1.04 us | 47.7 mV |
 
+## Overload
+
+A hit far beyond 20 ke saturates the charge amplifier. SHOUT sits at its rail for about 100 ns, comes back near its baseline while OUT is saturated, and then falls about 80 mV below it for as long as the constant-current return lasts (about 3.5 us after 100 ke at typical). The baseline holder would integrate both lobes and move VR by several mV, so its input is held open while OUT is overloaded:
+
+- MHP, an lvt PMOS with its source on VBL and its gate on OUT, conducts once OUT falls about 0.35 V below VBL. A 20 ke hit never takes OUT there at any corner, while 30 ke does at fast and not at slow.
+- MHF compares SHOUT with OUT and acts within the first tens of ns at slow_cold, where the path through MHP is slow.
+- An inverter then opens MHS, which parts VF (CF, 2 pF) from RF. VF keeps its value, so the holder holds VR where it was.
+- Once OUT is back above the threshold, MHU recharges CHD and closes MHS a few us later, after SHOUT has settled.
+- RF is 560 kohm, then CRA (400 fF), then 240 kohm, so the edge of SHOUT reaches CF only after MHS has opened.
+
+No current flows in the hold at rest. The recorded run `make overload` (`runs/overload/result.txt`, commit 2560ce6) gives SHOUT against its value before a 100 ke hit, and the peak of a 5 ke hit 2 us after it against a lone 5 ke hit. The row overload_baseline holds the value 10 us after the hit at every corner.
+
+![Recovery from 100 ke at the four corners](plots/overload.png)
+
+| Corner | 2.9 us after | 5 us after | 10 us after | 15 us after | 5 ke 2 us after 100 ke | 5 ke alone |
+|---|---|---|---|---|---|---|
+| typical | -79.8 mV | -0.11 mV | -0.09 mV | -0.04 mV | 49.8 mV | 128.2 mV |
+| slow | -83.1 mV | -0.51 mV | -0.13 mV | -0.11 mV | 32.4 mV | 110.4 mV |
+| fast | -72.7 mV | -0.05 mV | -0.09 mV | -0.02 mV | 42.8 mV | 147.4 mV |
+| slow_cold | -79.6 mV | -0.95 mV | -0.95 mV | -0.63 mV | 37.2 mV | 110.3 mV |
+
+The values at 2.9 us and the low second hit belong to the charge amplifier's return, not to the holder. The 5 ke hit lands on an undershoot of 60 to 82 mV and rides on it with its full height, so it still reads low against a static threshold until about 4 us after a 100 ke hit. With the first holder the baseline was still 2.2 to 3.5 mV high 10 us after the hit. The largest error left is at slow_cold, where the edge of SHOUT reaches CF before the switch has fully opened, and the charge that MHP draws from VBL at the hit moves VBL by about 1.5 mV for a few us.
+
 ## Results
 
 Every figure below comes from one run of `.ci/run` (`make check`) on a clean clone of commit 8c6c507, with an empty HOME, signoff 1.6c (`spec/values.csv` of `signoff/channel.toml`). The charge amplifier and the Krummenacher network are the extracted core in every deck that holds them, and the shaper, discriminator, injection DAC and bias block are schematics with junction areas and estimated wire loads. signoff labels every row of this kind of configuration "on the schematic", while its notes of the same run list the frontend as extracted, so the last column names what was simulated. Mismatch rows give the range over their samples. Power is specified at typical only, and the project's rows sit at the corners their reasons give.
