@@ -215,5 +215,6 @@ A step lasts 330 clock cycles in both modes. INJ rises at cycle 100 of a step, t
 - The model's charge gain, rise and comparator offset are effective values that make the model's pulse match the channel as the shaper and the comparator see it. They are not the raw readings at OUT (11.7 uV/e at typical) or the comparator's static trip point (about 0.4 mV).
 - Kickback from the comparator moves SHOUT by 3 to 4.5 mV within 4 ns of each clock edge in the strobe window, more than the 1 mV aimed for in the plan. It is part of the 13.5 to 16.5 mV of overdrive that the model bench measures with shaped pulses, and the bisection on transistors agrees with the model to the code at every corner.
 - The baseline holder makes large pulses peak slightly higher: 627 mV at 20 ke at fast against 615 mV before, which moved the peak nonlinearity at fast from 1.33% to 1.95% and at the ss and res-cap-low crossing from 2.43% to 2.66%.
+- The baseline holder's filter resistor is res_high_po, whose substrate capacitance loads SHOUT. Peak nonlinearity at fast reads 2.77% against 3% (`signoff sim` on commit 2560ce6), and the crossing at ss with res and cap low was not run again with it. The overload hold engages between 20 and 30 ke at fast and above 30 ke at slow, and a second hit during the first 4 us after 100 ke still rides on the charge amplifier's return.
 - At slow the DAC reaches 38 ke at code 63, so one code is about 600 e there against 485 e at typical. The absolute scale is calibrated on the tester.
 - Synthesis gives 55 flip-flops for the sequencer, against about 45 in the plan, so the plan's estimate of about 200 uW for its running clock grows in proportion. The clock is gated outside a sequence.
