@@ -86,22 +86,28 @@ A 100 ke hit used to pump the baseline holder, and SHOUT's baseline was still 2.
 | Peaking time at 1 ke (project) | 31.5 to 58.5 ns | 45.5 ns | 56.7 ns | 36.5 ns | 53.7 ns |
 | Threshold seen by a hit, 30 samples (project) | within 500 e | -215 to 231 e | -277 to 241 e | -165 to 221 e | -246 to 274 e |
 | Return to baseline after 20 ke, stretch | at most 1 us | 1.25 us | 1.50 us | 1.73 us | 1.46 us |
+| Start-up from a supply ramp | at most 1000 us | 366 us | 444 us | 314 us | 395 us |
+| Baseline shift, 0 to 5 nA at 70 C | at most 10 mV | 1.23 mV | 1.16 mV | 1.32 mV | 1.16 mV |
+| Baseline shift, 30 mismatch samples (project) | at most 10 mV | 0.72 to 1.44 mV | 0.69 to 1.36 mV | 0.95 to 1.53 mV | 0.69 to 1.36 mV |
+| Acquisition power | at most 60 uW | 57.49 uW | | | |
+| Whole channel with sequencer, wrong or missing hits | 0 | 0 | not run | not run | not run |
 
 The res_high_po filter resistor loads SHOUT with its substrate capacitance, which the old res_xhigh_po did not have in ngspice at all. That took shaper peaking at slow from 0.48 to 0.60 dB and the nonlinearity at fast from 1.95% to 2.77%, the thinnest margin now (see `doc/failures.md`). The crossing at ss with res and cap low, which read 2.66% before, was not run again. The planted fault shaper_holder_inputs_swapped was applied to a copy of commit 2560ce6 and reads 12.0 dB of supply rejection at typical, so it is still caught.
 
 ### Noise budget
 
-`make noise-budget` (`runs/noise_budget/result.txt`, commit 93c3920) lists the integrated output noise by device, on the schematics, where the devices keep their names. ENC there is 106.1 e at typical and 120.9 e at slow, against 112.4 e and 127.3 e with the extracted core (`make enc-cdet` of the same commit, 30 fF). The baseline holder does not appear among the devices listed.
+`make noise-budget` (`runs/noise_budget/result.txt`, run again on commit 2318493 with the holder's filter in res_high_po) lists the integrated output noise by device, on the schematics, where the devices keep their names. ENC there is 105.3 e at typical and 120.1 e at slow, against 111.6 e and 126.3 e with the extracted core (the noise bench on commit 2560ce6). The baseline holder's devices are listed whatever their share, and the record also holds their per-source lines, where both segments of RF make thermal noise. Together they carry about 0.2% of the output noise power, the most of it in the mirror MNHA and MNHB (0.05% and 0.07%) and in RFA (0.03%).
 
 | Device | Share at typical | Share at slow |
 |---|---|---|
-| MKc, Krummenacher sink | 30.9% | 30.6% |
-| M1, charge amplifier input | 15.7% | 13.2% |
-| MPIA, shaper input pair | 7.9% | 8.3% |
-| RSA and RSB, shaper mirror degeneration | 6.1% | 6.1% |
-| MKb | 4.4% | 5.1% |
-| Leakage shot noise | 3.6% | 3.5% |
-| MP5, tail cascode | 2.8% | 2.7% |
+| MKc, Krummenacher sink | 31.4% | 31.0% |
+| M1, charge amplifier input | 15.8% | 13.2% |
+| MPIA, shaper input pair | 7.7% | 8.2% |
+| RSA and RSB, shaper mirror degeneration | 6.0% | 6.0% |
+| MKb | 4.4% | 5.2% |
+| Leakage shot noise | 3.7% | 3.6% |
+| MP5, tail cascode | 2.8% | 2.8% |
+| baseline holder, every device | 0.18% | 0.20% |
 
 ### Corner crossings
 
@@ -181,7 +187,7 @@ Each ngspice run is single-threaded. The whole `.ci/run` of commit 8c6c507 took 
 | sequencer testbench in Icarus | | 26 s |
 | discriminator, one level and sample | clocked ramps | 8 to 11 s |
 | baseline, one sample | DC | 2 to 12 s |
-| overload, 100 ke (`signoff sim`, not the CI run) | 11.1 us | 29 to 36 s |
+| overload, 100 ke (`signoff sim`, not the CI run) | 11.1 us | 29 to 35 s |
 | threshold, one sample | DC and 120 ns | 3 to 7 s |
 | reset test in Icarus | | under 1 s |
 

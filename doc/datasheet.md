@@ -161,7 +161,7 @@ ENC is an estimate from ngspice's `.noise` through the shaper, with the leakage'
 
 ![ENC against detector capacitance](plots/enc_cdet.png)
 
-`make noise-budget` (`runs/noise_budget/result.txt`, commit 93c3920) lists the output noise by device on the schematics, where the devices keep their names.
+`make noise-budget` (`runs/noise_budget/result.txt`, commit 2318493) lists the output noise by device on the schematics, where the devices keep their names. The baseline holder's devices are listed whatever their share. Both segments of its filter resistor RF make thermal noise, and the holder as a whole carries about 0.2% of the output noise power.
 
 ![Noise budget by device](plots/noise_budget.png)
 
