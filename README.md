@@ -90,9 +90,10 @@ A 100 ke hit used to pump the baseline holder, and SHOUT's baseline was still 2.
 | Baseline shift, 0 to 5 nA at 70 C | at most 10 mV | 1.23 mV | 1.16 mV | 1.32 mV | 1.16 mV |
 | Baseline shift, 30 mismatch samples (project) | at most 10 mV | 0.72 to 1.44 mV | 0.69 to 1.36 mV | 0.95 to 1.53 mV | 0.69 to 1.36 mV |
 | Acquisition power | at most 60 uW | 57.49 uW | | | |
-| Whole channel with sequencer, wrong or missing hits | 0 | 0 | not run | not run | not run |
+| Whole channel with sequencer, wrong or missing hits | 0 | 0 | 0 | not run | not run |
+| Count of 20 ke pulses at a 1 ke threshold (project) | 0 errors | | 0 | | |
 
-The res_high_po filter resistor loads SHOUT with its substrate capacitance, which the old res_xhigh_po did not have in ngspice at all. That took shaper peaking at slow from 0.48 to 0.60 dB and the nonlinearity at fast from 1.95% to 2.77%, the thinnest margin now (see `doc/failures.md`). The crossing at ss with res and cap low, which read 2.66% before, was not run again. The planted fault shaper_holder_inputs_swapped was applied to a copy of commit 2560ce6 and reads 12.0 dB of supply rejection at typical, so it is still caught. Not run again with the new holder: the channel bench at slow, fast and slow_cold, count_high, compensation, the model benches, `make crossings`, `make pulses` and `make enc-cdet`.
+The res_high_po filter resistor loads SHOUT with its substrate capacitance, which the old res_xhigh_po did not have in ngspice at all. That took shaper peaking at slow from 0.48 to 0.60 dB and the nonlinearity at fast from 1.95% to 2.77%, the thinnest margin now (see `doc/failures.md`). The crossing at ss with res and cap low, which read 2.66% before, was not run again. The planted fault shaper_holder_inputs_swapped was applied to a copy of commit 2560ce6 and reads 12.0 dB of supply rejection at typical, so it is still caught. Not run again with the new holder: the channel bench at fast and slow_cold, compensation, the model benches, `make crossings`, `make pulses` and `make enc-cdet`.
 
 ### Noise budget
 
