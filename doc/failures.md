@@ -40,6 +40,14 @@ Each note gives what failed, why, and what was changed. They are in the order th
   - the final arrangement with 0.84, 0.84 and 1.2 pF in place of 1.9, 3 and 1.9 pF: -35 dB at 30 MHz.
 
   MPL and MPT now reach SHOUT and TAIL through lvt cascodes (MOC, MOT) in their own wells, gates on VBL, whose sources are held to VSS by MOCX and MOCT, and IBSH has 1.9 pF more to VDD (MOCB). The shaper alone gives -41 dB at worst at typical and -40 dB at slow. The shaper's loop peaking at slow rose from 0.48 to 0.75 dB.
+- **Baseline moved by a 100 ke hit.** The overload bench on the first holder (commit 0dae25e) read SHOUT 2.9 mV high 10 us after the hit at typical, 2.2 mV at slow and 3.5 mV at fast. SHOUT sits at the rail for about 100 ns, then near its baseline while OUT is saturated, then about 80 mV low during the constant-current return, and the holder's pair saturated on the first lobe but not on the last. Because the holder's loop (about 6 us) is as slow as the event, even a linear holder would keep a few mV. In exploratory runs with an ideal switch, freezing VF from 20 ns after the hit to 6 us gave -0.76 mV, while freezing the holder's output gave +2.4 mV, because VF had moved by 45 mV by then and that error came back on release. The holder's input is now opened (see below).
+- **Hold switch opened too late.** An lvt PMOS from VBL (MHP) detects OUT below VBL within 3 ns, but its node can rise no higher than VBL, and an lvt NMOS with 0.45 V on its gate drives only about 0.6 uA (W = 4 um). Driving the switch gate and its delay capacitor from that device opened the switch 20 to 200 ns after the hit, and VF took up to 55 mV of the SHOUT spike (-28.7 mV at typical with 50 fF of delay). An NMOS with its source on OUT and its gate on VBL was weaker still (-33.9 mV). The detector now drives a small node HN, an inverter makes the full swing, and a minimum NMOS empties the delay capacitor. At slow_cold (ss, 0 C) the lvt NMOS was still too slow and VF took 5 mV (-10.6 mV). A second path (MHF, SHOUT against OUT) and a capacitor inside RF, which delays the edge of SHOUT on its way to CF, took that corner to under 1 mV.
+- **VBL loaded during the hold.** With HK returned to VSS by 2.5 nA from the holder mirror, MHP kept drawing that current from VBL for the whole overload, VBL sagged by up to 2.5 mV, and the holder integrated it (-1.4 mV at typical). HK is now returned by an NMOS whose gate is OUT, which is off while OUT is low. The charge that HK takes at the hit still moves VBL by about 1.5 mV for a few us, the largest error left.
+- **Channel charge of the switch on 800 fF.** With CF at 800 fF, opening MHS moved VF by 1.5 mV. CF is now 2 pF and RF 0.8 Mohm, which keeps the low-pass near 1.6 us.
+- **Supply rejection 4 dB lower with the hold.** With the release capacitor CHD returned to VSS and a weak pull-up (MHU as three 0.84 x 20 um devices, or one 0.42 x 12 um), supply rejection at 1 MHz fell from 44.3 to 40.1 dB at typical and from 43.0 to 38.4 dB at slow. Removing the pull-ups, or making MHU short (0.42 x 4 um, with less delay), restored it, and a larger CHD to VSS took it down again, so HG lagging the supply through the pull-up was the cause. CHD now returns to VDD, and the row reads 44.5 dB at typical and 43.1 dB at slow.
+- **Shaper peaking of 0.85 dB at slow with RF in res_high_po.** RF as four 200 um segments of res_high_po with 100 fF at each inner node took the shaper's peaking at slow from 0.48 to 0.85 dB. Near 35 MHz a res_high_po line presents about 0.4 Mohm to SHOUT whatever its length, against about 0.9 Mohm for the 2 Mohm of res_xhigh_po, and the inner capacitors close to SHOUT loaded it further. One 800 um segment gave 0.60 dB but, with nothing to delay the edge of SHOUT, -6.1 mV at slow_cold. RF is now 560 um, then 400 fF (CRA), then 240 um, which reads 0.60 dB at slow and keeps the delay.
+- **Nonlinearity of 2.77% at fast with RF in res_high_po.** The 20 ke peak at fast rose from 625 to 645 mV and the peak nonlinearity from 1.88% to 2.77%, against 3%. With the same hold and the same delay capacitor but a 2 Mohm res_xhigh_po in place of RFA, it reads 1.88% again, so the cause is the substrate capacitance of the res_high_po line (about 0.03 fF per um) on SHOUT, which ngspice leaves out of res_xhigh_po altogether, while the output stage slews on the rising edge of a large pulse. A longer RFA made it worse (3.08% with 1.2 mm, 3.66% with 2 mm), and a short first segment of 40 or 100 um ahead of the rest helped little (2.72% and 2.66%). RF stays at 560 um and 240 um. The crossing at ss with res and cap low, which read 2.66% with the old RF, was not run again.
+- **ngspice stops at ss on W = 0.42 um, L = 20 um.** Both the pfet_01v8 and the nfet_01v8 of that size give a negative Pclm at the ss corner, which ngspice treats as fatal. The long devices of the hold are W = 0.84 um.
 
 ## Discriminator
 
