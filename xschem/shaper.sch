@@ -10,6 +10,7 @@ C {devices/iopin.sym} -600 -820 0 0 {name=p3 lab=VBL}
 C {devices/iopin.sym} -600 -780 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -600 -740 0 0 {name=p5 lab=VSS}
 C {devices/iopin.sym} -600 -700 0 0 {name=p6 lab=IBSH}
+C {devices/iopin.sym} -600 -660 0 0 {name=p7 lab=VFB}
 T {BIAS} 0 -1400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1300 0 0 {name=MPB0 W=2 L=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -1270 0 1 {name=l1 sig_type=std_logic lab=IBSH}
@@ -65,7 +66,7 @@ C {devices/lab_pin.sym} 900 -570 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 -600 0 1 {name=l95 sig_type=std_logic lab=VSS}
 T {copy of RSA} 910 -560 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 1100 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -800 0 0 {name=MPL W=2 L=2 mult=10 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -800 0 0 {name=MPL W=2 L=2 mult=12 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -770 0 1 {name=l29 sig_type=std_logic lab=OX}
 C {devices/lab_pin.sym} 1080 -800 0 1 {name=l30 sig_type=std_logic lab=IBSH}
 C {devices/lab_pin.sym} 1120 -830 0 1 {name=l31 sig_type=std_logic lab=VDD}
@@ -89,10 +90,10 @@ T {OUTPUT STAGE SUPPLY ISOLATION} 0 -1900 0 0 0.3 0.3 {}
 T {The pull-up and the tail reach SHOUT and TAIL through cascodes whose sources are held to VSS, so supply ripple on their gates and drain wells goes into MOCX and MOCT.} 0 -1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1800 0 0 {name=MOC W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -1770 0 1 {name=l228 sig_type=std_logic lab=SHOUT}
-C {devices/lab_pin.sym} -20 -1800 0 1 {name=l229 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} -20 -1800 0 1 {name=l229 sig_type=std_logic lab=VFB}
 C {devices/lab_pin.sym} 20 -1830 0 1 {name=l230 sig_type=std_logic lab=OX}
 C {devices/lab_pin.sym} 20 -1800 0 1 {name=l231 sig_type=std_logic lab=OX}
-T {Cascode of MPL in its own well. lvt, so that OX sits near 1 V with the gate on VBL.} 30 -1760 0 0 0.2 0.2 {}
+T {Cascode of MPL in its own well, gate on VFB. With its gate on VBL, OX sat below SHOUT at the top of a 20 ke pulse at fast, and the pulse bent by 3.5%. On VFB, OX sits near 1.2 V.} 30 -1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -1800 0 0 {name=MOT W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -1770 0 1 {name=l232 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 180 -1800 0 1 {name=l233 sig_type=std_logic lab=VBL}
