@@ -5,7 +5,7 @@
 * BLOCKS
 xbias IREF ibcsa ibk ibsh ibd ibdac VFB VBL VDD VSS bias
 xfront IN OUT VFB VDD VSS ibcsa ibk frontend
-xshaper OUT SHOUT VBL VDD VSS ibsh VFB shaper
+xshaper OUT SHOUT VBL VDD VSS ibsh shaper
 xdisc SHOUT VTH CLKC HIT VDD VSS ibd discriminator
 xdac VDAC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 INJ DAC_ON IN VDD VSS ibdac injection_dac
 

@@ -10,7 +10,6 @@ C {devices/iopin.sym} -600 -820 0 0 {name=p3 lab=VBL}
 C {devices/iopin.sym} -600 -780 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -600 -740 0 0 {name=p5 lab=VSS}
 C {devices/iopin.sym} -600 -700 0 0 {name=p6 lab=IBSH}
-C {devices/iopin.sym} -600 -660 0 0 {name=p7 lab=VFB}
 T {BIAS} 0 -1400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1300 0 0 {name=MPB0 W=2 L=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -1270 0 1 {name=l1 sig_type=std_logic lab=IBSH}
@@ -68,10 +67,10 @@ T {copy of RSA} 910 -560 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 1100 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -800 0 0 {name=MPL W=2 L=2 mult=12 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -770 0 1 {name=l29 sig_type=std_logic lab=OX}
-C {devices/lab_pin.sym} 1080 -800 0 1 {name=l30 sig_type=std_logic lab=IBSH}
+C {devices/lab_pin.sym} 1080 -800 0 1 {name=l30 sig_type=std_logic lab=IBL}
 C {devices/lab_pin.sym} 1120 -830 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 -800 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {5 uA pull-up, ten units. Eight slewed on 20 ke at the fast corner once the comparator input pair grew.} 1130 -760 0 0 0.2 0.2 {}
+T {6 uA pull-up, twelve units. Eight slewed on 20 ke at the fast corner once the comparator input pair grew, and ten left the pulse 1.3% off its line.} 1130 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -600 0 0 {name=MNO W=2 L=0.5 mult=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -630 0 1 {name=l33 sig_type=std_logic lab=SHOUT}
 C {devices/lab_pin.sym} 1080 -600 0 1 {name=l34 sig_type=std_logic lab=O1}
@@ -87,25 +86,19 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -700 0 0 {name=CC model=cap_mim_m3_1 W=3.
 C {devices/lab_pin.sym} 1400 -730 0 1 {name=l40 sig_type=std_logic lab=ZC}
 C {devices/lab_pin.sym} 1400 -670 0 1 {name=l41 sig_type=std_logic lab=SHOUT}
 T {OUTPUT STAGE SUPPLY ISOLATION} 0 -1900 0 0 0.3 0.3 {}
-T {The pull-up and the tail reach SHOUT and TAIL through cascodes whose sources are held to VSS, so supply ripple on their gates and drain wells goes into MOCX and MOCT.} 0 -1950 0 0 0.2 0.2 {}
+T {The pull-up reaches SHOUT through a cascode whose gate follows the supply with MPL's own gate, so MPL keeps its drain-source voltage and its current while VDD moves. The tail reaches TAIL through a cascode whose source is held to VSS by MOCT.} 0 -1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1800 0 0 {name=MOC W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -1770 0 1 {name=l228 sig_type=std_logic lab=SHOUT}
-C {devices/lab_pin.sym} -20 -1800 0 1 {name=l229 sig_type=std_logic lab=VFB}
+C {devices/lab_pin.sym} -20 -1800 0 1 {name=l229 sig_type=std_logic lab=IBL}
 C {devices/lab_pin.sym} 20 -1830 0 1 {name=l230 sig_type=std_logic lab=OX}
 C {devices/lab_pin.sym} 20 -1800 0 1 {name=l231 sig_type=std_logic lab=OX}
-T {Cascode of MPL in its own well, gate on VFB. With its gate on VBL, OX sat below SHOUT at the top of a 20 ke pulse at fast, and the pulse bent by 3.5%. On VFB, OX sits near 1.2 V.} 30 -1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -1800 0 0 {name=MOT W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {Cascode of MPL in its own well, gate on IBL, so that MPL keeps about 0.34 V over its saturation voltage at slow and slow_cold. With its gate on VFB, MPL had 0.11 V at slow_cold and its output conductance carried the supply onto SHOUT (-24 dB at 40 MHz); with its gate on VBL a 20 ke pulse bent by 3.5% at fast.} 30 -1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -1800 0 0 {name=MOT W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -1770 0 1 {name=l232 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 180 -1800 0 1 {name=l233 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 220 -1830 0 1 {name=l234 sig_type=std_logic lab=TX}
 C {devices/lab_pin.sym} 220 -1800 0 1 {name=l235 sig_type=std_logic lab=TX}
-T {Cascode of MPT in its own well, narrow so that TX sits 0.2 V above TAIL.} 230 -1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -1800 0 0 {name=MOCX W=15 L=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -1830 0 1 {name=l236 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 380 -1800 0 1 {name=l237 sig_type=std_logic lab=OX}
-C {devices/lab_pin.sym} 420 -1770 0 1 {name=l238 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 -1800 0 1 {name=l239 sig_type=std_logic lab=VSS}
-T {1.9 pF, sets a 4 MHz corner with MOC} 430 -1760 0 0 0.2 0.2 {}
+T {Cascode of MPT in its own well. MOT's drain-source voltage is its own Vsg less the input pair's: at W = 2 um, L = 1 um it kept only 10 mV over its saturation voltage at slow, at W = 1 um, L = 2 um about 70 mV, with MPT 90 mV above its own.} 230 -1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -1800 0 0 {name=MOCT W=19 L=19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -1830 0 1 {name=l240 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 -1800 0 1 {name=l241 sig_type=std_logic lab=TX}
@@ -114,10 +107,15 @@ C {devices/lab_pin.sym} 620 -1800 0 1 {name=l243 sig_type=std_logic lab=VSS}
 T {3 pF, sets a corner near 1 MHz with MOT} 630 -1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -1800 0 0 {name=MOCB W=15 L=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -1770 0 1 {name=l244 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 780 -1800 0 1 {name=l245 sig_type=std_logic lab=IBSH}
+C {devices/lab_pin.sym} 780 -1800 0 1 {name=l245 sig_type=std_logic lab=IBL}
 C {devices/lab_pin.sym} 820 -1830 0 1 {name=l246 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 -1800 0 1 {name=l247 sig_type=std_logic lab=VDD}
-T {IBSH decoupling to VDD, against the bias line capacitance to VSS} 830 -1760 0 0 0.2 0.2 {}
+T {1.9 pF from IBL to VDD, so that the gates of MPL and MOC follow the supply above the RIB corner} 830 -1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -1800 0 0 {name=RIB L=35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 -1830 0 1 {name=l248 sig_type=std_logic lab=IBSH}
+C {devices/lab_pin.sym} 1000 -1770 0 1 {name=l249 sig_type=std_logic lab=IBL}
+C {devices/lab_pin.sym} 980 -1800 0 1 {name=l250 sig_type=std_logic lab=VSS}
+T {200 k from IBSH to IBL, a 0.4 MHz corner with MOCB: the bias line's capacitance to VSS leaves IBSH 3% off VDD at 40 MHz, and IBL is held to VDD beyond it} 1010 -1760 0 0 0.2 0.2 {}
 T {Miller, 20 fF} 1410 -660 0 0 0.2 0.2 {}
 T {SHAPING NETWORK} 0 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -200 0 0 {name=R1A L=126 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -307,13 +305,13 @@ C {devices/lab_pin.sym} 2020 -930 0 1 {name=l216 sig_type=std_logic lab=HT}
 C {devices/lab_pin.sym} 2020 -900 0 1 {name=l217 sig_type=std_logic lab=HT}
 T {copy of MPHA} 2030 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -600 0 0 {name=MNHA W=4 L=20 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -630 0 1 {name=l218 sig_type=std_logic lab=HD}
+C {devices/lab_pin.sym} 1820 -630 0 1 {name=l218 sig_type=std_logic lab=NHA}
 C {devices/lab_pin.sym} 1780 -600 0 1 {name=l219 sig_type=std_logic lab=HD}
 C {devices/lab_pin.sym} 1820 -570 0 1 {name=l220 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 -600 0 1 {name=l221 sig_type=std_logic lab=VSS}
 T {mirror diode, 80 um2: 0.5 mV at the input} 1830 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -600 0 0 {name=MNHB W=4 L=20 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -630 0 1 {name=l222 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 2020 -630 0 1 {name=l222 sig_type=std_logic lab=NHB}
 C {devices/lab_pin.sym} 1980 -600 0 1 {name=l223 sig_type=std_logic lab=HD}
 C {devices/lab_pin.sym} 2020 -570 0 1 {name=l224 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 -600 0 1 {name=l225 sig_type=std_logic lab=VSS}
@@ -322,3 +320,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -700 0 0 {name=CH model=cap_mim_m3_1 W=32
 C {devices/lab_pin.sym} 2300 -730 0 1 {name=l226 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 2300 -670 0 1 {name=l227 sig_type=std_logic lab=VSS}
 T {CH 2 pF integrates the error into VR. The loop crosses near 25 kHz.} 2310 -660 0 0 0.2 0.2 {}
+
+T {HOLDER MIRROR CASCODES} 1800 -2500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -2400 0 0 {name=MNCA W=8 L=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -2430 0 1 {name=lMNCA1 sig_type=std_logic lab=HD}
+C {devices/lab_pin.sym} 1780 -2400 0 1 {name=lMNCA2 sig_type=std_logic lab=HD}
+C {devices/lab_pin.sym} 1820 -2370 0 1 {name=lMNCA3 sig_type=std_logic lab=NHA}
+C {devices/lab_pin.sym} 1820 -2400 0 1 {name=lMNCA4 sig_type=std_logic lab=VSS}
+T {self-cascode over MNHA, gate on HD. VR sits up to 0.11 V from HD over the corners, and with the plain mirror that tilt alone put SHOUT 0.97 mV above VBL at fast and 0.31 mV below at slow; with these, 0.47 and 0.13 mV.} 1830 -2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -2400 0 0 {name=MNCB W=8 L=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -2430 0 1 {name=lMNCB1 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 1980 -2400 0 1 {name=lMNCB2 sig_type=std_logic lab=HD}
+C {devices/lab_pin.sym} 2020 -2370 0 1 {name=lMNCB3 sig_type=std_logic lab=NHB}
+C {devices/lab_pin.sym} 2020 -2400 0 1 {name=lMNCB4 sig_type=std_logic lab=VSS}
+T {copy of MNCA over MNHB} 2030 -2360 0 0 0.2 0.2 {}

@@ -26,8 +26,5 @@ T {VSS} -115 54 0 0 0.2 0.2 {}
 L 4 -140 80 -120 80 {}
 B 5 -142.5 77.5 -137.5 82.5 {name=IBSH dir=inout}
 T {IBSH} -115 74 0 0 0.2 0.2 {}
-L 4 120 80 140 80 {}
-B 5 137.5 77.5 142.5 82.5 {name=VFB dir=inout}
-T {VFB} 115 74 0 1 0.2 0.2 {}
 T {@symname} -60 -45 0 0 0.25 0.25 {}
 T {@name} -60 -65 0 0 0.25 0.25 {}

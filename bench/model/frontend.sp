@@ -7,7 +7,7 @@ Frontend with its real loads: charge gain, rise and return at OUT, the shaper dr
 * clock low, loads SHOUT.
 xbias iref ibcsa ibk ibsh ibd ibdac vfb vbl vdd vss bias
 xfront in out vfb vdd vss ibcsa ibk frontend
-xshaper out shout vbl vdd vss ibsh vfb shaper
+xshaper out shout vbl vdd vss ibsh shaper
 xdisc shout vth low hit vdd vss ibd discriminator
 xdac vdac code5 code4 code3 code2 code1 code0 inj dac_on in vdd vss ibdac injection_dac
 
