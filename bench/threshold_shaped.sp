@@ -53,16 +53,20 @@ let electron = 1.602176634e-19
 * CLK is held low for this run, so the peak carries no kickback ripple. VTH sits far above the pulse.
 alter @vclk[pulse] = [ 0 0 2n 100p 100p 4.9n 10n ]
 op
-let vbl_level = v(vbl)
 let vdd_level = v(vdd)
-set vbl_level = "$&vbl_level"
 set vdd_level = "$&vdd_level"
-save v(shout) v(hit)
-let far = vbl_level + 0.6
+let far = v(vbl) + 0.6
+save v(shout) v(hit) v(vbl)
 alter vthreshold dc = $&far
 tran 0.2n 130n 0 0.5n
 meas tran base avg v(shout) from=10n to=33n
 meas tran top max v(shout) from=33n to=130n
+* VBL is read in this run, as a tester reads the pin while the channel runs. At typical the first operating
+* point of this deck puts VBL 0.9 mV below where every later one puts it, with tighter tolerances too; with
+* gmin at 1e-15 S both agree within 10 uV. The solver's junction conductance at PG, the bias filter's node
+* behind tens of Mohm, decides it, so VBL is taken from the run whose state the search repeats.
+meas tran vbl_run avg v(vbl) from=10n to=33n
+set vbl_level = "$&vbl_run"
 let height = top - base
 let gain_mv_per_ke = height / charge * 1e6
 let level_mv = height * 1000
