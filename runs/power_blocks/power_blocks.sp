@@ -2,7 +2,11 @@ Acquisition power by block, comparator clocked at 100 MHz, sequencer clock gated
 
 .include build/variants/cosim_metered.spice
 
-xchannel in out shout hit vth vbl iref vdac clk rst_n low low
+* CLOCK
+* Through a kit clock buffer on VDD, as in the power bench, so that the charge of every clock pin is counted.
+xclock_buffer clk vss vss vdd vdd clk_buffered sky130_fd_sc_hd__clkbuf_1
+
+xchannel in out shout hit vth vbl iref vdac clk_buffered rst_n low low
 + low low low low low low low low low
 + count7 count6 count5 count4 count3 count2 count1 count0
 + result5 result4 result3 result2 result1 result0 nohit done busy vdd vss channel_cosim
@@ -25,7 +29,7 @@ let frontend_uw = front_a * supply_v * 1e6
 let shaper_uw = shaper_a * supply_v * 1e6
 let discriminator_uw = disc_a * supply_v * 1e6
 let dac_uw = (dac_a * supply_v - reference_a * 1.0) * 1e6
-* Clock gates, bridges' buffers and the HIT receiver are what is left on VDD.
+* The clock buffer, the clock gates, the bridges' buffers and the HIT receiver are what is left on VDD.
 let logic_uw = total_uw - bias_uw - frontend_uw - shaper_uw - discriminator_uw - dac_uw
 print total_uw bias_uw frontend_uw shaper_uw discriminator_uw dac_uw logic_uw
 .endc
