@@ -161,7 +161,7 @@ noise-budget: netlist rtl build/variants/noise_budget.sp
 	    grep -q "share_pct_" build/noise_budget.log || exit 1; \
 	    cat build/signoff/noise_budget.sim.noise_budget/spec/noise_budget/$$corner/post.log; \
 	    echo "== baseline holder in the per-source list, $$corner"; \
-	    grep -E '^onoise_total(\.m\.xchannel\.xshaper\.x(mph|mnh|mhs)[a-z]*\.msky130_fd_pr__[a-z0-9_]+|_r\.xchannel\.xshaper\.xrf[a-z]*\.x0\.r(body|head)) = ' \
+	    grep -E '^onoise_total(\.m\.xchannel\.xshaper\.x(mph|mnh|mnc|mhs)[a-z]*\.msky130_fd_pr__[a-z0-9_]+|_r\.xchannel\.xshaper\.xrf[a-z]*\.x0\.r(body|head)) = ' \
 	      build/signoff/noise_budget.sim.noise_budget/spec/noise_budget/$$corner/budget.txt || exit 1; \
 	  done; \
 	} > runs/noise_budget/result.txt 2>&1; status=$$?; cat runs/noise_budget/result.txt; exit $$status
