@@ -201,7 +201,7 @@ build/scurve/scurve_tb.vvp: model/scurve_tb.sv model/channel_model.sv rtl/test_s
 
 scurve: netlist layout rtl build/scurve/scurve_tb.vvp
 	@rm -rf build/scurve/parameters build/scurve/noise
-	signoff sim signoff/channel.toml model_parameters --corner typical --samples 0 --out build/scurve/parameters \
+	signoff sim runs/scurve/scurve.toml model_parameters --corner typical --samples 0 --out build/scurve/parameters \
 	  > build/scurve/parameters.log 2>&1 || { cat build/scurve/parameters.log; exit 1; }
 	signoff sim signoff/channel.toml noise --corner typical --samples 0 --out build/scurve/noise \
 	  > build/scurve/noise.log 2>&1 || { cat build/scurve/noise.log; exit 1; }

@@ -17,7 +17,7 @@ save v(xchannel.xfront.xkrum_c)
 * The first point of a sweep that starts from the operating point at 1 nA was seen 0.17 mV off the curve at
 * fast, which breaks the table's order. A short sweep first brings the solver onto the curve.
 dc ileak 0.5n 0.54n 0.02n
-dc ileak 0.5n 4.5n 0.02n
+dc ileak 0.5n 4.5n 0.04n
 wrdata compensation_dc.dat v(xchannel.xfront.xkrum_c)
 
 * STEP

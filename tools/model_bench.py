@@ -347,11 +347,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--parameters-only", action="store_true",
                         help="block runs and the model's parameters, without the comparison with the channel")
+    parser.add_argument("--return-only", action="store_true",
+                        help="the frontend run alone: the charge amplifier's and the return's parameters")
     arguments = parser.parse_args(argv)
     started = time.time()
     bisections = {}
     try:
         run = environment()
+        if arguments.return_only:
+            for name, value in frontend_parameters(run).items():
+                print(f"{name} = {value:.6g}")
+            return 0
         compile_model(run)
 
         # Thresholds from the transistors' own peak per electron, so that the two bisections on transistors, the
