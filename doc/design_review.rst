@@ -196,3 +196,50 @@ covers it now, or the pending row that keeps it open.
        reads 30.2 dB of supply rejection at slow and is no longer caught, so it is listed.
      - ``threshold`` at every corner (30 samples), ``stability``, ``startup`` and ``recovery`` at every corner, and
        the fault shaper_holder_inputs_swapped.
+   * - 27
+     - Finding 23 of the third round. Supply rejection was held only at 1 MHz and read 17.8 dB at 10 kHz and 15.5 dB
+       at 31.6 MHz at typical. Below 100 kHz VFB and VBL followed the supply through the mirror gates' filter, and
+       the baseline holder made SHOUT follow VBL; in the shaper's band its own output stage carried the supply.
+     - serious
+     - The mirror gates' filter has its pole near 400 Hz and the string copies an lvt cascode. The pull-up of the
+       shaper's output stage and its cascode share a gate IBL that follows the supply, so the pull-up keeps its
+       drain-source voltage at every corner; the tail reaches TAIL through a cascode held to VSS. The injection
+       capacitor's bottom plate is held at rest through a switch.
+     - Row supply_rejection_band at every corner, beside the locked 1 MHz row; the fault bias_vbl_filter_to_vdd;
+       ``make psrr-band`` and the curve in the datasheet.
+   * - 28
+     - Finding 24 of the third round. No bench loaded the shared supply: VDD came through 1 ohm from an ideal
+       source and the sequencer drew nothing.
+     - serious
+     - The bench ``supply_loaded`` feeds VDD through the impedance of a pixel array's grid, bond wire and its share
+       of decoupling, and draws the comparator's clock and the routed sequencer's switching current (a seeded
+       waveform sized from the flow's power report) from it. The power bench draws the comparator's clock through a
+       kit buffer on VDD.
+     - Rows supply_false_hits, supply_near_count and supply_near_count_ideal at every corner; the locked power row.
+   * - 29
+     - Finding 25 of the third round. Shaped pulses met a threshold 10 to 17% above VTH - VBL, since the
+       preamplifier's pole sat at 6.8 to 9.2 MHz; the model's one offset and the bisection row shared the 5 ke
+       threshold.
+     - serious
+     - The preamplifier's loads are shorter, its outputs carry no MIM and the StrongARM inputs are smaller, which puts
+       its pole near 33 MHz at slow. The model's comparator is a gain and an offset fitted at two thresholds. The
+       baseline holder's mirror has self-cascodes, so SHOUT sits within about 0.5 mV of VBL at every corner.
+     - Row threshold_shaped at 1 and 12 ke at every corner; row bisection_2ke at every corner; ``make scurve``.
+   * - 30
+     - Finding 26 of the third round. A 100 ke hit pumped the baseline holder, and SHOUT's baseline stayed 3 mV off
+       for more than 15 us.
+     - moderate
+     - The holder's input switch opens within a few ns when OUT falls below VBL (an lvt PMOS from VBL) or SHOUT
+       rises a threshold voltage above OUT (a second PMOS), and closes again after a delay set by a capacitor, so
+       the holder keeps its state through the overload.
+     - Row overload_baseline at every corner; ``make overload`` and the recovery plot in the datasheet.
+   * - 31
+     - Finding 27 of the third round: the holder's filter in res_xhigh_po (behavioural in ngspice), the
+       preamplifier's load gates at VSS, the Krummenacher tail cascode 43 to 52 mV from triode, the Krummenacher
+       pair side by side, the clock not drawn from VDD in the power bench, the core's area not stated.
+     - minor
+     - The holder's filter is res_high_po; the preamplifier has resistive loads; the pair has fingers of L = 0.5 um
+       and is drawn common-centroid (MKa MKb MKb MKa with dummies); the power bench's clock comes through a kit
+       buffer on VDD; the datasheet states the core's area from ``signoff/frontend.toml``.
+     - ``make noise-budget`` lists the holder's resistors; ``make margins`` at slow and slow_cold; the locked power
+       row; ``signoff/frontend.toml``.

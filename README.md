@@ -19,122 +19,115 @@ consort-charge is a charge-sensitive readout channel for one pixel of a pixelate
 
 ## Results
 
-The figures come from one run of `.ci/run` (that is, `make check`) on a clean clone of commit 8c6c507 with an empty HOME, signoff 1.6c. `signoff/frontend.toml` ends SIGNOFF PASS. `signoff/channel.toml` ends SIGNOFF OPEN. Every row is met, and the one open item, listed in `signoff/pending`, is the planted fault bias_vbl_filter_to_vdd, which the supply rejection row no longer catches since the shaper gained its baseline holder (see below). The charge amplifier and the Krummenacher network are the drawn core `frontend`, and every bench that holds them simulates its extraction. signoff's own table labels every row "on the schematic" in this kind of configuration, while its notes of the same run list the frontend as extracted. The datasheet (`doc/datasheet.md`) gives every row at every corner, the curves and the power by block. Since that run the supply rejection is also held over its whole band, 1 kHz to 100 MHz (below), and the pending list has changed with it.
+The figures come from one run of `.ci/run` (that is, `make check`) on a clean clone of commit 17ee45d with an empty HOME, signoff 1.6c. `signoff/frontend.toml` and `signoff/channel.toml` both end SIGNOFF PASS. `signoff/pending` holds one row of the project's own: the run took 32.2 minutes on 8 cores against the 30 that the project aims at (see CPU time below). Every row is met at every corner, and each of the five planted faults is caught by the row it is aimed at, bias_vbl_filter_to_vdd included. The charge amplifier and the Krummenacher network are the drawn core `frontend` (13,432 um2), and every bench that holds them simulates its extraction. The shaper, the discriminator, the injection DAC and the bias block are schematics with junction areas and estimated wire loads. signoff's own table labels every row "on the schematic" in this kind of configuration, while its notes of the same run list the frontend as extracted. The datasheet (`doc/datasheet.md`) gives every row at every corner, the curves and the power by block.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| ENC at 30 fF, 1 nA, with shot noise (estimate from .noise) | at most 200 e | 127.3 e | slow | met |
-| Gain at the shaper peak | 20 to 35 mV/ke | 22.30 to 31.07 mV/ke | slow, fast | met |
-| Peak nonlinearity, 1 to 20 ke | at most 3% | 1.95% | fast | met |
-| Baseline shift, 0 to 5 nA at 70 C | at most 10 mV | 1.25 mV | typical | met |
-| Supply rejection at 1 MHz | at least 30 dB | 43.0 dB | slow | met |
-| Injected charge, deviation from its line, 5 mismatch samples | at most 2% of full scale | 0.19% | slow_cold | met |
-| Smallest DAC step, 5 mismatch samples | at least 1 e | 351 e | fast | met |
-| Charge at code 63, 5 mismatch samples | at least 20,000 e | 23,948 e | fast | met |
-| Acquisition power | at most 60 uW | 57.5 uW | typical | met |
+| ENC at 30 fF, 1 nA, with shot noise (estimate from .noise) | at most 200 e | 122.4 e | slow | met |
+| Gain at the shaper peak | 20 to 35 mV/ke | 32.19 mV/ke | fast | met |
+| Peak nonlinearity, 1 to 20 ke | at most 3% | 0.982% | fast | met |
+| Baseline shift, 0 to 5 nA at 70 C | at most 10 mV | 2.936 mV | fast | met |
+| Supply rejection at 1 MHz | at least 30 dB | 36.42 dB | slow | met |
+| Injected charge, deviation from its line, 5 mismatch samples | at most 2% of full scale | 0.263% | slow_cold | met |
+| Smallest DAC step, 5 mismatch samples | at least 1 e | 351.4 e | fast | met |
+| Charge at code 63, 5 mismatch samples | at least 20,000 e | 23,923 e | fast | met |
+| Acquisition power, clock through a kit buffer on VDD | at most 60 uW | 58.67 uW | typical | met |
+| ENC stretch goal | at most 130 e | 122.4 e | slow | met (stretch) |
+| Return to baseline after 20 ke, stretch goal | at most 1 us | 1.358 us | slow | missed (stretch) |
 | Whole channel with sequencer, wrong or missing hits | 0 | 0 | every corner | met |
-| Charge amplifier peaking, Cdet 0 and 30 fF | at most 1 dB | 0.668 dB | slow, 30 fF | met |
-| Shaper amplifier peaking | at most 1 dB | 0.48 dB | slow | met |
-| Compensation current overshoot, 1 to 3 nA step | at most 10% | 0.053% | slow | met |
-| Start-up from a supply ramp | at most 1000 us | 445 us | slow | met |
-| Model against transistors, shaper peak at 10 ke | at most 5% | 1.31% | slow_cold | met |
-| Bisection on transistors against the model's code | at most 1 code | 0 | every corner | met |
-| Sequencer testbench around the model | 0 failures | 0 | logic | met |
-| Icarus reset test with the kit's clock gates | 0 unknown outputs | 0 | logic | met |
-| Setup and hold slack of the routed sequencer, 5% derate | at least 0 | 4.12 ns, 0.20 ns | slow, fast Liberty | met |
-| Routing DRC and antenna violations | 0 | 0 | routed | met |
-| Core loop peaking, core alone (`signoff/frontend.toml`) | at most 1 dB | 0.50 dB | slow, 30 fF | met |
+| Charge amplifier peaking, Cdet 0 and 30 fF | at most 1 dB | 0.613 dB | slow, 30 fF | met |
+| Shaper amplifier peaking | at most 1 dB | 0.5798 dB | slow | met |
+| Compensation current overshoot, 1 to 3 nA step | at most 10% | 0.0399% | slow | met |
+| Start-up from a supply ramp | at most 1000 us | 474.9 us | slow | met |
+| Model against transistors, shaper peak at 10 ke | at most 5% | 1.98% | slow_cold | met |
+| Bisection on transistors against the model's code, 5 ke | at most 1 code | 0 | every corner | met |
+| Sequencer testbench around the model | 0 failures | 0 | typical | met |
+| Icarus reset test with the kit's clock gates | 0 unknown outputs | 0 | typical | met |
+| Setup slack of the routed sequencer, slow and fast Liberty, 5% derate | at least 0 | 4.117 ns | typical | met |
+| Hold slack of the routed sequencer, same corners | at least 0 | 0.2025 ns | typical | met |
+| Routing DRC and antenna violations | 0 | 0 | typical | met |
+| False hits on the loaded pixel supply, 1 ke threshold (project) | 0 | 0 | every corner | met |
+| Count at about 1.2 ke on the loaded pixel supply, errors (project) | 0 | 0 | every corner | met |
+| The same count on the ideal supply, errors (project) | 0 | 0 | typical | met |
 | Count of 20 ke pulses at a 1 ke threshold (project) | 0 errors | 0 | slow | met |
-| Leakage shot noise against the CR-RC value (project) | 0.9 to 1.1 | 0.913 | fast | met |
-| Peaking time at 1 ke (project) | 31.5 to 58.5 ns | 36.4 to 56.2 ns | fast, slow | met |
-| Baseline shift, 30 mismatch samples (project) | at most 10 mV | 2.04 mV | fast | met |
-| Discriminator trip point, 5 samples (project) | within 10 mV | 3.99 mV | fast | met |
-| Discriminator decisions at 2 mV, 5 samples (project) | 0 errors | 0 | slow_cold, fast | met |
-| Threshold seen by a hit, 30 mismatch samples (project) | within 500 e | 235 e | slow_cold | met |
-| Return current IK from the model bench (project) | 3.2 to 4.8 nA | 4.21 nA | typical | met |
-| ENC stretch goal | at most 130 e | 127.3 e | slow | met (stretch) |
-| Return to baseline after 20 ke, stretch goal | at most 1 us | 1.77 us | fast | missed (stretch) |
+| Threshold met by shaped pulses at 1 and 12 ke (project) | within 3% | 2.11% | fast, 12 ke | met |
+| Return current IK from the model bench (project) | 3.2 to 4.8 nA | 4.322 nA | typical | met |
+| Baseline 10 us after a 100 ke hit (project) | within 2 mV | -0.896 mV | slow_cold | met |
+| Bisection on transistors against the model's code, 2 ke (project) | at most 1 code | 1 code | typical | met |
+| Supply rejection, 1 kHz to 100 MHz (project) | at least 30 dB | 32.06 dB | slow | met |
+| Leakage shot noise against the CR-RC value (project) | 0.9 to 1.1 | 0.9161 | fast | met |
+| Peaking time at 1 ke (project) | 31.5 to 58.5 ns | 56.35 ns | slow | met |
+| Baseline shift, 30 mismatch samples (project) | at most 10 mV | 3.536 mV | fast | met |
+| Discriminator trip point, 5 samples (project) | within 10 mV | 6.273 mV | fast, 1 ke | met |
+| Discriminator decisions at 2 mV, 5 samples (project) | 0 errors | 0 | every corner | met |
+| Threshold seen by a hit, 30 mismatch samples (project) | within 500 e | 256.2 e | slow_cold | met |
 
-The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 70 C, res and cap high), fast (ff, 1.98 V, 0 C, res and cap low) and slow_cold (ss, 1.62 V, 0 C, res and cap high). The baseline rows run each corner at 70 C. Five faults are planted in the two configurations, and four are caught. The threshold row read -598 e at slow in the run before, because the shaper amplifier's input offset (4.7 mV sigma at slow) reached SHOUT at unity DC gain. Larger devices in that amplifier cost its loop bandwidth at slow (`doc/failures.md` records the attempts), so the shaper now holds a slow baseline holder that sets the fast amplifier's reference, and the row reads -196 to 235 e over its 120 samples. With the holder, VBL's filter decoupled to VDD (the planted fault bias_vbl_filter_to_vdd) leaves 30.2 dB of supply rejection at slow, inside the 30 dB row, so that fault is listed as not caught. The holder has a planted fault of its own, which is caught. The injection bench is back at 2 us a code, and its worst deviation is 0.19%.
+The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 70 C, res and cap high), fast (ff, 1.98 V, 0 C, res and cap low) and slow_cold (ss, 1.62 V, 0 C, res and cap high). The baseline rows run each corner at 70 C.
 
 ### Supply rejection over the band
 
-The specification's 30 dB of supply rejection holds from 1 kHz to 100 MHz, and the project row supply_rejection_band reads the worst point of the sweep. The bias references, the shaper's output stage and the injection DAC's rest state were reworked for it (see the datasheet). `signoff sim` of the supply rejection bench on commit 2a500ee, with the extracted core, gives:
+The specification's 30 dB of supply rejection holds from 1 kHz to 100 MHz, and the project row supply_rejection_band reads the worst point of a sweep at 20 points a decade. Below the baseline holder's 25 kHz loop SHOUT follows VBL, so VBL and VFB are made from mirror gates filtered near 400 Hz. In the shaper's band the output stage's pull-up and its cascode share a gate that follows the supply, so the pull-up keeps its current while VDD moves. With the cascode's gate on VFB the pull-up sat in triode at slow_cold and the row read 23.9 dB there (the arrangements tried are in `doc/failures.md`).
 
 | Corner | At 1 MHz (locked row) | Worst, 1 kHz to 100 MHz | At |
 |---|---|---|---|
-| typical | 48.3 dB | 24.8 dB | 40 MHz |
-| slow | 46.0 dB | 24.9 dB | 35 MHz |
-| fast | 49.2 dB | 23.6 dB | 45 MHz |
-| slow_cold | 46.3 dB | 26.3 dB | 40 MHz |
+| typical | 44.5 dB | 34.2 dB | 100 MHz |
+| slow | 36.4 dB | 32.1 dB | 32 MHz |
+| fast | 46.4 dB | 34.6 dB | 100 MHz |
+| slow_cold | 38.8 dB | 33.7 dB | 100 MHz |
 
-The band row is missed and stands in `signoff/pending`. At 35 to 45 MHz the drawn core's own supply gives -26.2 to -29.8 dB at SHOUT and the comparator's about -34 dB, while the bias, the shaper and the DAC each give -40 dB or less. The planted fault bias_vbl_filter_to_vdd is caught again on a patched copy, by the band row and by the 1 MHz row, but signoff cannot count a catch on a row that is already open, so it is listed as well.
+The planted fault bias_vbl_filter_to_vdd, VBL's filter returned to VDD, reads 3.2 to 5.9 dB over the band in the same run and is caught.
 
-### Peaking time
+### The shared supply under load
 
-From the same run, the noise bench (1 ke) and the recovery bench (20 ke), measured from the start of the charge:
+The bench `supply_loaded` feeds VDD through one pixel's share of a 64 x 64 array at 120 um pitch, every pixel drawing the same current at once as in a production test. The far pixel sees 20 ohm of its share of the met4 and met5 mesh and 10 ohm and 100 nH of its share of 40 bond wires and their package, with 15 pF of MIM decoupling over the sequencer behind 2 ohm. The comparator's clock passes a kit buffer on that supply, and the routed sequencer's switching current is drawn from it as a seeded current waveform sized from the flow's power report (`tools/supply_load.py`). In count mode with no charge no hit reaches a 1 ke threshold at any corner, and a charge of about 1.2 ke (code 3) is counted exactly as with the ideal supply.
 
-| Corner | 1 ke | 20 ke |
-|---|---|---|
-| typical | 45.2 ns | 44.1 ns |
-| slow | 56.2 ns | 57.1 ns |
-| fast | 36.4 ns | 31.1 ns |
-| slow_cold | 53.4 ns | 54.1 ns |
+| Corner | Supply droop | Supply ripple, peak to peak | SHOUT moved, largest | SHOUT mean shift | False hits | Hits at 1.2 ke |
+|---|---|---|---|---|---|---|
+| typical | 135 mV | 208 mV | 2.88 mV | 0.12 mV | 0 | 1 of 1 |
+| slow | 134 mV | 207 mV | 3.34 mV | 0.15 mV | 0 | 1 of 1 |
+| fast | 135 mV | 207 mV | 2.84 mV | 0.02 mV | 0 | 1 of 1 |
+| slow_cold | 134 mV | 207 mV | 3.14 mV | 0.06 mV | 0 | 1 of 1 |
+| typical, ideal supply | 8 mV | 8 mV | 0.17 mV | 0.10 mV | 0 | 1 of 1 |
 
-The spread follows the res and cap corners, which move both time constants together. At fast the 20 ke pulse peaks early because the shaper's output stage slews on its rising edge and the peak flattens.
+### The threshold that shaped pulses meet
+
+The bench `threshold_shaped` sets VTH from VBL and the corner's gain, as a tester would, injects the channel's own pulses 1.25 ns after a clock edge and bisects the charge that hits, with the comparator clocked at 100 MHz and no mismatch. The project row holds the error within 3%, which keeps a 12 ke threshold within about the smallest DAC step and a 1 ke threshold within a quarter of the ENC.
+
+| Corner | Gain | 1 ke: threshold met | error | 12 ke: threshold met | error |
+|---|---|---|---|---|---|
+| typical | 26.40 mV/ke | 998 e | -0.23% | 12,141 e | +1.17% |
+| slow | 22.56 mV/ke | 988 e | -1.17% | 12,084 e | +0.70% |
+| fast | 30.49 mV/ke | 1,002 e | +0.23% | 12,253 e | +2.11% |
+| slow_cold | 22.66 mV/ke | 1,002 e | +0.23% | 12,084 e | +0.70% |
+
+The preamplifier's pole sits near 33 MHz at slow. The baseline holder's mirror has self-cascodes, which took its offset at fast from 0.97 to 0.47 mV, and the 1 ke threshold at slow from +4.0% to within the row. The model's comparator is a gain and an offset on VTH fitted at 1 and 12 ke, and the bisection on transistors at 2 ke, a threshold that the fit did not use, agrees with the model within a code at every corner.
 
 ### Overload recovery
 
-A 100 ke hit used to pump the baseline holder, and SHOUT's baseline was still 2.2 to 3.5 mV high 10 us later (the overload bench on the first holder, commit 0dae25e, typical, slow and fast). The holder's input is now held open while OUT is overloaded (see the datasheet), and the project row overload_baseline bounds the baseline 10 us after a 100 ke hit within 2 mV at every corner. The rows that the shaper touches were run again one bench at a time with `signoff sim` on commit 2560ce6, with the extracted core. The whole CI was not run, so the table above is still that of 8c6c507.
+The baseline holder's input is held open while OUT is overloaded. The row overload_baseline holds SHOUT within 2 mV of its value before a 100 ke hit 10 us later, and reads -0.19 to -0.90 mV over the corners. `make overload` (`runs/overload/result.txt`, commit a9671fc) records the recovery and a 5 ke hit 2 us after 100 ke, which rides on the charge amplifier's return at 29 to 36 mV against 114 to 154 mV alone (see the datasheet).
 
-| Row | Limit | typical | slow | fast | slow_cold |
-|---|---|---|---|---|---|
-| Baseline 10 us after 100 ke (project) | within 2 mV | -0.15 mV | -0.21 mV | -0.14 mV | -0.97 mV |
-| Supply rejection at 1 MHz | at least 30 dB | 44.5 dB | 43.1 dB | 45.6 dB | 43.2 dB |
-| Shaper amplifier peaking | at most 1 dB | 0.05 dB | 0.60 dB | 0.07 dB | 0.20 dB |
-| Charge amplifier peaking, Cdet 0 and 30 fF | at most 1 dB | 0.63 dB | 0.67 dB | 0.54 dB | 0.58 dB |
-| ENC at 30 fF, 1 nA (estimate) | at most 200 e | 111.6 e | 126.3 e | 101.1 e | 113.0 e |
-| Gain at the shaper peak | 20 to 35 mV/ke | 26.02 mV/ke | 22.30 mV/ke | 31.89 mV/ke | 22.31 mV/ke |
-| Peak nonlinearity, 1 to 20 ke | at most 3% | 0.35% | 0.13% | 2.77% | 0.14% |
-| Peaking time at 1 ke (project) | 31.5 to 58.5 ns | 45.5 ns | 56.7 ns | 36.5 ns | 53.7 ns |
-| Threshold seen by a hit, 30 samples (project) | within 500 e | -215 to 231 e | -277 to 241 e | -165 to 221 e | -246 to 274 e |
-| Return to baseline after 20 ke, stretch | at most 1 us | 1.25 us | 1.50 us | 1.73 us | 1.46 us |
-| Start-up from a supply ramp | at most 1000 us | 366 us | 444 us | 314 us | 395 us |
-| Baseline shift, 0 to 5 nA at 70 C | at most 10 mV | 1.23 mV | 1.16 mV | 1.32 mV | 1.16 mV |
-| Baseline shift, 30 mismatch samples (project) | at most 10 mV | 0.72 to 1.44 mV | 0.69 to 1.36 mV | 0.95 to 1.53 mV | 0.69 to 1.36 mV |
-| Acquisition power | at most 60 uW | 57.49 uW | | | |
-| Whole channel with sequencer, wrong or missing hits | 0 | 0 | 0 | not run | not run |
-| Count of 20 ke pulses at a 1 ke threshold (project) | 0 errors | | 0 | | |
+### Power by block
 
-The res_high_po filter resistor loads SHOUT with its substrate capacitance, which the old res_xhigh_po did not have in ngspice at all. That took shaper peaking at slow from 0.48 to 0.60 dB and the nonlinearity at fast from 1.95% to 2.77%, the thinnest margin now (see `doc/failures.md`). The crossing at ss with res and cap low, which read 2.66% before, was not run again. The planted fault shaper_holder_inputs_swapped was applied to a copy of commit 2560ce6 and reads 12.0 dB of supply rejection at typical, so it is still caught. Not run again with the new holder: the channel bench at fast and slow_cold, compensation, the model benches, `make crossings`, `make pulses` and `make enc-cdet`.
+`make power-blocks` (`runs/power_blocks/result.txt`, commit a9671fc) meters each block at typical, with the clock through a kit buffer on VDD as in the power bench: frontend 19.6 uW, shaper 15.5 uW, discriminator 9.6 uW, the clock buffer, clock gates and interface cells 9.1 uW, bias 4.5 uW and the idle DAC 0.4 uW, 58.7 uW in all against 60 uW.
 
 ### Noise budget
 
-`make noise-budget` (`runs/noise_budget/result.txt`, run again on commit 2318493 with the holder's filter in res_high_po) lists the integrated output noise by device, on the schematics, where the devices keep their names. ENC there is 105.3 e at typical and 120.1 e at slow, against 111.6 e and 126.3 e with the extracted core (the noise bench on commit 2560ce6). The baseline holder's devices are listed whatever their share, and the record also holds their per-source lines, where both segments of RF make thermal noise. Together they carry about 0.2% of the output noise power, the most of it in the mirror MNHA and MNHB (0.05% and 0.07%) and in RFA (0.03%).
+`make noise-budget` (`runs/noise_budget/result.txt`, commit 23f91ea) lists the integrated output noise by device, on the schematics, where the devices keep their names. ENC there is 104.1 e at typical and 118.1 e at slow, against 108.7 e and 122.4 e with the extracted core. The baseline holder's devices are listed whatever their share, and together they carry about 0.2% of the output noise power.
 
 | Device | Share at typical | Share at slow |
 |---|---|---|
-| MKc, Krummenacher sink | 31.4% | 31.0% |
-| M1, charge amplifier input | 15.8% | 13.2% |
-| MPIA, shaper input pair | 7.7% | 8.2% |
-| RSA and RSB, shaper mirror degeneration | 6.0% | 6.0% |
-| MKb | 4.4% | 5.2% |
-| Leakage shot noise | 3.7% | 3.6% |
-| MP5, tail cascode | 2.8% | 2.8% |
-| baseline holder, every device | 0.18% | 0.20% |
+| MKc, Krummenacher sink | 31.8% | 32.0% |
+| M1, charge amplifier input | 16.5% | 13.8% |
+| MPIA, shaper input pair | 8.0% | 8.6% |
+| RSA and RSB, shaper mirror degeneration | 6.4% | 6.4% |
+| MKb | 4.4% | 4.7% |
+| Leakage shot noise | 3.8% | 3.7% |
+| MP5, tail cascode | 3.2% | 3.3% |
+| baseline holder, every device | 0.17% | 0.19% |
 
 ### Corner crossings
 
-`make crossings` (`runs/crossings/result.txt`, run on commit 93c3920, the first with the baseline holder) ran the shortest bench of each block once at the crossings of the specification's ranges, with the extracted core and no mismatch. Every row holds there.
-
-| Crossing | ENC | Gain | Nonlinearity | Supply rejection | Charge amplifier peaking |
-|---|---|---|---|---|---|
-| slow_cold (ss, 1.62 V, 0 C) | 113.6 e | 22.31 mV/ke | 0.12% | 43.0 dB | 0.58 dB |
-| fast and hot at low supply (ff, 1.62 V, 70 C) | 109.9 e | 30.13 mV/ke | 0.88% | 42.4 dB | 0.74 dB |
-| ss with res and cap low (1.62 V, 70 C) | 114.7 e | 33.08 mV/ke | 2.66% | 47.6 dB | 0.79 dB |
-| ff with res and cap high (1.98 V, 0 C) | 116.9 e | 22.11 mV/ke | 0.14% | 42.4 dB | 0.44 dB |
-
-Before CT the charge amplifier's peaking read 1.014 dB at ss with res and cap low. The peak sat at 1.6 MHz, in the return loop, where the capacitance of the Krummenacher pair's own well on TAIL adds a pole. CT, about 4 fF from OUT to TAIL, damps it and moved the gain at slow_cold by 0.2% (see the drawn core in `doc/failures.md`, which also records the two earlier attempts). The nonlinearity at that crossing is the thinnest margin left. It read 2.13% before CT, 2.43% with CT (commit ce1f652) and 2.66% with the baseline holder, where the 20 ke peak came out 1.4% higher and the 1 ke peak unchanged.
+`make crossings` (`runs/crossings/result.txt`) was last run on commit 93c3920, the first with the baseline holder, and not run again since. It ran the shortest bench of each block once at the crossings of the specification's ranges, with the extracted core and no mismatch, and every row held there. Its thinnest margin was the nonlinearity at ss with res and cap low (2.66%), against 0.96% at fast now.
 
 ## Running it
 
@@ -185,25 +178,28 @@ The project needs these on the machine, as the image provides them:
 
 ## CPU time
 
-Each ngspice run is single-threaded. The whole `.ci/run` of commit 8c6c507 took 24.6 minutes of wall time on 8 cores (1475 s), of which `signoff run signoff/channel.toml` spent 1322 s on its benches and 139 s on the planted faults. Its runs add up to about 9,600 s. The co-simulated decks set ngspice's xtrtol to 7, because any XSPICE device otherwise lowers trtol from 7 to 1 for the whole circuit, and they use the KLU solver. That more than halved their time against the run of commit 85926d5, which took 37.5 minutes. The times below are the spans of single runs in the run of 8c6c507, with up to eight runs sharing the cores.
+Each ngspice run is single-threaded. The whole `.ci/run` of commit 17ee45d took 32.2 minutes of wall time on 8 cores (1930 s), of which `signoff run signoff/channel.toml` spent 1847 s on its rows and 67 s on the planted faults. The co-simulated decks set ngspice's xtrtol to 7, because any XSPICE device otherwise lowers trtol from 7 to 1 for the whole circuit, and they use the KLU solver. signoff starts the benches of the locked rows in the order of those rows and the project's own benches after them, so the loaded-supply rows lead the project rows. The times below are the spans of single runs in that run, with up to eight runs sharing the cores, and the model bench's CPU times as it prints them.
 
 | Bench | Simulated | Time per run |
 |---|---|---|
-| model, block runs beside the bisection on transistors (about 20 us of the whole channel) | | 479 to 499 s, of which 402 to 419 CPU s is the bisection |
-| channel, whole channel with the sequencer at 100 MHz | 17.6 us | 379 to 395 s |
-| compensation, with its DC sweeps of node C | 150 us | 187 to 524 s |
-| startup, CLK static | 1.5 ms | 165 to 262 s |
-| count_high, whole channel with the sequencer | 7.3 us | 232 s |
-| flow, the sequencer through OpenROAD, two threads | | 195 s |
-| linearity | 20 us | 137 to 159 s |
-| model_parameters, block runs only | | 136 s |
-| injection, one mismatch sample | 128 us | 50 to 65 s |
-| power, whole channel with the sequencer | 2 us | 53 s |
-| sequencer testbench in Icarus | | 26 s |
-| discriminator, one level and sample | clocked ramps | 8 to 11 s |
-| baseline, one sample | DC | 2 to 12 s |
-| overload, 100 ke (`signoff sim`, not the CI run) | 11.1 us | 29 to 35 s |
-| threshold, one sample | DC and 120 ns | 3 to 7 s |
+| model, block runs beside two bisections on transistors (5 and 2 ke, about 20 us of the whole channel each) | | 864 to 892 s, of which 511 to 555 CPU s for each bisection |
+| channel, whole channel with the sequencer at 100 MHz | 17.6 us | 497 to 513 s |
+| supply_loaded, whole channel with the sequencer on the loaded pixel supply | 7.7 us | 337 to 542 s |
+| compensation, with its DC sweeps of node C | 150 us | 132 to 347 s |
+| flow, the sequencer through OpenROAD, two threads | | 233 s |
+| count_high, whole channel with the sequencer | 7.3 us | 226 s |
+| threshold_shaped, a gain run and seven bisection steps | 130 ns each | 90 to 115 s |
+| model_return, the frontend's run of the model bench | | 85 s |
+| linearity | 20 us | 69 to 74 s |
+| power, whole channel with the sequencer | 2 us | 61 s |
+| injection, one mismatch sample | 128 us | 52 to 60 s |
+| sequencer testbench in Icarus | | 36 s |
+| startup, CLK static | 1.5 ms | 24 to 31 s |
+| overload, 100 ke | 11.1 us | 25 to 26 s |
+| recovery | 6 us | 23 to 28 s |
+| baseline, one sample | DC | 4 to 19 s |
+| discriminator, one level and sample | clocked ramps | 12 to 16 s |
+| threshold, one sample | DC and 120 ns | 4 to 10 s |
 | reset test in Icarus | | under 1 s |
 
 `make cpu-slice` timed the first 2 us of the channel bench at the slow corner at 108 CPU seconds (`runs/cpu_slice/result.txt`, before xtrtol and KLU). `make crossings` took about 2,300 CPU seconds over its four corners (`runs/crossings/result.txt`, commit 93c3920, with KLU for every deck).

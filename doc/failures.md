@@ -48,6 +48,16 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Shaper peaking of 0.85 dB at slow with RF in res_high_po.** RF as four 200 um segments of res_high_po with 100 fF at each inner node took the shaper's peaking at slow from 0.48 to 0.85 dB. Near 35 MHz a res_high_po line presents about 0.4 Mohm to SHOUT whatever its length, against about 0.9 Mohm for the 2 Mohm of res_xhigh_po, and the inner capacitors close to SHOUT loaded it further. One 800 um segment gave 0.60 dB but, with nothing to delay the edge of SHOUT, -6.1 mV at slow_cold. RF is now 560 um, then 400 fF (CRA), then 240 um, which reads 0.60 dB at slow and keeps the delay.
 - **Nonlinearity of 2.77% at fast with RF in res_high_po.** The 20 ke peak at fast rose from 625 to 645 mV and the peak nonlinearity from 1.88% to 2.77%, against 3%. With the same hold and the same delay capacitor but a 2 Mohm res_xhigh_po in place of RFA, it reads 1.88% again, so the cause is the substrate capacitance of the res_high_po line (about 0.03 fF per um) on SHOUT, which ngspice leaves out of res_xhigh_po altogether, while the output stage slews on the rising edge of a large pulse. A longer RFA made it worse (3.08% with 1.2 mm, 3.66% with 2 mm), and a short first segment of 40 or 100 um ahead of the rest helped little (2.72% and 2.66%). RF stays at 560 um and 240 um. The crossing at ss with res and cap low, which read 2.66% with the old RF, was not run again.
 - **ngspice stops at ss on W = 0.42 um, L = 20 um.** Both the pfet_01v8 and the nfet_01v8 of that size give a negative Pclm at the ss corner, which ngspice treats as fatal. The long devices of the hold are W = 0.84 um.
+- **Pulse of 20 ke bent by 3.5% at fast with the pull-up's cascode on VBL.** MOC, the cascode that isolates the pull-up MPL, had its gate on VBL, so OX sat near VBL + 0.5 V, and the top of a 20 ke pulse at fast (about 1.08 V) took MOC into triode. Its gate went to VFB, and MPL to twelve units.
+- **Supply rejection of 23.9 dB at 40 MHz at slow_cold with MOC's gate on VFB.** OX then sat at VFB plus MOC's Vsg, 1.51 V at slow_cold, 0.11 V below VDD, and MPL in triode carried the supply into OX through its output conductance. The band row read 23.9 dB at slow_cold and 26.5 dB at slow (the shaper alone on a rippled supply -23.6 and -28.0 dB). In scratch decks of the channel at slow and slow_cold with each block on its own supply:
+  - MPL's gate filtered from IBSH through 100 or 300 kohm, MOCB on the filtered node: no change at 40 MHz, since IBSH already followed VDD to within 3% there;
+  - MPL's and MPT's gates on ideal copies of VDD less their Vsg: still -24 dB, so the gates were not the path; MPL on a quiet supply of its own gave -44 dB;
+  - MOC's gate on IBSH with MOCX still on VSS: +1.8 dB, since OX then follows VDD and MOCX draws its current through MOC from SHOUT;
+  - MOC's gate on IBSH without MOCX: 27.8 dB at slow, 32.3 dB at slow_cold.
+
+  MPL, MOC and the decoupling MOCB now share IBL, which RIB (200 kohm of res_high_po, a 0.4 MHz corner with MOCB) filters from IBSH, and MOCX is gone. MPL's drain-source voltage is the difference between a standard and an lvt Vsg, 0.34 V over its saturation voltage at slow and slow_cold (`make margins`), and VFB no longer enters the shaper. `signoff sim` of the supply rejection bench then read 31.6 dB at slow, 33.6 dB at slow_cold, 34.2 dB at typical and 34.7 dB at fast.
+- **Tail cascode 10 mV from triode at slow.** The first record of the shaper's saturation margins (`make margins`) put MOT, the lvt cascode of the tail source, 9.8 mV over its saturation voltage at slow and 18.9 mV at slow_cold. Its drain-source voltage is its own Vsg less the input pair's, and at W = 2 um, L = 1 um it ran at only twenty times the current density of each input device. W = 1 um, L = 1.5 um gave 22 mV; W = 1 um, L = 2 um gives about 70 mV at both corners, and the tail source MPT keeps 90 and 72 mV.
+- **Baseline holder 0.97 mV off at fast.** The holder's gain is about 118 (a 16 nA pair of L = 20 um into a mirror of L = 20 um), and VR, which the fast amplifier needs near VBL, sits up to 0.11 V from the mirror's diode HD across the corners (0.39 against 0.50 V at fast, 0.51 against 0.47 V at slow). That tilt put SHOUT 0.97 mV above VBL at fast and 0.31 mV below at slow. Self-cascodes of W = 8 um, L = 1 um over the mirror (gates on HD) took it to 0.47 and 0.13 mV; the PMOS pair's own output conductance is the rest.
 
 ## Discriminator
 
@@ -61,6 +71,8 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Cascode gates on a tap of their own loads.** A gate taken from the middle of its own load costs no current, but it follows the kick on PA, and the kickback at SHOUT doubled. VCAS now comes from a 31 nA branch off IBD into an lvt diode (MNCS) with a PMOS gate capacitor, at 0.28 to 0.37 V over the corners.
 - **Shaped 12 ke threshold 6.3% high at fast with a MIM on TAIL.** A 7 x 7 um MIM from TAIL to VDD cut the kickback at SHOUT from 11.6 to 3.8 mV peak to peak (scratch deck, typical), but TAIL must follow the pulse at the pair's common mode, and 1 uA into about 100 fF slews at 10 mV/ns against about 17 mV/ns on the rising edge of a 12 ke pulse at fast. The shaped-threshold bench read +6.3% at fast and 12 ke, against +3.5% with a 4 x 4 um MIM and +2.1% without. The MIM was removed. The kickback is lowered instead by narrowing the cascodes from W = 4 um to 1 um, because their drain junctions on their own wells carried the kick on PA into KA, and from there through the input pair's drain junctions into TAIL. The discriminator bench now prints the ripple at SHOUT through its 20 kohm: 5.5, 3.2, 8.5 and 2.6 mV peak to peak at typical, slow, fast and slow_cold, against 11.2, 6.7, 17.4 and 5.3 mV for the previous preamplifier in the same bench. That is still above the 1 mV of the plan.
 - **Input pair in triode at fast with L = 1 um cascodes.** Cascodes of L = 1 um halved the kickback but raised KA to within 0.1 V of TAIL at fast with SHOUT at VBL, and the gain there fell to between 1.5 and 2.6. The cascodes stay at L = 0.5 um.
+- **Shaped threshold 3.5% low at 1 ke at typical.** The bench set VTH from VBL at the deck's first operating point. ngspice puts VBL there 0.9 mV below where every later operating point and the transient put it, with tighter tolerances as well; with gmin at 1e-15 S both agree within 10 uV, so the solver's junction conductance at PG, the bias filter's node behind tens of Mohm, decides it. The bench now reads VBL in its first transient, as a tester reads the pin, and the row reads -0.2% at typical.
+- **Shaped threshold 4.0% high at 1 ke at slow.** With VBL read in the run, the 1 ke threshold read +4.0% at slow, -2.1% at fast, -0.7% at slow_cold and -0.2% at typical. At slow a 1 ke pulse sampled at the latch's edges stays about 0.55 mV under its top, and the baseline holder held SHOUT 0.28 mV under VBL (see the holder's note under Shaper). With the holder's self-cascodes the row reads 0.2 to 2.6% over the corners.
 
 ## Bias
 
@@ -123,5 +135,6 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **No model for the holder's tail at L = 25 um.** ngspice found no model bin for a pfet_01v8 of W = 1, L = 25 um. The tail is W = 0.84, L = 20 um, nearly the same W/L.
 - **Injected-charge deviation of 1.13% at slow_cold.** The injection bench was shortened from 2 to 1.5 us a code to save CPU time, and the worst deviation over the five mismatch samples rose from 0.19% to 1.13% (slow_cold, sample 5), which points to a return ramp that does not end within 1.5 us in that sample. The time was found elsewhere (see CI time below), and the bench is back at 2 us a code.
 - **CI over 30 minutes.** The whole run took 37.5 min on 8 cores, and its runs added up to about 15,700 s. ngspice lowers its truncation tolerance trtol from 7 to 1 in any circuit with an XSPICE device, so the co-simulated decks (channel, the model's bisection, count_high, power) took about 1.6 times the time points of the same circuit at the default, 35,635 against 22,798 on a 5 us cut of the channel deck at typical. The channel configuration now sets xtrtol to 7, and the co-simulated decks choose the KLU solver. On that cut, run side by side, the deck took 224 s as it was, 160 s with xtrtol, 147 s with KLU and 122 s with both, and the whole channel deck at typical printed the same counts and the 10 ke crossing within 0.1 ns.
+- **CI over 30 minutes with the new benches.** The first whole run with the loaded-supply bench, the shaped-threshold bench, the overload bench and the second bisection on transistors took 40.6 minutes on 8 cores (commit a9671fc), with 2,215 s in the channel's rows. Each bisection on transistors takes about 460 CPU seconds, and there are now eight. signoff starts the benches of the locked rows in the order of those rows and the project's own after them, so the loaded-supply bench, the longest of the project's, started last. Moving the loaded-supply rows to the head of the project rows and taking the start-up bench to steps of up to 1 us (474.9 against 470.8 us at slow, about a tenth of the CPU time) gave 33.9 minutes (commit 23f91ea). Listing the longest benches first in the configuration changed nothing, since the order follows the rows. The return current is now read from the frontend's run alone (64 s against 189 s, the same 4.32 nA), which also shortens the planted fault that it catches, the compensation bench's table of node C against leakage takes 0.04 nA steps (0.0399% at slow as before, in 195 s against 345 s), and the linearity bench takes steps of up to 1 ns. Steps of up to 4 ns in the bisection deck saved only 8% and were not kept. The whole run then took 32.2 minutes (commit 17ee45d), 1,847 s in the channel's rows and 67 s in the planted faults. The rows' own CPU time now sets it: the eight bisections on transistors take 511 to 555 CPU s each in that run, the loaded-supply bench 337 to 542 s a run and the channel bench about 500 s a corner, and none of them can be shortened without dropping a corner or a check, so the 30 minutes are still missed by 2.2 minutes and stand in `signoff/pending`.
 - **Baseline holder left at a rail under KLU.** The first whole run with KLU took 22.7 min, but in four mismatch runs the operating point after a change of VTH or leakage failed source stepping, and ngspice's transient fallback left the holder's slow integrator at a rail in one of them (threshold -31,688 e at slow_cold, sample 6). The same deck found the right point with the default solver, or with a nodeset on the holder's nodes. The benches now start VR and VF near VBL. A whole run on the default solver with those nodesets had no transient fallback up to the point where it was stopped, at 29 min with three of its four model benches still running. A whole run with KLU for every deck and the nodesets still left one baseline sample at a rail (873 mV at typical, sample 18). KLU now stays in the co-simulated decks, where the time goes, and the DC decks use the default solver.
 - **Planted VBL fault no longer caught.** With the baseline holder the fast amplifier's reference is VR, held on 2 pF, so the fault that decouples VBL to VDD reaches SHOUT only through the holder's 25 kHz loop and through OUT. Supply rejection at 1 MHz then reads 30.2 dB at slow, 31.0 dB at slow_cold, 31.3 dB at typical and 32.4 dB at fast, inside the 30 dB row. The fault stays planted and is listed as a miss. The holder has its own planted fault (its input pair with the gates swapped), which the same row catches.
