@@ -178,7 +178,7 @@ The project needs these on the machine, as the image provides them:
 
 ## CPU time
 
-Each ngspice run is single-threaded. The whole `.ci/run` of commit 17ee45d took 32.2 minutes of wall time on 8 cores (1930 s), of which `signoff run signoff/channel.toml` spent 1847 s on its rows and 67 s on the planted faults. The co-simulated decks set ngspice's xtrtol to 7, because any XSPICE device otherwise lowers trtol from 7 to 1 for the whole circuit, and they use the KLU solver. signoff starts the benches of the locked rows in the order of those rows and the project's own benches after them, so the loaded-supply rows lead the project rows. The times below are the spans of single runs in that run, with up to eight runs sharing the cores, and the model bench's CPU times as it prints them.
+Each ngspice run is single-threaded. The whole `.ci/run` of commit 17ee45d took 32.2 minutes of wall time on 8 cores (1930 s), of which `signoff run signoff/channel.toml` spent 1847 s on its rows and 67 s on the planted faults. The co-simulated decks set ngspice's xtrtol to 7, because any XSPICE device otherwise lowers trtol from 7 to 1 for the whole circuit, and they use the KLU solver. signoff starts the benches of the locked rows in the order of those rows and the project's own benches after them, so the loaded-supply rows come first among the project rows. The times below are the spans of single runs in that run, with up to eight runs sharing the cores, and the model bench's CPU times as it prints them.
 
 | Bench | Simulated | Time per run |
 |---|---|---|
