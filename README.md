@@ -79,7 +79,7 @@ The planted fault bias_vbl_filter_to_vdd, VBL's filter returned to VDD, reads 3.
 
 ### The shared supply under load
 
-The bench `supply_loaded` feeds VDD through one pixel's share of a 64 x 64 array at 120 um pitch, every pixel drawing the same current at once as in a production test. The far pixel sees 20 ohm of its share of the met4 and met5 mesh and 10 ohm and 100 nH of its share of 40 bond wires and their package, with 15 pF of MIM decoupling over the sequencer behind 2 ohm. The comparator's clock passes a kit buffer on that supply, and the routed sequencer's switching current is drawn from it as a seeded current waveform sized from the flow's power report (`tools/supply_load.py`). In count mode with no charge no hit reaches a 1 ke threshold at any corner, and a charge of about 1.2 ke (code 3) is counted exactly as with the ideal supply.
+The bench `supply_loaded` feeds VDD through one pixel's share of a 64 x 64 array at 120 um pitch, every pixel drawing the same current at once as in a production test. The far pixel sees 20 ohm of its share of the met4 and met5 mesh and 10 ohm and 100 nH of its share of 40 bond wires and their package, with 15 pF of MIM decoupling over the sequencer behind 2 ohm. The comparator's clock passes a kit buffer on that supply, and the routed sequencer's switching current is drawn from it as a seeded current waveform sized from the flow's power report (`tools/supply_load.py`). The figures below are from the CI run of 17ee45d, with the extracted core and the other blocks as schematics. In count mode with no charge no hit reaches a 1 ke threshold at any corner, and a charge of about 1.2 ke (code 3) is counted exactly as with the ideal supply.
 
 | Corner | Supply droop | Supply ripple, peak to peak | SHOUT moved, largest | SHOUT mean shift | False hits | Hits at 1.2 ke |
 |---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ The bench `supply_loaded` feeds VDD through one pixel's share of a 64 x 64 array
 
 ### The threshold that shaped pulses meet
 
-The bench `threshold_shaped` sets VTH from VBL and the corner's gain, as a tester would, injects the channel's own pulses 1.25 ns after a clock edge and bisects the charge that hits, with the comparator clocked at 100 MHz and no mismatch. The project row holds the error within 3%, which keeps a 12 ke threshold within about the smallest DAC step and a 1 ke threshold within a quarter of the ENC.
+The bench `threshold_shaped` sets VTH from VBL and the corner's gain, as a tester would, injects the channel's own pulses 1.25 ns after a clock edge and bisects the charge that hits, with the comparator clocked at 100 MHz and no mismatch, in the CI run of 17ee45d with the extracted core and the other blocks as schematics. The project row holds the error within 3%, which keeps a 12 ke threshold within about the smallest DAC step and a 1 ke threshold within a quarter of the ENC.
 
 | Corner | Gain | 1 ke: threshold met | error | 12 ke: threshold met | error |
 |---|---|---|---|---|---|
@@ -104,11 +104,11 @@ The preamplifier's pole sits near 33 MHz at slow. The baseline holder's mirror h
 
 ### Overload recovery
 
-The baseline holder's input is held open while OUT is overloaded. The row overload_baseline holds SHOUT within 2 mV of its value before a 100 ke hit 10 us later, and reads -0.19 to -0.90 mV over the corners. `make overload` (`runs/overload/result.txt`, commit a9671fc) records the recovery and a 5 ke hit 2 us after 100 ke, which rides on the charge amplifier's return at 29 to 36 mV against 114 to 154 mV alone (see the datasheet).
+The baseline holder's input is held open while OUT is overloaded. The row overload_baseline holds SHOUT within 2 mV of its value before a 100 ke hit 10 us later, and reads -0.19 to -0.90 mV over the corners. `make overload` (`runs/overload/result.txt`, commit a9671fc, extracted core) records the recovery and a 5 ke hit 2 us after 100 ke, which rides on the charge amplifier's return at 29 to 36 mV against 114 to 154 mV alone (see the datasheet).
 
 ### Power by block
 
-`make power-blocks` (`runs/power_blocks/result.txt`, commit a9671fc) meters each block at typical, with the clock through a kit buffer on VDD as in the power bench: frontend 19.6 uW, shaper 15.5 uW, discriminator 9.6 uW, the clock buffer, clock gates and interface cells 9.1 uW, bias 4.5 uW and the idle DAC 0.4 uW, 58.7 uW in all against 60 uW.
+`make power-blocks` (`runs/power_blocks/result.txt`, commit a9671fc, extracted core and the other blocks as schematics) meters each block at typical, with the clock through a kit buffer on VDD as in the power bench: frontend 19.6 uW, shaper 15.5 uW, discriminator 9.6 uW, the clock buffer, clock gates and interface cells 9.1 uW, bias 4.5 uW and the idle DAC 0.4 uW, 58.7 uW in all against 60 uW.
 
 ### Noise budget
 

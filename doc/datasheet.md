@@ -69,7 +69,7 @@ The corners of sign-off are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 70 C, r
 
 ## Normal operation
 
-In acquisition mode START is low, the sequencer's clock is stopped by its gate, the DAC string is off and the comparator is clocked at 100 MHz. A hit moves OUT down by Q/Cf within a few ns. The Krummenacher pair returns it exponentially while OUT stays inside the pair's linear range, and as a constant-current ramp at IK beyond it. The shaper differentiates that ramp, so SHOUT falls 75 to 80 mV below its baseline for as long as the return lasts (about 1 us after 20 ke). A second hit inside that time rides on the undershoot and reads low. The curves below are `make pulses` (`runs/pulses/result.txt`, commit a9671fc) at the four corners. A 5 ke hit 0.4 us after 20 ke peaks at 36% to 55% of a lone 5 ke hit, measured from the baseline.
+In acquisition mode START is low, the sequencer's clock is stopped by its gate, the DAC string is off and the comparator is clocked at 100 MHz. A hit moves OUT down by Q/Cf within a few ns. The Krummenacher pair returns it exponentially while OUT stays inside the pair's linear range, and as a constant-current ramp at IK beyond it. The shaper differentiates that ramp, so SHOUT falls 75 to 80 mV below its baseline for as long as the return lasts (about 1 us after 20 ke). A second hit inside that time rides on the undershoot and reads low. The curves below are `make pulses` (`runs/pulses/result.txt`, commit a9671fc, extracted core, the other blocks as schematics) at the four corners. A 5 ke hit 0.4 us after 20 ke peaks at 36% to 55% of a lone 5 ke hit, measured from the baseline.
 
 ![Shaper output at 1, 5 and 20 ke, and 5 ke during the return from 20 ke](plots/shaper_pulses.png)
 
@@ -90,7 +90,7 @@ A hit far beyond 20 ke saturates the charge amplifier. SHOUT sits at its rail fo
 - Once OUT is back above the threshold, MHU recharges CHD and closes MHS a few us later, after SHOUT has settled.
 - RF is 560 kohm, then CRA (400 fF), then 240 kohm, so the edge of SHOUT reaches CF only after MHS has opened.
 
-No current flows in the hold at rest. The recorded run `make overload` (`runs/overload/result.txt`, commit a9671fc) gives SHOUT against its value before a 100 ke hit, and the peak of a 5 ke hit 2 us after it against a lone 5 ke hit, both from SHOUT's value before the first hit. The row overload_baseline holds the value 10 us after the hit at every corner.
+No current flows in the hold at rest. The recorded run `make overload` (`runs/overload/result.txt`, commit a9671fc, extracted core, the other blocks as schematics) gives SHOUT against its value before a 100 ke hit, and the peak of a 5 ke hit 2 us after it against a lone 5 ke hit, both from SHOUT's value before the first hit. The row overload_baseline holds the value 10 us after the hit at every corner.
 
 ![Recovery from 100 ke at the four corners](plots/overload.png)
 
@@ -190,7 +190,7 @@ With the pull-up's cascode gate on VFB, as before, the shaper alone gave -23.6 d
 
 ## The shared supply under load
 
-The charge amplifier shares its supply with clocked logic. The bench `supply_loaded` feeds VDD through one pixel's share of a 64 x 64 array at 120 um pitch, every pixel drawing the same current at once as in a production test. The far pixel sees 20 ohm of its share of the met4 and met5 mesh and 10 ohm and 100 nH of its share of 40 bond wires and their package, and 15 pF of MIM decoupling over the routed sequencer (2 fF/um2 over its 7,500 um2 core) behind 2 ohm. The comparator's clock passes a kit clock buffer on that supply, and the routed sequencer's switching current is drawn from it as a seeded current waveform sized from the flow's count-mode power (`tools/supply_load.py`, made from `runs/flow/result.txt`). The bench runs two count-mode sequences of one pulse at a 1 ke threshold, code 0 and then code 3 (about 1.2 ke). The figures below come from the run of commit 17ee45d. SHOUT moved and its mean shift are read against its value before the first sequence, while that sequence runs and before its injection.
+The charge amplifier shares its supply with clocked logic. The bench `supply_loaded` feeds VDD through one pixel's share of a 64 x 64 array at 120 um pitch, every pixel drawing the same current at once as in a production test. The far pixel sees 20 ohm of its share of the met4 and met5 mesh and 10 ohm and 100 nH of its share of 40 bond wires and their package, and 15 pF of MIM decoupling over the routed sequencer (2 fF/um2 over its 7,500 um2 core) behind 2 ohm. The comparator's clock passes a kit clock buffer on that supply, and the routed sequencer's switching current is drawn from it as a seeded current waveform sized from the flow's count-mode power (`tools/supply_load.py`, made from `runs/flow/result.txt`). The bench runs two count-mode sequences of one pulse at a 1 ke threshold, code 0 and then code 3 (about 1.2 ke). The figures below come from the run of commit 17ee45d, with the extracted core and the other blocks and the kit's cells as schematics. SHOUT moved and its mean shift are read against its value before the first sequence, while that sequence runs and before its injection.
 
 | Corner | Supply droop | Supply ripple, peak to peak | SHOUT moved, largest | SHOUT mean shift | False hits | Hits at 1.2 ke |
 |---|---|---|---|---|---|---|
@@ -202,7 +202,7 @@ The charge amplifier shares its supply with clocked logic. The bench `supply_loa
 
 ## The threshold that shaped pulses meet
 
-The comparator samples SHOUT at each rising edge of its 100 MHz clock through a preamplifier whose pole sits near 33 MHz at slow. A shaped pulse must therefore exceed VTH at a sampling instant, after the preamplifier's lag, and the baseline holder leaves SHOUT within about 0.5 mV of VBL. The bench `threshold_shaped` holds the clock low for a first run that gives the corner's gain and VBL, sets VTH to VBL plus the height of a pulse of the set charge, as a tester sets a static level, and then bisects the charge that hits in seven steps between 0.7 and 1.3 times the set charge, with the clock running, the charge landing 1.25 ns after a clock edge as an injection does, and no mismatch. The project row holds the error within 3% at 1 and 12 ke at every corner. In the run of commit 17ee45d:
+The comparator samples SHOUT at each rising edge of its 100 MHz clock through a preamplifier whose pole sits near 33 MHz at slow. A shaped pulse must therefore exceed VTH at a sampling instant, after the preamplifier's lag, and the baseline holder leaves SHOUT within about 0.5 mV of VBL. The bench `threshold_shaped` holds the clock low for a first run that gives the corner's gain and VBL, sets VTH to VBL plus the height of a pulse of the set charge, as a tester sets a static level, and then bisects the charge that hits in seven steps between 0.7 and 1.3 times the set charge, with the clock running, the charge landing 1.25 ns after a clock edge as an injection does, and no mismatch. The project row holds the error within 3% at 1 and 12 ke at every corner. In the run of commit 17ee45d, with the extracted core and the other blocks as schematics:
 
 | Corner | Gain | 1 ke: threshold met | error | 12 ke: threshold met | error |
 |---|---|---|---|---|---|
