@@ -413,16 +413,14 @@ def test_expand_refuses_a_missing_include_or_a_loop(tmp_path):
         model_bench.expand(write(tmp_path, "loop.sp", "Title\n.include loop.sp\n"))
 
 
-def test_kit_cells_copies_the_named_cells(tmp_path, monkeypatch):
-    library = tmp_path / model_bench.KIT_CELLS
-    library.parent.mkdir(parents=True)
-    library.write_text(".subckt sky130_fd_sc_hd__buf_1 A X\nx0 A X n\n.ends\n"
-                       ".subckt sky130_fd_sc_hd__buf_2 A X\nx1 A X n\n.ends\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    cells = model_bench.kit_cells(["xb hit vss vss vdd vdd out sky130_fd_sc_hd__buf_1"])
-    assert cells == [".subckt sky130_fd_sc_hd__buf_1 A X\nx0 A X n\n.ends"]
+def test_kit_cells_must_come_in_the_netlist(tmp_path):
+    netlist = write(tmp_path, "cells.spice", ".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\nx0 A X n\n.ends\n")
+    model_bench.check_kit_cells(["xb hit vss vss vdd vdd out sky130_fd_sc_hd__buf_1", "r1 a b 1k"], netlist)
+    model_bench.check_kit_cells(["r1 a b 1k"], netlist)
+    with pytest.raises(model_bench.BenchFailure, match="sky130_fd_sc_hd__nokit_1"):
+        model_bench.check_kit_cells(["xb a b sky130_fd_sc_hd__buf_1", "xc a b sky130_fd_sc_hd__nokit_1"], netlist)
     with pytest.raises(model_bench.BenchFailure):
-        model_bench.kit_cells(["xb a b sky130_fd_sc_hd__nokit_1"])
+        model_bench.check_kit_cells(["xb a b sky130_fd_sc_hd__buf_1"], tmp_path / "missing.spice")
 
 
 def test_write_deck_puts_settings_ahead_of_the_control_block(tmp_path, monkeypatch):

@@ -18,7 +18,6 @@ from modelmeas import BadInput  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "bench" / "model"
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 STEP_NS = 0.5                          # model and fit grid
 
 # TIMING OF THE DECKS
@@ -64,28 +63,24 @@ def expand(path, seen=()):
     return lines
 
 
-def kit_cells(lines):
-    """Subcircuits of the kit's standard cells that the lines instantiate, from the kit's own netlist."""
+def check_kit_cells(lines, netlist):
+    """The kit's standard cells that the lines instantiate must come in the netlist, which holds them as extracted
+    from the kit's own layout; the kit's transistor netlists carry no junctions or wiring."""
     names = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", "\n".join(lines))))
     if not names:
-        return []
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
+        return
     try:
-        text = library.read_text()
+        text = Path(netlist).read_text()
     except OSError as error:
-        raise BenchFailure(f"cannot read {library}: {error.strerror}") from None
-    cells = []
-    for name in names:
-        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-        if not match:
-            raise BenchFailure(f"{name} is not in {library}")
-        cells.append(match.group(0))
-    return cells
+        raise BenchFailure(f"cannot read {netlist}: {error.strerror}") from None
+    missing = [name for name in names if not re.search(rf"^\.subckt {name}\s", text, re.MULTILINE | re.IGNORECASE)]
+    if missing:
+        raise BenchFailure(f"not in {netlist}: {', '.join(missing)}; list them in the bench's cells")
 
 
 def write_deck(run, name, parameters=None, label=None):
-    """The deck bench/model/NAME.sp for this corner: the corner's header and cells after its title line, the kit
-    cells that it uses, and later .param lines for what this run sets. Under a label, the deck and the data file
+    """The deck bench/model/NAME.sp for this corner: the corner's header and cells after its title line, and later
+    .param lines for what this run sets. Under a label, the deck and the data file
     that it writes take the label's name, so that two runs of one deck can share the folder."""
     lines = expand(DECKS / f"{name}.sp")
     if label:
@@ -93,7 +88,8 @@ def write_deck(run, name, parameters=None, label=None):
     body = lines[1:]
     control = next((n for n, line in enumerate(body) if line.strip().lower() == ".control"), len(body))
     overrides = [f".param {key}={value:.9g}" for key, value in (parameters or {}).items()]
-    deck = ([lines[0], f".include {run['header']}", f".include {run['netlist']}"] + kit_cells(body)
+    check_kit_cells(body, run["netlist"])
+    deck = ([lines[0], f".include {run['header']}", f".include {run['netlist']}"]
             + body[:control] + overrides + body[control:])
     path = run["dir"] / f"{label or name}.sp"
     path.write_text("\n".join(deck) + "\n")
