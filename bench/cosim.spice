@@ -11,7 +11,7 @@
 .options klu
 
 * TEST INPUTS
-* Inputs change while CLK is low, because the clock gates latch their enables then.
+* Inputs change while CLK is low, as START must for the sequencer's clock gate to pass whole pulses.
 vlow low 0 0
 vhigh high 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)

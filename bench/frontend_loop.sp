@@ -11,8 +11,8 @@ vground vss 0 0
 xfront in out vfb vdd vss ibcsa ibk frontend
 
 * BIAS
-* The bias block sinks 1 uA from IBCSA through ten long NMOS units and 40 nA from IBK through two stacks of five.
-ibcsa ibcsa vss 1u
+* The bias block sinks 0.5 uA from IBCSA through five long NMOS units and 40 nA from IBK through two stacks of five.
+ibcsa ibcsa vss 0.5u
 ribcsa ibcsa vss 100meg
 cibcsa ibcsa vss 10f
 ibk ibk vss 40n
@@ -28,9 +28,9 @@ xcfb3 vss vfb vss vss sky130_fd_pr__pfet_01v8 L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20
 
 * SHAPER INPUT
 * R1 in two halves and C1 into the shaper's virtual ground, which its feedback holds at VBL.
-xr1a x1 out vss sky130_fd_pr__res_high_po_0p35 L=150 mult=1 m=1
-xr1b x x1 vss sky130_fd_pr__res_high_po_0p35 L=150 mult=1 m=1
-xc1 vg x sky130_fd_pr__cap_mim_m3_1 W=7.8 L=7.8 MF=1 m=1
+xr1a x1 out vss sky130_fd_pr__res_high_po_0p35 L=126 mult=1 m=1
+xr1b x x1 vss sky130_fd_pr__res_high_po_0p35 L=126 mult=1 m=1
+xc1 vg x sky130_fd_pr__cap_mim_m3_1 W=8.22 L=8.22 MF=1 m=1
 vvbl vg 0 0.45
 
 * DETECTOR

@@ -28,10 +28,11 @@ vdac vdac_src 0 {vdac}
 rdac vdac_src vdac 10
 
 * CLOCK
-* A kit clock buffer on the channel's VDD drives CLKC, so the comparator's clock edges carry their own supply
-* current. The clock is low at the operating point.
+* The comparator's clock gate of channel_cosim, held open, drives CLKC from the channel's VDD, so the comparator
+* sees the edges that it sees in the channel. The clock is low at the operating point.
 vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
-xclock clk_src vss vss vdd vdd clkc sky130_fd_sc_hd__clkbuf_1
+rclk clk_src clk 50
+xclock vss clk vss vss vdd vdd clkc sky130_fd_sc_hd__or2_1
 
 * THRESHOLD
 vthreshold vth_src 0 dc {0.45 + 0.13}

@@ -243,3 +243,9 @@ covers it now, or the pending row that keeps it open.
        buffer on VDD; the datasheet states the core's area from ``signoff/frontend.toml``.
      - ``make noise-budget`` lists the holder's resistors; ``make margins`` at slow and slow_cold; the locked power
        row; ``signoff/frontend.toml``.
+   * - 32
+     - Simulated from the kit's extracted layout, the two latch-based clock gates raised acquisition power to
+       64.1 uW.
+     - serious
+     - OR gates park stopped clocks high; BUSY and STROBE must settle while CLK is high.
+     - Power row, kit cells extracted.

@@ -11,12 +11,16 @@
 xchannel IN OUT SHOUT HIT VTH VBL clkc IREF VDAC code5 code4 code3 code2 code1 code0 inj dac_on VDD VSS channel
 
 * CLOCK GATES
+* OR gates park a stopped clock high. START changes while CLK is low, and busy and strobe are launched by a
+* rising edge and settle while CLK is high, so neither gate can cut a pulse short. A latch-based gate would also
+* toggle its own latch clock on every edge of CLK, which cost about 7 uW at 100 MHz.
 * The sequencer clock runs from START until the sequence has ended and START is low again.
-xseq_enable START busy_a VSS VSS VDD VDD seq_enable sky130_fd_sc_hd__or2_1
-xseq_gate CLK seq_enable VSS VSS VDD VDD seq_clk sky130_fd_sc_hd__dlclkp_1
-* The comparator runs freely in acquisition and only inside the strobe window in test mode.
-xcmp_enable strobe_a busy_a VSS VSS VDD VDD cmp_enable sky130_fd_sc_hd__or2b_1
-xcmp_gate CLK cmp_enable VSS VSS VDD VDD clkc sky130_fd_sc_hd__dlclkp_1
+xseq_stop START busy_a VSS VSS VDD VDD seq_stop sky130_fd_sc_hd__nor2_1
+xseq_gate seq_stop CLK VSS VSS VDD VDD seq_clk sky130_fd_sc_hd__or2_1
+* The comparator runs freely in acquisition and only inside the strobe window in test mode. Parked in its
+* evaluation phase, it holds its last decision.
+xcmp_stop strobe_a busy_a VSS VSS VDD VDD cmp_stop sky130_fd_sc_hd__nor2b_1
+xcmp_gate cmp_stop CLK VSS VSS VDD VDD clkc sky130_fd_sc_hd__or2_1
 
 * DRIVERS INTO THE DAC
 xbuf_code5 code5_a VSS VSS VDD VDD code5 sky130_fd_sc_hd__buf_1

@@ -9,15 +9,15 @@ module clock_gates (
     output wire  cmp_clk
 );
 
-  wire seq_enable;
-  wire cmp_enable;
+  wire seq_stop;
+  wire cmp_stop;
 
   // SEQUENCER CLOCK
-  sky130_fd_sc_hd__or2_1 seq_enable_gate (.X(seq_enable), .A(start), .B(busy));
-  sky130_fd_sc_hd__dlclkp_1 seq_gate (.GCLK(seq_clk), .GATE(seq_enable), .CLK(clk));
+  sky130_fd_sc_hd__nor2_1 seq_stop_gate (.Y(seq_stop), .A(start), .B(busy));
+  sky130_fd_sc_hd__or2_1 seq_gate (.X(seq_clk), .A(seq_stop), .B(clk));
 
   // COMPARATOR CLOCK
-  sky130_fd_sc_hd__or2b_1 cmp_enable_gate (.X(cmp_enable), .A(strobe), .B_N(busy));
-  sky130_fd_sc_hd__dlclkp_1 cmp_gate (.GCLK(cmp_clk), .GATE(cmp_enable), .CLK(clk));
+  sky130_fd_sc_hd__nor2b_1 cmp_stop_gate (.Y(cmp_stop), .A(strobe), .B_N(busy));
+  sky130_fd_sc_hd__or2_1 cmp_gate (.X(cmp_clk), .A(cmp_stop), .B(clk));
 
 endmodule

@@ -60,7 +60,7 @@ module reset_tb;
   );
 
   // OUTPUT BITS
-  // Idle values: every sequencer output low, the sequencer clock held low, and the comparator clock
+  // Idle values: every sequencer output low, the sequencer clock parked high, and the comparator clock
   // following CLK, since the comparator runs freely outside a sequence.
   logic [BITS-1:0] unknown_seen = '0;
   logic [BITS-1:0] wrong_seen = '0;
@@ -72,7 +72,7 @@ module reset_tb;
   endfunction
 
   function automatic logic [BITS-1:0] idle_values();
-    return {26'd0, 1'b0, clk};
+    return {26'd0, 1'b1, clk};
   endfunction
 
   function automatic string bit_name(input int index);
@@ -128,7 +128,7 @@ module reset_tb;
     int unknown_before;
     int unknown_outputs;
 
-    // Power-up, flops and gate latches still unknown
+    // Power-up, flops and gated clocks still unknown
     repeat (3) @(posedge clk);
     #1;
     unknown_before = unknown_bits(outputs());
@@ -136,13 +136,12 @@ module reset_tb;
     if (unknown_before == 0)
       $fatal(1, "the outputs were known before reset, so the test does not start from an unknown state");
 
-    // Reset between clock edges, with the sequencer clock's gate still unknown
+    // Reset between clock edges, with the sequencer clock still unknown
     #2.2;
     rst_n = 1'b0;
     #1;
     sample(1'b0);
 
-    // The gates' latches load their enables during the next low phase of CLK.
     @(posedge clk);
     watching = 1'b1;
     repeat (6) begin

@@ -17,7 +17,7 @@ for file in "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v"; do
   [ -f "$file" ] || { echo "missing $file" >&2; exit 1; }
 done
 
-# The kit's clock gate and OR gates are read from its own library, functional and without power pins.
+# The kit's gates in the clock paths are read from its own library, functional and without power pins.
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s "${bench}_tb" -o "$work/${bench}_tb.vvp" \
   "$root/tb/${bench}_tb.sv" "$root/tb/clock_gates.sv" "$root/rtl/test_sequencer.sv" "$root/model/channel_model.sv" \
   -l "$cells/primitives.v" -l "$cells/sky130_fd_sc_hd.v" || { echo "compilation failed" >&2; exit 1; }

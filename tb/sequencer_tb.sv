@@ -149,9 +149,13 @@ module sequencer_tb;
       end
     end
 
-  always @(negedge cmp_clk)
+  // The decision of an edge is read 1 ns after it, because the gated comparator clock is parked high after the
+  // last edge of a window and has no falling edge there.
+  always @(posedge cmp_clk) begin
+    #1;
     if (busy === 1'b1 && inj === 1'b1 && hit === 1'b1)
       step_hit = 1'b1;
+  end
 
   always @(negedge inj) begin
     steps++;

@@ -423,6 +423,18 @@ def test_kit_cells_must_come_in_the_netlist(tmp_path):
         model_bench.check_kit_cells(["xb a b sky130_fd_sc_hd__buf_1"], tmp_path / "missing.spice")
 
 
+def test_local_cosim_copies_the_program_beside_the_deck(tmp_path):
+    program = write(tmp_path, "Build.vvp", "program")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    lines = model_bench.local_cosim(["r1 a b 1k", f'.model seq d_cosim simulation="ivlng" sim_args=["{program}"]'],
+                                    folder)
+    assert lines == ["r1 a b 1k", '.model seq d_cosim simulation="ivlng" sim_args=["./build.vvp"]']
+    assert (folder / "build.vvp").read_text() == "program"
+    with pytest.raises(model_bench.BenchFailure):
+        model_bench.local_cosim([f'.model seq d_cosim sim_args=["{tmp_path}/missing.vvp"]'], folder)
+
+
 def test_write_deck_puts_settings_ahead_of_the_control_block(tmp_path, monkeypatch):
     decks = tmp_path / "decks"
     decks.mkdir()

@@ -5,6 +5,7 @@ import argparse
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -78,11 +79,27 @@ def check_kit_cells(lines, netlist):
         raise BenchFailure(f"not in {netlist}: {', '.join(missing)}; list them in the bench's cells")
 
 
+def local_cosim(lines, folder):
+    """The lines with each co-simulated program copied into the folder and named from there. ngspice's sky130
+    compatibility mode lowers the case of sim_args, so a path with capitals would not be found."""
+    result = []
+    for line in lines:
+        match = re.search(r'sim_args=\["([^"]+)"\]', line)
+        if match and not match.group(1).startswith("./"):
+            source = Path(match.group(1))
+            if not source.is_file():
+                raise BenchFailure(f"missing {source}; run make rtl")
+            shutil.copyfile(source, Path(folder) / source.name.lower())
+            line = line.replace(match.group(1), f"./{source.name.lower()}")
+        result.append(line)
+    return result
+
+
 def write_deck(run, name, parameters=None, label=None):
     """The deck bench/model/NAME.sp for this corner: the corner's header and cells after its title line, and later
     .param lines for what this run sets. Under a label, the deck and the data file
     that it writes take the label's name, so that two runs of one deck can share the folder."""
-    lines = expand(DECKS / f"{name}.sp")
+    lines = local_cosim(expand(DECKS / f"{name}.sp"), run["dir"])
     if label:
         lines = [line.replace(f"{name}.dat", f"{label}.dat") for line in lines]
     body = lines[1:]

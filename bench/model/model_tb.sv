@@ -40,23 +40,15 @@ module model_tb;
   end
 
   // SEQUENCER AND CLOCK GATES
-  // The kit's clock gates latch their enables while CLK is low. The sequencer's clock runs from START until
-  // the sequence ends; the comparator's runs freely when idle and only inside the strobe window when busy.
+  // OR gates park a stopped clock high. The sequencer's clock runs from START until the sequence ends; the
+  // comparator's runs freely when idle and only inside the strobe window when busy.
   logic [5:0] code;
   logic       inj, dac_on, strobe, busy, nohit, done, hit;
   logic [7:0] count;
   logic [5:0] result;
-  logic       seq_enable_latched = 1'b0;
-  logic       cmp_enable_latched = 1'b1;
 
-  always @(clk or start or busy or strobe)
-    if (!clk) begin
-      seq_enable_latched = start | busy;
-      cmp_enable_latched = strobe | !busy;
-    end
-
-  wire seq_clk = clk & seq_enable_latched;
-  wire cmp_clk = clk & cmp_enable_latched;
+  wire seq_clk = clk | !(start | busy);
+  wire cmp_clk = clk | !(strobe | !busy);
 
   test_sequencer sequencer (
       .clk(seq_clk),

@@ -170,7 +170,7 @@ The project needs these on the machine, as the image provides them:
 | xschem | netlists the leaf cells with the PDK's xschemrc |
 | Magic and Netgen | build the drawn core from `layout/frontend.tcl`; signoff's DRC, LVS and extraction |
 | KLayout | signoff's DRC, and the layout picture |
-| Icarus Verilog 13 | compiles the sequencer for d_cosim, the model, the testbenches and the kit's clock-gate models |
+| Icarus Verilog 13 | compiles the sequencer for d_cosim, the model, the testbenches and the kit's models of the clock-gate cells |
 | OpenROAD flow scripts in `$FLOW_HOME`, with OpenROAD and Yosys | the sequencer's place and route on sky130hd, and its timing at the slow and fast Liberty corners |
 | Python 3 with pytest and NumPy | measurement code in `tools/` and its tests |
 | matplotlib (PyPI) | the datasheet's curves, installed by `make plots` only |

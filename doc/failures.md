@@ -113,11 +113,16 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **The core's own supply at -27.5 dB at SHOUT near 30 MHz.** With the core alone on a rippled supply, OUT followed VDD through the drain of the PMOS cascode M4 in the VDD well and through M4's gate overlap to VCP, which is decoupled to VDD. M4 moved to its own well on Y, which gave -31 dB at typical and -28 dB at fast on the extraction: the well's own 3 to 4 fF to the substrate loads Y, and M4 must then take that current out of OUT. Smaller M4 devices cut both paths. W = 8 um, L = 0.5 um read -33 dB at slow, and W = 8 um, L = 1 um -31 dB at fast, because the extraction's wiring (about 0.45 fF from OUT to VCP and 0.65 fF to Y) shifts where the paths cancel. M4 is now W = 6 um, L = 0.75 um, and the core gives -33 dB at fast, -37 dB at typical, -38 dB at slow and -42 dB at slow_cold. Decoupling VCP to VSS instead of VDD, tried on the schematic, gave -11 dB.
 - **Power of 60.2 uW with the comparator's clock drawn from VDD.** The power bench used to charge the clock pins from its own source. Through a kit clock buffer on VDD the channel drew 60.2 uW, of which the buffer and the clock pins take 2.7 uW and the sequencer's idle clock gate about 2 uW. The charge amplifier's reference went from 1 to 0.5 uA (five sink units in the bias block, a pin diode of half the width), which gave 59.8 uW.
 
+- **Shaped 1 ke threshold 3.05% high at slow_cold with the clock buffer extracted.** The shaped-threshold bench drove CLKC from a kit clkbuf_1. Simulated from its extracted layout in place of its transistor netlist, the buffer moved the threshold that a 1 ke pulse meets at slow_cold from +0.23% to +3.05% (0.64 mV), against 3%. The latch's kick on PA and PB recovers through the 365 kohm loads, and what is left of it at the next decision follows the clock edge. The bench now drives CLKC through the comparator's own clock gate, an or2_1, as the channel does, and reads -0.70% there. A clock inverter at half width (MPCK) also gave -0.23%, and with the clocked tail MPST at half width -0.70% and 0.9 uW less, but either change left a few mismatch samples of the idle decks with no DC operating point (source stepping failed at typical and fast, and the transient fallback left the bias off), so the latch was not changed.
+
 ## Benches
 
 - **Leakage shot noise missing from ENC.** The shot-noise resistor was written as 2k(temper + 273.15)/(q ileak). A value that names `temper` makes ngspice build a behavioural resistor, which is silent, so the resistor was absent from the per-source noise list and ENC read 123.6 e at typical instead of 125.4 e. The resistor is now a constant 51.7 Mohm (its value at 27 C) with tc1 = 1/300.15 K, which scales it with the absolute temperature, and the noise bench checks its own contribution against the CR-RC value.
 - **Co-simulated sequencer dead after a first operating point.** With `op` and `alter` ahead of the transient, ngspice reported the d_cosim instance with 0 of its 14 inputs and 26 outputs, and BUSY never rose. A second analysis in the same run finds Icarus with no ports. The co-simulated benches hold VBL's operating point on a 1 kF bench capacitor behind 1 Mohm instead, which the transient's own operating point charges. A first version with 1e15 ohm and 1 nF read 0 V, because the node was too weakly tied to be solved.
 - **Device probes void on the extracted core.** The baseline and compensation decks read MKa, MKb and MKc currents, which the extraction renumbers. The compensation current is now read back from node C through a DC sweep of node C against leakage in the same deck, and the device currents are a recorded run on the schematics (`make krummenacher-currents`).
+- **Acquisition power of 64.13 uW with the kit cells extracted.** Every deck simulated the kit's logic cells from their transistor netlists, which carry no junction areas or wiring. Simulated from Magic's extraction of the kit's own layout, the power row read 64.13 uW at typical against 60 uW. Metered one by one in a copy of the power deck, the sequencer's clock gate (dlclkp_1) drew 1.44 uA with its clock stopped, the comparator's 3.92 uA and the clock buffer 2.61 uA, against 0.68, 2.72 and 1.51 uA from the transistor netlists. A latch-based gate clocks its own latch on every edge of CLK, open or not. Both gates are now OR gates, each stopped by a NOR of its enables, and a stopped clock is parked high. BUSY and STROBE are launched by a rising edge and settle while CLK is high, and START changes while CLK is low, so no pulse is cut short. The sequencer's SDC now asks BUSY and STROBE to settle within the high phase, which leaves 1.52 ns of setup slack at slow. The power row then read 56.80 uW. Two cuts of static current were tried first in scratch runs and dropped. The charge amplifier's reference at four fifths (60.2 uW on its own) took ENC at slow from 122.4 to 125.0 e and the peaking time at slow to 57.3 ns. The shaper's pull-up at ten units (62.3 uW) bent the 20 ke pulse at fast to 3.19% nonlinearity.
+- **Core loop bench biased at twice the current.** The frontend_loop deck still fed 1 uA into IBCSA, as the bias block did before its reference went to 0.5 uA, and loaded OUT with the R1 and C1 of an earlier shaper. With 0.5 uA and the shaper's R1 (two segments of 126 um) and C1 (8.22 um square), loop_stability reads 0.52 dB at slow in a `signoff sim` run, against 0.50 dB before.
+- **Bisection on transistors lost its sequencer in a folder with capitals.** ngspice's sky130 compatibility mode lowers the case of d_cosim's sim_args, so a repository path with capitals left the co-simulated sequencer with no ports and DONE never rose. The model bench now copies the compiled sequencer beside its decks, as signoff does for the plain decks.
 
 ## Sequencer and model
 
