@@ -249,3 +249,9 @@ covers it now, or the pending row that keeps it open.
      - serious
      - OR gates park stopped clocks high; BUSY and STROBE must settle while CLK is high.
      - Power row, kit cells extracted.
+   * - 33
+     - The documents misstated DONE after a sequence, the start-up row's ramp, when IREF must be present, the
+       gain at OUT and the ``$ROOT`` path in ``channel_cosim``.
+     - minor
+     - Pin table, operating conditions, start-up row and README corrected.
+     - Datasheet and README.

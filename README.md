@@ -38,7 +38,7 @@ The figures come from one run of `.ci/run` (that is, `make check`) on a clean cl
 | Charge amplifier peaking, Cdet 0 and 30 fF | at most 1 dB | 0.613 dB | slow, 30 fF | met |
 | Shaper amplifier peaking | at most 1 dB | 0.5798 dB | slow | met |
 | Compensation current overshoot, 1 to 3 nA step | at most 10% | 0.0399% | slow | met |
-| Start-up from a supply ramp | at most 1000 us | 474.9 us | slow | met |
+| Start-up from a 20 us supply ramp | at most 1000 us | 474.9 us | slow | met |
 | Model against transistors, shaper peak at 10 ke | at most 5% | 1.98% | slow_cold | met |
 | Bisection on transistors against the model's code, 5 ke | at most 1 code | 0 | every corner | met |
 | Sequencer testbench around the model | 0 failures | 0 | typical | met |
@@ -61,6 +61,8 @@ The figures come from one run of `.ci/run` (that is, `make check`) on a clean cl
 | Discriminator trip point, 5 samples (project) | within 10 mV | 6.273 mV | fast, 1 ke | met |
 | Discriminator decisions at 2 mV, 5 samples (project) | 0 errors | 0 | every corner | met |
 | Threshold seen by a hit, 30 mismatch samples (project) | within 500 e | 256.2 e | slow_cold | met |
+
+Start-up is judged from the 20 us supply ramp of the start-up bench. A 1 ms ramp takes longer than 1000 us and misses the row (see the datasheet's open items).
 
 The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 70 C, res and cap high), fast (ff, 1.98 V, 0 C, res and cap low) and slow_cold (ss, 1.62 V, 0 C, res and cap high). The baseline rows run each corner at 70 C.
 
@@ -135,6 +137,8 @@ The baseline holder's input is held open while OUT is overloaded. The row overlo
 make channel      # netlist, build the sequencer, run the whole channel at the typical corner
 make check        # unit tests, signoff run on every configuration in signoff/, then the pending list
 ```
+
+`channel_cosim` names its compiled sequencer `$ROOT/build/rtl/test_sequencer.vvp`, which `make rtl` builds. `$ROOT` stands for the repository's root and is replaced by signoff, so a deck of one's own must write the path out, in lower case or with the file copied beside the deck, because ngspice in the kit's compatibility mode lowers the case of the path.
 
 `make check` is what CI runs (`.ci/run`). Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which `make check` prints at the end.
 

@@ -32,12 +32,12 @@ The pins are those of `channel_cosim`, the channel with its sequencer.
 | Pin | Direction | Function |
 |---|---|---|
 | IN | analog in | detector input, virtual ground near 0.6 V |
-| OUT | analog out | charge amplifier output, baseline VFB near 0.8 V, falls by about 16 mV/ke |
+| OUT | analog out | charge amplifier output, baseline VFB near 0.8 V, falls on a hit (its charge gain as the shaper sees it is in the model table below) |
 | SHOUT | analog out | shaper output, baseline VBL, rises by about 27 mV/ke at typical |
 | VTH | analog in | threshold, a static level above VBL |
 | VBL | analog out | baseline reference (0.45 V from IREF), the tester sets VTH from it |
 | HIT | digital out | latched comparator decision, updated on every comparator clock |
-| IREF | current in | 1 uA reference, sunk to VSS by the tester |
+| IREF | current in | 1 uA reference, sunk to VSS by the tester, applied with the supply ramp |
 | VDAC | analog in | DAC top voltage, 1.0 V |
 | CLK | digital in | 100 MHz clock for the comparator and the sequencer |
 | RST_N | digital in | asynchronous reset of the sequencer, active low |
@@ -48,7 +48,7 @@ The pins are those of `channel_cosim`, the channel with its sequencer.
 | COUNT[7:0] | digital out | hits counted in count mode |
 | RESULT[5:0] | digital out | first code that hits, bisect mode |
 | NOHIT | digital out | bisect mode found no hit at code 63 |
-| DONE | digital out | sequence finished, held until START falls |
+| DONE | digital out | sequence finished; stays high, with COUNT, RESULT and NOHIT, until the first clock edge after the next START, so wait for BUSY high before polling DONE |
 | BUSY | digital out | a sequence is running, opens the sequencer's clock gate |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
@@ -61,9 +61,11 @@ The pins are those of `channel_cosim`, the channel with its sequencer.
 | Detector capacitance | 30 fF nominal, 0 to 60 fF characterised |
 | Detector leakage | 0 to 5 nA, positive into IN |
 | Signal charge | 1 to 20 ke of holes |
-| IREF | 1 uA, with 100 Mohm and 1 pF beside the source in every bench |
+| IREF | 1 uA, applied with the supply ramp, with 100 Mohm and 1 pF beside the source in every bench |
 | VDAC | 1.0 V |
 | CLK | 100 MHz, 100 ps edges through 50 ohm |
+
+IREF must come up with the supply. The bias block's start-up switch acts only while the supply ramps, so if IREF is interrupted while VDD stays up, or is applied to a channel that is already powered, the filter node of the mirror gates slews through its MOS resistors alone, and the bias takes longer than the start-up row to settle.
 
 The corners of sign-off are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 70 C, res and cap high), fast (ff, 1.98 V, 0 C, res and cap low) and slow_cold (ss, 1.62 V, 0 C, res and cap high). The baseline rows run every corner at 70 C.
 
@@ -122,7 +124,7 @@ Every figure below comes from one run of `.ci/run` (`make check`) on a clean clo
 | Charge amplifier peaking, Cdet 0 and 30 fF | at most 1 dB | 0.39 to 0.57 dB | 0.43 to 0.61 dB | 0.31 to 0.47 dB | 0.36 to 0.51 dB |
 | Shaper amplifier peaking | at most 1 dB | 0.07 dB | 0.58 dB | 0.01 dB | 0.41 dB |
 | Compensation current overshoot, 1 to 3 nA step | at most 10% | 0.006% | 0.040% | 0.001% | 0.013% |
-| Start-up from a supply ramp | at most 1000 us | 331 us | 475 us | 279 us | 348 us |
+| Start-up from a 20 us supply ramp | at most 1000 us | 331 us | 475 us | 279 us | 348 us |
 | Model against transistors, shaper peak at 10 ke | at most 5% | 1.63% | 1.34% | 1.62% | 1.98% |
 | Bisection on transistors against the model, 5 ke | at most 1 code | 0 codes | 0 codes | 0 codes | 0 codes |
 | Supply rejection, 1 kHz to 100 MHz (project) | at least 30 dB | 34.2 dB | 32.1 dB | 34.6 dB | 33.7 dB |
@@ -272,6 +274,7 @@ A step lasts 330 clock cycles in both modes. INJ rises at cycle 100 of a step, t
 - The threshold seen by a hit reads -223 to 256 e over 30 mismatch samples at each corner, from the preamplifier's offset (2 to 3 mV sigma) and the holder's own (about 1 mV). The latch's own offset (4.8 mV sigma at typical over 30 samples) is outside that row, and inside the shaped-threshold row only at nominal devices.
 - Kickback from the comparator still reaches SHOUT at 2.1 to 2.7 mV peak to peak at slow_cold and 7.9 to 8.5 mV at fast through the discriminator bench's 20 kohm, more than the 1 mV of the plan. A shaped pulse still meets a threshold within 2.2% of VTH - VBL at every corner (see above).
 - ngspice settles the bias filter's node PG, behind tens of Mohm, differently at a deck's first operating point and at every later one, which moves VBL by about 0.9 mV at typical. Benches that set VTH from VBL read it in the same state as the run that uses it.
+- Start-up is met for the 20 us ramp of VDD and IREF that the start-up bench applies. A slower supply takes longer: with a 1 ms ramp of both, OUT and SHOUT settled 2,125 us after the ramp began at typical and 3,100 us at slow, which misses the 1000 us of the row (a copy of the start-up deck with the ramp at 1 ms, run by `signoff sim` on the circuit of commit 94c69c1 and not kept).
 - At slow the DAC reaches 38 ke at code 63, so one code is about 600 e there against 485 e at typical. The absolute scale is calibrated on the tester.
 - Synthesis gives 55 flip-flops for the sequencer, against about 45 in the plan, so the plan's estimate of about 200 uW for its running clock grows in proportion. The clock is gated outside a sequence.
 - Only the core is drawn. The shaper, the discriminator, the injection DAC and the bias block are schematics with junction areas and estimated wire loads.
