@@ -19,7 +19,7 @@ consort-charge is a charge-sensitive readout channel for one pixel of a pixelate
 
 ## Results
 
-The figures come from one run of `.ci/run` (that is, `make check`) on a clean clone of commit 17ee45d with an empty HOME, signoff 1.6c. `signoff/frontend.toml` and `signoff/channel.toml` both end SIGNOFF PASS. `signoff/pending` holds one row of the project's own: the run took 32.2 minutes on 8 cores against the 30 that the project aims at (see CPU time below). Every row is met at every corner, and each of the five planted faults is caught by the row it is aimed at, bias_vbl_filter_to_vdd included. The charge amplifier and the Krummenacher network are the drawn core `frontend` (13,432 um2), and every bench that holds them simulates its extraction. The shaper, the discriminator, the injection DAC and the bias block are schematics with junction areas and estimated wire loads. signoff's own table labels every row "on the schematic" in this kind of configuration, while its notes of the same run list the frontend as extracted. The datasheet (`doc/datasheet.md`) gives every row at every corner, the curves and the power by block.
+The figures come from one run of `.ci/run` (that is, `make check`) on a clean clone of commit 94c69c1 with an empty HOME, signoff 1.6c. `signoff/frontend.toml` and `signoff/channel.toml` both end SIGNOFF PASS. `signoff/pending` holds one row of the project's own: the run took 39.3 minutes on 8 cores against the 30 that the project aims at (see CPU time below). Every row is met at every corner, and each of the five planted faults is caught by the row it is aimed at, bias_vbl_filter_to_vdd included. The charge amplifier and the Krummenacher network are the drawn core `frontend` (13,432 um2), and every bench that holds them simulates its extraction. The shaper, the discriminator, the injection DAC and the bias block are schematics with junction areas and estimated wire loads, and the kit's logic cells (clock gates, clock buffers and interface buffers) come from Magic's extraction of the kit's own layout. signoff's own table labels every row "on the schematic" in this kind of configuration, while its notes of the same run list the frontend as extracted. The datasheet (`doc/datasheet.md`) gives every row at every corner, the curves and the power by block.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
@@ -31,7 +31,7 @@ The figures come from one run of `.ci/run` (that is, `make check`) on a clean cl
 | Injected charge, deviation from its line, 5 mismatch samples | at most 2% of full scale | 0.263% | slow_cold | met |
 | Smallest DAC step, 5 mismatch samples | at least 1 e | 351.4 e | fast | met |
 | Charge at code 63, 5 mismatch samples | at least 20,000 e | 23,923 e | fast | met |
-| Acquisition power, clock through a kit buffer on VDD | at most 60 uW | 58.67 uW | typical | met |
+| Acquisition power, clock through a kit buffer on VDD | at most 60 uW | 56.80 uW | typical | met |
 | ENC stretch goal | at most 130 e | 122.4 e | slow | met (stretch) |
 | Return to baseline after 20 ke, stretch goal | at most 1 us | 1.358 us | slow | missed (stretch) |
 | Whole channel with sequencer, wrong or missing hits | 0 | 0 | every corner | met |
@@ -43,7 +43,7 @@ The figures come from one run of `.ci/run` (that is, `make check`) on a clean cl
 | Bisection on transistors against the model's code, 5 ke | at most 1 code | 0 | every corner | met |
 | Sequencer testbench around the model | 0 failures | 0 | typical | met |
 | Icarus reset test with the kit's clock gates | 0 unknown outputs | 0 | typical | met |
-| Setup slack of the routed sequencer, slow and fast Liberty, 5% derate | at least 0 | 4.117 ns | typical | met |
+| Setup slack of the routed sequencer, slow and fast Liberty, 5% derate | at least 0 | 1.522 ns | typical | met |
 | Hold slack of the routed sequencer, same corners | at least 0 | 0.2025 ns | typical | met |
 | Routing DRC and antenna violations | 0 | 0 | typical | met |
 | False hits on the loaded pixel supply, 1 ke threshold (project) | 0 | 0 | every corner | met |
@@ -53,7 +53,7 @@ The figures come from one run of `.ci/run` (that is, `make check`) on a clean cl
 | Threshold met by shaped pulses at 1 and 12 ke (project) | within 3% | 2.11% | fast, 12 ke | met |
 | Return current IK from the model bench (project) | 3.2 to 4.8 nA | 4.322 nA | typical | met |
 | Baseline 10 us after a 100 ke hit (project) | within 2 mV | -0.896 mV | slow_cold | met |
-| Bisection on transistors against the model's code, 2 ke (project) | at most 1 code | 1 code | typical | met |
+| Bisection on transistors against the model's code, 2 ke (project) | at most 1 code | 0 codes | every corner | met |
 | Supply rejection, 1 kHz to 100 MHz (project) | at least 30 dB | 32.06 dB | slow | met |
 | Leakage shot noise against the CR-RC value (project) | 0.9 to 1.1 | 0.9161 | fast | met |
 | Peaking time at 1 ke (project) | 31.5 to 58.5 ns | 56.35 ns | slow | met |
@@ -81,26 +81,26 @@ The planted fault bias_vbl_filter_to_vdd, VBL's filter returned to VDD, reads 3.
 
 ### The shared supply under load
 
-The bench `supply_loaded` feeds VDD through one pixel's share of a 64 x 64 array at 120 um pitch, every pixel drawing the same current at once as in a production test. The far pixel sees 20 ohm of its share of the met4 and met5 mesh and 10 ohm and 100 nH of its share of 40 bond wires and their package, with 15 pF of MIM decoupling over the sequencer behind 2 ohm. The comparator's clock passes a kit buffer on that supply, and the routed sequencer's switching current is drawn from it as a seeded current waveform sized from the flow's power report (`tools/supply_load.py`). The figures below are from the CI run of 17ee45d, with the extracted core and the other blocks as schematics. In count mode with no charge no hit reaches a 1 ke threshold at any corner, and a charge of about 1.2 ke (code 3) is counted exactly as with the ideal supply.
+The bench `supply_loaded` feeds VDD through one pixel's share of a 64 x 64 array at 120 um pitch, every pixel drawing the same current at once as in a production test. The far pixel sees 20 ohm of its share of the met4 and met5 mesh and 10 ohm and 100 nH of its share of 40 bond wires and their package, with 15 pF of MIM decoupling over the sequencer behind 2 ohm. The comparator's clock passes a kit buffer on that supply, and the routed sequencer's switching current is drawn from it as a seeded current waveform sized from the flow's power report (`tools/supply_load.py`). The figures below are from the CI run of 94c69c1, with the extracted core, the other blocks as schematics and the kit cells extracted. In count mode with no charge no hit reaches a 1 ke threshold at any corner, and a charge of about 1.2 ke (code 3) is counted exactly as with the ideal supply.
 
 | Corner | Supply droop | Supply ripple, peak to peak | SHOUT moved, largest | SHOUT mean shift | False hits | Hits at 1.2 ke |
 |---|---|---|---|---|---|---|
-| typical | 135 mV | 208 mV | 2.88 mV | 0.12 mV | 0 | 1 of 1 |
-| slow | 134 mV | 207 mV | 3.34 mV | 0.15 mV | 0 | 1 of 1 |
-| fast | 135 mV | 207 mV | 2.84 mV | 0.02 mV | 0 | 1 of 1 |
-| slow_cold | 134 mV | 207 mV | 3.14 mV | 0.06 mV | 0 | 1 of 1 |
-| typical, ideal supply | 8 mV | 8 mV | 0.17 mV | 0.10 mV | 0 | 1 of 1 |
+| typical | 143 mV | 221 mV | 3.24 mV | 0.02 mV | 0 | 1 of 1 |
+| slow | 142 mV | 220 mV | 3.78 mV | 0.02 mV | 0 | 1 of 1 |
+| fast | 144 mV | 220 mV | 3.14 mV | 0.02 mV | 0 | 1 of 1 |
+| slow_cold | 142 mV | 218 mV | 3.44 mV | 0.07 mV | 0 | 1 of 1 |
+| typical, ideal supply | 8 mV | 8 mV | 0.25 mV | 0.00 mV | 0 | 1 of 1 |
 
 ### The threshold that shaped pulses meet
 
-The bench `threshold_shaped` sets VTH from VBL and the corner's gain, as a tester would, injects the channel's own pulses 1.25 ns after a clock edge and bisects the charge that hits, with the comparator clocked at 100 MHz and no mismatch, in the CI run of 17ee45d with the extracted core and the other blocks as schematics. The project row holds the error within 3%, which keeps a 12 ke threshold within about the smallest DAC step and a 1 ke threshold within a quarter of the ENC.
+The bench `threshold_shaped` sets VTH from VBL and the corner's gain, as a tester would, injects the channel's own pulses 1.25 ns after a clock edge and bisects the charge that hits, with the comparator clocked at 100 MHz through its own clock gate and no mismatch, in the CI run of 94c69c1 with the extracted core and the other blocks as schematics. The project row holds the error within 3%, which keeps a 12 ke threshold within about the smallest DAC step and a 1 ke threshold within a quarter of the ENC.
 
 | Corner | Gain | 1 ke: threshold met | error | 12 ke: threshold met | error |
 |---|---|---|---|---|---|
-| typical | 26.40 mV/ke | 998 e | -0.23% | 12,141 e | +1.17% |
-| slow | 22.56 mV/ke | 988 e | -1.17% | 12,084 e | +0.70% |
+| typical | 26.40 mV/ke | 1,002 e | +0.23% | 12,141 e | +1.17% |
+| slow | 22.56 mV/ke | 1,012 e | +1.17% | 12,084 e | +0.70% |
 | fast | 30.49 mV/ke | 1,002 e | +0.23% | 12,253 e | +2.11% |
-| slow_cold | 22.66 mV/ke | 1,002 e | +0.23% | 12,084 e | +0.70% |
+| slow_cold | 22.66 mV/ke | 993 e | -0.70% | 12,084 e | +0.70% |
 
 The preamplifier's pole sits near 33 MHz at slow. The baseline holder's mirror has self-cascodes, which took its offset at fast from 0.97 to 0.47 mV, and the 1 ke threshold at slow from +4.0% to within the row. The model's comparator is a gain and an offset on VTH fitted at 1 and 12 ke, and the bisection on transistors at 2 ke, a threshold that the fit did not use, agrees with the model within a code at every corner.
 
@@ -110,7 +110,7 @@ The baseline holder's input is held open while OUT is overloaded. The row overlo
 
 ### Power by block
 
-`make power-blocks` (`runs/power_blocks/result.txt`, commit a9671fc, extracted core and the other blocks as schematics) meters each block at typical, with the clock through a kit buffer on VDD as in the power bench: frontend 19.6 uW, shaper 15.5 uW, discriminator 9.6 uW, the clock buffer, clock gates and interface cells 9.1 uW, bias 4.5 uW and the idle DAC 0.4 uW, 58.7 uW in all against 60 uW.
+`make power-blocks` (`runs/power_blocks/result.txt`, commit 94c69c1, extracted core, the other blocks as schematics and the kit cells extracted) meters each block at typical, with the clock through a kit buffer on VDD as in the power bench: frontend 19.6 uW, shaper 15.5 uW, discriminator 9.9 uW, the clock buffer, clock gates and interface cells 6.9 uW, bias 4.5 uW and the idle DAC 0.4 uW, 56.8 uW in all against 60 uW. The clock gates are OR gates, each stopped by a NOR of its enables, which park a stopped clock high. A latch-based gate clocks its own latch on every edge of CLK, and with its layout capacitance the pair of them took the channel to 64.1 uW.
 
 ### Noise budget
 
@@ -182,28 +182,30 @@ The project needs these on the machine, as the image provides them:
 
 ## CPU time
 
-Each ngspice run is single-threaded. The whole `.ci/run` of commit 17ee45d took 32.2 minutes of wall time on 8 cores (1930 s), of which `signoff run signoff/channel.toml` spent 1847 s on its rows and 67 s on the planted faults. The co-simulated decks set ngspice's xtrtol to 7, because any XSPICE device otherwise lowers trtol from 7 to 1 for the whole circuit, and they use the KLU solver. signoff starts the benches of the locked rows in the order of those rows and the project's own benches after them, so the loaded-supply rows come first among the project rows. The times below are the spans of single runs in that run, with up to eight runs sharing the cores, and the model bench's CPU times as it prints them.
+Each ngspice run is single-threaded. The whole `.ci/run` of commit 94c69c1 took 39.3 minutes of wall time on 8 cores (2360 s), of which `signoff run signoff/channel.toml` spent 2257 s on its rows and 80 s on the planted faults. The co-simulated decks set ngspice's xtrtol to 7, because any XSPICE device otherwise lowers trtol from 7 to 1 for the whole circuit, and they use the KLU solver. signoff starts the benches of the locked rows in the order of those rows and the project's own benches after them, so the loaded-supply rows come first among the project rows. The times below are the spans of single runs in that run, with up to eight runs sharing the cores, and the model bench's CPU times as it prints them.
+
+Benches whose circuit did not change since the run of 17ee45d (32.2 minutes) took up to twice as long in this one (linearity 148 to 162 s against 69 to 74 s), so the machine's load set most of the difference. Run side by side on an otherwise idle machine, the channel deck at typical took 396 CPU s on commit 94c69c1 and 479 CPU s on commit 0885899, which had the latch-based clock gates and the kit cells' transistor netlists.
 
 | Bench | Simulated | Time per run |
 |---|---|---|
-| model, block runs beside two bisections on transistors (5 and 2 ke, about 20 us of the whole channel each) | | 864 to 892 s, of which 511 to 555 CPU s for each bisection |
-| channel, whole channel with the sequencer at 100 MHz | 17.6 us | 497 to 513 s |
-| supply_loaded, whole channel with the sequencer on the loaded pixel supply | 7.7 us | 337 to 542 s |
-| compensation, with its DC sweeps of node C | 150 us | 132 to 347 s |
-| flow, the sequencer through OpenROAD, two threads | | 233 s |
-| count_high, whole channel with the sequencer | 7.3 us | 226 s |
-| threshold_shaped, a gain run and seven bisection steps | 130 ns each | 90 to 115 s |
-| model_return, the frontend's run of the model bench | | 85 s |
-| linearity | 20 us | 69 to 74 s |
-| power, whole channel with the sequencer | 2 us | 61 s |
-| injection, one mismatch sample | 128 us | 52 to 60 s |
-| sequencer testbench in Icarus | | 36 s |
-| startup, CLK static | 1.5 ms | 24 to 31 s |
-| overload, 100 ke | 11.1 us | 25 to 26 s |
-| recovery | 6 us | 23 to 28 s |
-| baseline, one sample | DC | 4 to 19 s |
-| discriminator, one level and sample | clocked ramps | 12 to 16 s |
-| threshold, one sample | DC and 120 ns | 4 to 10 s |
+| model, block runs beside two bisections on transistors (5 and 2 ke, about 20 us of the whole channel each) | | 1025 to 1129 s, of which 619 to 658 CPU s for each bisection |
+| channel, whole channel with the sequencer at 100 MHz | 17.6 us | 630 to 701 s |
+| supply_loaded, whole channel with the sequencer on the loaded pixel supply | 7.7 us | 343 to 623 s |
+| compensation, with its DC sweeps of node C | 150 us | 166 to 452 s |
+| flow, the sequencer through OpenROAD, two threads | | 364 s |
+| count_high, whole channel with the sequencer | 7.3 us | 231 s |
+| threshold_shaped, a gain run and seven bisection steps | 130 ns each | 87 to 130 s |
+| model_return, the frontend's run of the model bench | | 76 s |
+| linearity | 20 us | 148 to 162 s |
+| power, whole channel with the sequencer | 2 us | 91 s |
+| injection, one mismatch sample | 128 us | 56 to 103 s |
+| sequencer testbench in Icarus | | 49 s |
+| startup, CLK static | 1.5 ms | 43 to 47 s |
+| overload, 100 ke | 11.1 us | 27 to 30 s |
+| recovery | 6 us | 28 to 34 s |
+| baseline, one sample | DC | 3 to 39 s |
+| discriminator, one level and sample | clocked ramps | 13 to 20 s |
+| threshold, one sample | DC and 120 ns | 5 to 11 s |
 | reset test in Icarus | | under 1 s |
 
 `make cpu-slice` timed the first 2 us of the channel bench at the slow corner at 108 CPU seconds (`runs/cpu_slice/result.txt`, before xtrtol and KLU). `make crossings` took about 2,300 CPU seconds over its four corners (`runs/crossings/result.txt`, commit 93c3920, with KLU for every deck).

@@ -41,7 +41,7 @@ The pins are those of `channel_cosim`, the channel with its sequencer.
 | VDAC | analog in | DAC top voltage, 1.0 V |
 | CLK | digital in | 100 MHz clock for the comparator and the sequencer |
 | RST_N | digital in | asynchronous reset of the sequencer, active low |
-| START | digital in | starts a test sequence while high |
+| START | digital in | starts a test sequence while high; changes while CLK is low, at least 1 ns before its rising edge |
 | MODE | digital in | 0 count mode, 1 bisect mode |
 | CODE_IN[5:0] | digital in | DAC code of count mode |
 | NPULSE[2:0] | digital in | count mode fires 2^NPULSE pulses |
@@ -63,7 +63,7 @@ The pins are those of `channel_cosim`, the channel with its sequencer.
 | Signal charge | 1 to 20 ke of holes |
 | IREF | 1 uA, applied with the supply ramp, with 100 Mohm and 1 pF beside the source in every bench |
 | VDAC | 1.0 V |
-| CLK | 100 MHz, 100 ps edges through 50 ohm |
+| CLK | 100 MHz, high for half the period, 100 ps edges through 50 ohm |
 
 IREF must come up with the supply. The bias block's start-up switch acts only while the supply ramps, so if IREF is interrupted while VDD stays up, or is applied to a channel that is already powered, the filter node of the mirror gates slews through its MOS resistors alone, and the bias takes longer than the start-up row to settle.
 
@@ -107,7 +107,7 @@ The values at 2.9 us and the low second hit belong to the charge amplifier's ret
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make check`) on a clean clone of commit 17ee45d, with an empty HOME, signoff 1.6c (`spec/values.csv` of `signoff/channel.toml`). The charge amplifier and the Krummenacher network are the extracted core in every deck that holds them, and the shaper, discriminator, injection DAC and bias block are schematics with junction areas and estimated wire loads. signoff labels every row of this kind of configuration "on the schematic", while its notes of the same run list the frontend as extracted. Mismatch rows give the range over their samples. Power is specified at typical only, and the project's rows sit at the corners their reasons give.
+Every figure below comes from one run of `.ci/run` (`make check`) on a clean clone of commit 94c69c1, with an empty HOME, signoff 1.6c (`spec/values.csv` of `signoff/channel.toml`). The charge amplifier and the Krummenacher network are the extracted core in every deck that holds them, the shaper, discriminator, injection DAC and bias block are schematics with junction areas and estimated wire loads, and the kit's logic cells come from Magic's extraction of the kit's own layout. signoff labels every row of this kind of configuration "on the schematic", while its notes of the same run list the frontend as extracted. Mismatch rows give the range over their samples. Power is specified at typical only, and the project's rows sit at the corners their reasons give.
 
 | Row | Limit | typical | slow | fast | slow_cold |
 |---|---|---|---|---|---|
@@ -119,7 +119,7 @@ Every figure below comes from one run of `.ci/run` (`make check`) on a clean clo
 | Injected charge, deviation from its line, 5 mismatch samples | at most 2% of full scale | 0.04 to 0.07% | 0.05 to 0.07% | 0.06 to 0.09% | 0.13 to 0.26% |
 | Smallest DAC step, 5 mismatch samples | at least 1 e | 472 to 479 e | 591 to 597 e | 351 to 368 e | 553 to 589 e |
 | Charge at code 63, 5 mismatch samples | at least 20,000 e | 30,427 to 30,666 e | 38,112 to 38,392 e | 23,923 to 24,126 e | 38,093 to 38,377 e |
-| Acquisition power | at most 60 uW | 58.67 uW |  |  |  |
+| Acquisition power | at most 60 uW | 56.80 uW |  |  |  |
 | Whole channel with its sequencer, wrong or missing hits | 0 | 0 | 0 | 0 | 0 |
 | Charge amplifier peaking, Cdet 0 and 30 fF | at most 1 dB | 0.39 to 0.57 dB | 0.43 to 0.61 dB | 0.31 to 0.47 dB | 0.36 to 0.51 dB |
 | Shaper amplifier peaking | at most 1 dB | 0.07 dB | 0.58 dB | 0.01 dB | 0.41 dB |
@@ -130,8 +130,8 @@ Every figure below comes from one run of `.ci/run` (`make check`) on a clean clo
 | Supply rejection, 1 kHz to 100 MHz (project) | at least 30 dB | 34.2 dB | 32.1 dB | 34.6 dB | 33.7 dB |
 | False hits on the loaded pixel supply, 1 ke threshold (project) | 0 | 0 | 0 | 0 | 0 |
 | Count at about 1.2 ke on the loaded pixel supply, errors (project) | 0 | 0 | 0 | 0 | 0 |
-| Threshold met by shaped pulses at 1 and 12 ke (project) | within 3% | -0.23 to 1.17% | -1.17 to 0.70% | 0.23 to 2.11% | 0.23 to 0.70% |
-| Bisection on transistors against the model, 2 ke (project) | at most 1 code | 1 codes | 0 codes | 0 codes | 0 codes |
+| Threshold met by shaped pulses at 1 and 12 ke (project) | within 3% | 0.23 to 1.17% | 0.70 to 1.17% | 0.23 to 2.11% | -0.70 to 0.70% |
+| Bisection on transistors against the model, 2 ke (project) | at most 1 code | 0 codes | 0 codes | 0 codes | 0 codes |
 | Baseline 10 us after 100 ke (project) | within 2 mV | -0.19 mV | -0.30 mV | -0.24 mV | -0.90 mV |
 | Count of 20 ke pulses at a 1 ke threshold (project) | 0 errors |  | 0 |  |  |
 | Leakage shot noise over its CR-RC value (project) | 0.9 to 1.1 | 0.924 | 0.923 | 0.916 | 0.927 |
@@ -144,21 +144,23 @@ Every figure below comes from one run of `.ci/run` (`make check`) on a clean clo
 | ENC, stretch | at most 130 e | 108.7 e | 122.4 e | 98.4 e | 109.3 e |
 | Return to baseline after 20 ke, stretch | at most 1 us | 1.14 us | 1.36 us | 1.29 us | 1.33 us |
 
-The routed sequencer (`flow/run.sh` in the same run) has 4.12 ns of setup slack at the slow Liberty corner and 0.20 ns of hold slack at the fast one, both with a 5% derate, and no routing DRC or antenna violation. The sequencer testbench reports 0 failures and the reset test 0 unknown or wrong outputs. Five faults are planted, and each is caught in that run by the row it is aimed at: VBL's filter returned to VDD (supply rejection over the band), the baseline holder's input pair with its gates swapped (supply rejection at 1 MHz), a short IK stack in the bias block (the return current), the Krummenacher pair's well drawn on VDD (LVS of the core) and NOHIT taken from the last code tried (the sequencer testbench).
+The routed sequencer (`flow/run.sh` in the same run) has 1.52 ns of setup slack at the slow Liberty corner, where BUSY and STROBE must settle within the high phase of CLK, and 0.20 ns of hold slack at the fast one, both with a 5% derate, and no routing DRC or antenna violation. The sequencer testbench reports 0 failures and the reset test 0 unknown or wrong outputs. Five faults are planted, and each is caught in that run by the row it is aimed at: VBL's filter returned to VDD (supply rejection over the band), the baseline holder's input pair with its gates swapped (supply rejection at 1 MHz), a short IK stack in the bias block (the return current), the Krummenacher pair's well drawn on VDD (LVS of the core) and NOHIT taken from the last code tried (the sequencer testbench).
 
 ## Power
 
-`make power-blocks` (`runs/power_blocks/result.txt`, commit a9671fc) runs the acquisition-mode power deck at typical with each block on its own metered supply, with the extracted core and the other blocks and the kit's logic cells as schematics. The sequencer's clock reaches the channel through a kit clock buffer on VDD, as in the power bench, so the charge of every clock pin is counted. The whole channel draws 58.7 uW against 60 uW.
+`make power-blocks` (`runs/power_blocks/result.txt`, commit 94c69c1) runs the acquisition-mode power deck at typical with each block on its own metered supply, with the extracted core, the other blocks as schematics and the kit's logic cells extracted from their own layout. The sequencer's clock reaches the channel through a kit clock buffer on VDD, as in the power bench, so the charge of every clock pin is counted. The whole channel draws 56.8 uW against 60 uW.
+
+The sequencer's and the comparator's clocks each pass an OR gate that a NOR of its enables stops, and a stopped clock is parked high, where the comparator holds its last decision with no static current. BUSY and STROBE are launched by a rising edge of CLK and settle while it is high, and START changes while it is low, so neither gate cuts a pulse short. A latch-based clock gate clocks its own latch on every edge of CLK, open or not, and with their layout capacitance the two that the channel had drew enough to take it to 64.1 uW.
 
 | Block | Power at typical |
 |---|---|
 | frontend (charge amplifier and Krummenacher network) | 19.6 uW |
 | shaper, with its baseline holder | 15.5 uW |
-| discriminator, clocked at 100 MHz | 9.6 uW |
-| clock buffer, clock gates, interface cells and the HIT receiver | 9.1 uW |
+| discriminator, clocked at 100 MHz | 9.9 uW |
+| clock buffer, clock gates, interface cells and the HIT receiver | 6.9 uW |
 | bias | 4.5 uW |
 | injection DAC, string off | 0.4 uW |
-| total | 58.7 uW |
+| total | 56.8 uW |
 
 The routed sequencer leaks about 1.7 nW with its clock stopped (`flow/run.sh`, leakage from the typical Liberty).
 
@@ -188,30 +190,32 @@ We split VDD per block as `build/variants/channel.spice` does and rippled one bl
 | injection DAC, at rest | -71.3 dB | -69.6 dB | -72.0 dB | -70.8 dB |
 | whole channel | -34.2 dB | -32.1 dB | -34.6 dB | -33.7 dB |
 
-With the pull-up's cascode gate on VFB, as before, the shaper alone gave -23.6 dB at 40 MHz at slow_cold: VFB plus MOC's Vsg left MPL 0.11 V from VDD, in triode (the failure notes, under Shaper, record the arrangements tried). The planted fault bias_vbl_filter_to_vdd, VBL's filter returned to VDD, reads 3.2 to 5.9 dB over the band in the run of commit 17ee45d, so the band row catches it.
+With the pull-up's cascode gate on VFB, as before, the shaper alone gave -23.6 dB at 40 MHz at slow_cold: VFB plus MOC's Vsg left MPL 0.11 V from VDD, in triode (the failure notes, under Shaper, record the arrangements tried). The planted fault bias_vbl_filter_to_vdd, VBL's filter returned to VDD, reads 3.2 to 5.9 dB over the band in the run of commit 94c69c1, so the band row catches it.
 
 ## The shared supply under load
 
-The charge amplifier shares its supply with clocked logic. The bench `supply_loaded` feeds VDD through one pixel's share of a 64 x 64 array at 120 um pitch, every pixel drawing the same current at once as in a production test. The far pixel sees 20 ohm of its share of the met4 and met5 mesh and 10 ohm and 100 nH of its share of 40 bond wires and their package, and 15 pF of MIM decoupling over the routed sequencer (2 fF/um2 over its 7,500 um2 core) behind 2 ohm. The comparator's clock passes a kit clock buffer on that supply, and the routed sequencer's switching current is drawn from it as a seeded current waveform sized from the flow's count-mode power (`tools/supply_load.py`, made from `runs/flow/result.txt`). The bench runs two count-mode sequences of one pulse at a 1 ke threshold, code 0 and then code 3 (about 1.2 ke). The figures below come from the run of commit 17ee45d, with the extracted core and the other blocks and the kit's cells as schematics. SHOUT moved and its mean shift are read against its value before the first sequence, while that sequence runs and before its injection.
+The charge amplifier shares its supply with clocked logic. The bench `supply_loaded` feeds VDD through one pixel's share of a 64 x 64 array at 120 um pitch, every pixel drawing the same current at once as in a production test. The far pixel sees 20 ohm of its share of the met4 and met5 mesh and 10 ohm and 100 nH of its share of 40 bond wires and their package, and 15 pF of MIM decoupling over the routed sequencer (2 fF/um2 over its 7,500 um2 core) behind 2 ohm. The comparator's clock passes a kit clock buffer on that supply, and the routed sequencer's switching current is drawn from it as a seeded current waveform sized from the flow's count-mode power (`tools/supply_load.py`, made from `runs/flow/result.txt`). The bench runs two count-mode sequences of one pulse at a 1 ke threshold, code 0 and then code 3 (about 1.2 ke). The figures below come from the run of commit 94c69c1, with the extracted core, the other blocks as schematics and the kit's cells extracted. SHOUT moved and its mean shift are read against its value before the first sequence, while that sequence runs and before its injection.
 
 | Corner | Supply droop | Supply ripple, peak to peak | SHOUT moved, largest | SHOUT mean shift | False hits | Hits at 1.2 ke |
 |---|---|---|---|---|---|---|
-| typical | 135 mV | 208 mV | 2.88 mV | 0.12 mV | 0 | 1 of 1 |
-| slow | 134 mV | 207 mV | 3.34 mV | 0.15 mV | 0 | 1 of 1 |
-| fast | 135 mV | 207 mV | 2.84 mV | 0.02 mV | 0 | 1 of 1 |
-| slow_cold | 134 mV | 207 mV | 3.14 mV | 0.06 mV | 0 | 1 of 1 |
-| typical, ideal supply | 8 mV | 8 mV | 0.17 mV | 0.10 mV | 0 | 1 of 1 |
+| typical | 143 mV | 221 mV | 3.24 mV | 0.02 mV | 0 | 1 of 1 |
+| slow | 142 mV | 220 mV | 3.78 mV | 0.02 mV | 0 | 1 of 1 |
+| fast | 144 mV | 220 mV | 3.14 mV | 0.02 mV | 0 | 1 of 1 |
+| slow_cold | 142 mV | 218 mV | 3.44 mV | 0.07 mV | 0 | 1 of 1 |
+| typical, ideal supply | 8 mV | 8 mV | 0.25 mV | 0.00 mV | 0 | 1 of 1 |
 
 ## The threshold that shaped pulses meet
 
-The comparator samples SHOUT at each rising edge of its 100 MHz clock through a preamplifier whose pole sits near 33 MHz at slow. A shaped pulse must therefore exceed VTH at a sampling instant, after the preamplifier's lag, and the baseline holder leaves SHOUT within about 0.5 mV of VBL. The bench `threshold_shaped` holds the clock low for a first run that gives the corner's gain and VBL, sets VTH to VBL plus the height of a pulse of the set charge, as a tester sets a static level, and then bisects the charge that hits in seven steps between 0.7 and 1.3 times the set charge, with the clock running, the charge landing 1.25 ns after a clock edge as an injection does, and no mismatch. The project row holds the error within 3% at 1 and 12 ke at every corner. In the run of commit 17ee45d, with the extracted core and the other blocks as schematics:
+The comparator samples SHOUT at each rising edge of its 100 MHz clock through a preamplifier whose pole sits near 33 MHz at slow. A shaped pulse must therefore exceed VTH at a sampling instant, after the preamplifier's lag, and the baseline holder leaves SHOUT within about 0.5 mV of VBL. The bench `threshold_shaped` holds the clock low for a first run that gives the corner's gain and VBL, sets VTH to VBL plus the height of a pulse of the set charge, as a tester sets a static level, and then bisects the charge that hits in seven steps between 0.7 and 1.3 times the set charge, with the clock running through the comparator's own clock gate, the charge landing 1.25 ns after a clock edge as an injection does, and no mismatch. The project row holds the error within 3% at 1 and 12 ke at every corner. In the run of commit 94c69c1, with the extracted core and the other blocks as schematics:
 
 | Corner | Gain | 1 ke: threshold met | error | 12 ke: threshold met | error |
 |---|---|---|---|---|---|
-| typical | 26.40 mV/ke | 998 e | -0.23% | 12,141 e | +1.17% |
-| slow | 22.56 mV/ke | 988 e | -1.17% | 12,084 e | +0.70% |
+| typical | 26.40 mV/ke | 1,002 e | +0.23% | 12,141 e | +1.17% |
+| slow | 22.56 mV/ke | 1,012 e | +1.17% | 12,084 e | +0.70% |
 | fast | 30.49 mV/ke | 1,002 e | +0.23% | 12,253 e | +2.11% |
-| slow_cold | 22.66 mV/ke | 1,002 e | +0.23% | 12,084 e | +0.70% |
+| slow_cold | 22.66 mV/ke | 993 e | -0.70% | 12,084 e | +0.70% |
+
+The 1 ke threshold at slow_cold follows the edge of the comparator's clock. Driven from a kit clkbuf_1 extracted from its layout it read +3.05%, 0.64 mV at SHOUT, because what is left of the latch's kick on the preamplifier's outputs at the next decision depends on that edge.
 
 The model bench fits the comparator as a gain and an offset on VTH from the overdrive that shaped pulses need at 1 and 12 ke, and bisects on transistors at 2 ke, a threshold that the fit did not use, against the model's code.
 
@@ -258,7 +262,7 @@ The model bench (`tools/model_bench.py`) takes every parameter from block runs a
 | Item | Figure | Source |
 |---|---|---|
 | Flip-flops | 55 | `flow/run.sh`, sky130hd |
-| Worst setup slack, slow and fast Liberty corners with 5% derate | 4.12 ns (slow) | `flow/run.sh` |
+| Worst setup slack, slow and fast Liberty corners with 5% derate | 1.52 ns (slow) | `flow/run.sh` |
 | Worst hold slack, same corners | 0.20 ns (fast) | `flow/run.sh` |
 | Routing DRC and antenna violations | 0 | `flow/run.sh` |
 | Self-checking testbench around the model | 0 failures in 930 checks | `tb/run_bench.sh sequencer` |
@@ -268,7 +272,7 @@ A step lasts 330 clock cycles in both modes. INJ rises at cycle 100 of a step, t
 
 ## Limits and open items
 
-- Every row is met at every corner, and each of the five planted faults is caught by the row it is aimed at. `signoff/pending` holds one row of the project's own, the time of the whole CI run (32.2 minutes on 8 cores against 30).
+- Every row is met at every corner, and each of the five planted faults is caught by the row it is aimed at. `signoff/pending` holds one row of the project's own, the time of the whole CI run (39.3 minutes on 8 cores against 30).
 - The stretch row for the return after 20 ke (1 us) is missed at every corner, at 1.14 to 1.36 us. The stretch row for ENC (130 e) is met, with 7.6 e to spare at slow.
 - ENC is an estimate from `.noise`. ngspice has no periodic noise analysis, so the clocked comparator's noise is not in it, and the model's noise is one normal draw per pulse sized from that ENC.
 - The threshold seen by a hit reads -223 to 256 e over 30 mismatch samples at each corner, from the preamplifier's offset (2 to 3 mV sigma) and the holder's own (about 1 mV). The latch's own offset (4.8 mV sigma at typical over 30 samples) is outside that row, and inside the shaped-threshold row only at nominal devices.

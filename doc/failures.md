@@ -120,7 +120,7 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Leakage shot noise missing from ENC.** The shot-noise resistor was written as 2k(temper + 273.15)/(q ileak). A value that names `temper` makes ngspice build a behavioural resistor, which is silent, so the resistor was absent from the per-source noise list and ENC read 123.6 e at typical instead of 125.4 e. The resistor is now a constant 51.7 Mohm (its value at 27 C) with tc1 = 1/300.15 K, which scales it with the absolute temperature, and the noise bench checks its own contribution against the CR-RC value.
 - **Co-simulated sequencer dead after a first operating point.** With `op` and `alter` ahead of the transient, ngspice reported the d_cosim instance with 0 of its 14 inputs and 26 outputs, and BUSY never rose. A second analysis in the same run finds Icarus with no ports. The co-simulated benches hold VBL's operating point on a 1 kF bench capacitor behind 1 Mohm instead, which the transient's own operating point charges. A first version with 1e15 ohm and 1 nF read 0 V, because the node was too weakly tied to be solved.
 - **Device probes void on the extracted core.** The baseline and compensation decks read MKa, MKb and MKc currents, which the extraction renumbers. The compensation current is now read back from node C through a DC sweep of node C against leakage in the same deck, and the device currents are a recorded run on the schematics (`make krummenacher-currents`).
-- **Acquisition power of 64.13 uW with the kit cells extracted.** Every deck simulated the kit's logic cells from their transistor netlists, which carry no junction areas or wiring. Simulated from Magic's extraction of the kit's own layout, the power row read 64.13 uW at typical against 60 uW. Metered one by one in a copy of the power deck, the sequencer's clock gate (dlclkp_1) drew 1.44 uA with its clock stopped, the comparator's 3.92 uA and the clock buffer 2.61 uA, against 0.68, 2.72 and 1.51 uA from the transistor netlists. A latch-based gate clocks its own latch on every edge of CLK, open or not. Both gates are now OR gates, each stopped by a NOR of its enables, and a stopped clock is parked high. BUSY and STROBE are launched by a rising edge and settle while CLK is high, and START changes while CLK is low, so no pulse is cut short. The sequencer's SDC now asks BUSY and STROBE to settle within the high phase, which leaves 1.52 ns of setup slack at slow. The power row then read 56.80 uW. Two cuts of static current were tried first in scratch runs and dropped. The charge amplifier's reference at four fifths (60.2 uW on its own) took ENC at slow from 122.4 to 125.0 e and the peaking time at slow to 57.3 ns. The shaper's pull-up at ten units (62.3 uW) bent the 20 ke pulse at fast to 3.19% nonlinearity.
+- **Acquisition power of 64.13 uW with the kit cells extracted.** Every deck simulated the kit's logic cells from their transistor netlists, which carry no junction areas or wiring. Simulated from Magic's extraction of the kit's own layout, the power row read 64.13 uW at typical against 60 uW. Metered one by one in a copy of the power deck, the sequencer's clock gate (dlclkp_1) drew 1.44 uA with its clock stopped, the comparator's 3.92 uA and the clock buffer 2.61 uA, against 0.68, 2.72 and 1.51 uA from the transistor netlists. A latch-based gate clocks its own latch on every edge of CLK, open or not. Both gates are now OR gates, each stopped by a NOR of its enables, and a stopped clock is parked high. BUSY and STROBE are launched by a rising edge and settle while CLK is high, and START changes while CLK is low, so no pulse is cut short. The sequencer's SDC now asks BUSY and STROBE to settle within the high phase, which leaves 1.52 ns of setup slack at slow. In a scratch run at typical, START rising 0.25 to 0.4 ns before an edge of CLK gave the sequencer's clock a runt low pulse, so the datasheet asks START to change at least 1 ns before the edge. The power row then read 56.80 uW. Two cuts of static current were tried first in scratch runs and dropped. The charge amplifier's reference at four fifths (60.2 uW on its own) took ENC at slow from 122.4 to 125.0 e and the peaking time at slow to 57.3 ns. The shaper's pull-up at ten units (62.3 uW) bent the 20 ke pulse at fast to 3.19% nonlinearity.
 - **Core loop bench biased at twice the current.** The frontend_loop deck still fed 1 uA into IBCSA, as the bias block did before its reference went to 0.5 uA, and loaded OUT with the R1 and C1 of an earlier shaper. With 0.5 uA and the shaper's R1 (two segments of 126 um) and C1 (8.22 um square), loop_stability reads 0.52 dB at slow in a `signoff sim` run, against 0.50 dB before.
 - **Bisection on transistors lost its sequencer in a folder with capitals.** ngspice's sky130 compatibility mode lowers the case of d_cosim's sim_args, so a repository path with capitals left the co-simulated sequencer with no ports and DONE never rose. The model bench now copies the compiled sequencer beside its decks, as signoff does for the plain decks.
 
