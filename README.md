@@ -110,7 +110,7 @@ The baseline holder's input is held open while OUT is overloaded. The row overlo
 
 ### Power by block
 
-`make power-blocks` (`runs/power_blocks/result.txt`, commit 94c69c1, extracted core, the other blocks as schematics and the kit cells extracted) meters each block at typical, with the clock through a kit buffer on VDD as in the power bench: frontend 19.6 uW, shaper 15.5 uW, discriminator 9.9 uW, the clock buffer, clock gates and interface cells 6.9 uW, bias 4.5 uW and the idle DAC 0.4 uW, 56.8 uW in all against 60 uW. The clock gates are OR gates, each stopped by a NOR of its enables, which park a stopped clock high. A latch-based gate clocks its own latch on every edge of CLK, and with its layout capacitance the pair of them took the channel to 64.1 uW.
+`make power-blocks` (`runs/power_blocks/result.txt`, commit 94c69c1, extracted core, the other blocks as schematics and the kit cells extracted) meters each block at typical, with the clock through a kit buffer on VDD as in the power bench: frontend 19.6 uW, shaper 15.5 uW, discriminator 9.9 uW, the clock buffer, clock gates and interface cells 6.9 uW, bias 4.5 uW and the idle DAC 0.4 uW, 56.8 uW in all against 60 uW. The clock gates are OR gates, each stopped by a NOR of its enables, which park a stopped clock high. A latch-based gate clocks its own latch on every edge of CLK, and with their layout capacitance the pair of them took the channel to 64.1 uW (the power deck on commit 2f3534c, extracted core, the other blocks as schematics).
 
 ### Noise budget
 

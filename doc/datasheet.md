@@ -150,7 +150,7 @@ The routed sequencer (`flow/run.sh` in the same run) has 1.52 ns of setup slack 
 
 `make power-blocks` (`runs/power_blocks/result.txt`, commit 94c69c1) runs the acquisition-mode power deck at typical with each block on its own metered supply, with the extracted core, the other blocks as schematics and the kit's logic cells extracted from their own layout. The sequencer's clock reaches the channel through a kit clock buffer on VDD, as in the power bench, so the charge of every clock pin is counted. The whole channel draws 56.8 uW against 60 uW.
 
-The sequencer's and the comparator's clocks each pass an OR gate that a NOR of its enables stops, and a stopped clock is parked high, where the comparator holds its last decision with no static current. BUSY and STROBE are launched by a rising edge of CLK and settle while it is high, and START changes while it is low, so neither gate cuts a pulse short. A latch-based clock gate clocks its own latch on every edge of CLK, open or not, and with their layout capacitance the two that the channel had drew enough to take it to 64.1 uW.
+The sequencer's and the comparator's clocks each pass an OR gate that a NOR of its enables stops, and a stopped clock is parked high, where the comparator holds its last decision with no static current. BUSY and STROBE are launched by a rising edge of CLK and settle while it is high, and START changes while it is low, so neither gate cuts a pulse short. A latch-based clock gate clocks its own latch on every edge of CLK, open or not, and with their layout capacitance the two that the channel had drew enough to take it to 64.1 uW (the power deck on commit 2f3534c, extracted core, the other blocks as schematics).
 
 | Block | Power at typical |
 |---|---|
@@ -215,7 +215,7 @@ The comparator samples SHOUT at each rising edge of its 100 MHz clock through a 
 | fast | 30.49 mV/ke | 1,002 e | +0.23% | 12,253 e | +2.11% |
 | slow_cold | 22.66 mV/ke | 993 e | -0.70% | 12,084 e | +0.70% |
 
-The 1 ke threshold at slow_cold follows the edge of the comparator's clock. Driven from a kit clkbuf_1 extracted from its layout it read +3.05%, 0.64 mV at SHOUT, because what is left of the latch's kick on the preamplifier's outputs at the next decision depends on that edge.
+The 1 ke threshold at slow_cold follows the edge of the comparator's clock. Driven from a kit clkbuf_1 extracted from its layout it read +3.05%, 0.64 mV at SHOUT (a `signoff sim` run of the bench as it stood before commit 94c69c1, on the circuit of that commit, extracted core and the other blocks as schematics), because what is left of the latch's kick on the preamplifier's outputs at the next decision depends on that edge.
 
 The model bench fits the comparator as a gain and an offset on VTH from the overdrive that shaped pulses need at 1 and 12 ke, and bisects on transistors at 2 ke, a threshold that the fit did not use, against the model's code.
 
@@ -278,7 +278,7 @@ A step lasts 330 clock cycles in both modes. INJ rises at cycle 100 of a step, t
 - The threshold seen by a hit reads -223 to 256 e over 30 mismatch samples at each corner, from the preamplifier's offset (2 to 3 mV sigma) and the holder's own (about 1 mV). The latch's own offset (4.8 mV sigma at typical over 30 samples) is outside that row, and inside the shaped-threshold row only at nominal devices.
 - Kickback from the comparator still reaches SHOUT at 2.1 to 2.7 mV peak to peak at slow_cold and 7.9 to 8.5 mV at fast through the discriminator bench's 20 kohm, more than the 1 mV of the plan. A shaped pulse still meets a threshold within 2.2% of VTH - VBL at every corner (see above).
 - ngspice settles the bias filter's node PG, behind tens of Mohm, differently at a deck's first operating point and at every later one, which moves VBL by about 0.9 mV at typical. Benches that set VTH from VBL read it in the same state as the run that uses it.
-- Start-up is met for the 20 us ramp of VDD and IREF that the start-up bench applies. A slower supply takes longer: with a 1 ms ramp of both, OUT and SHOUT settled 2,125 us after the ramp began at typical and 3,100 us at slow, which misses the 1000 us of the row (a copy of the start-up deck with the ramp at 1 ms, run by `signoff sim` on the circuit of commit 94c69c1 and not kept).
+- Start-up is met for the 20 us ramp of VDD and IREF that the start-up bench applies. A slower supply takes longer: with a 1 ms ramp of both, OUT and SHOUT settled 2,125 us after the ramp began at typical and 3,100 us at slow, which misses the 1000 us of the row (a copy of the start-up deck with the ramp at 1 ms, run by `signoff sim` on the circuit of commit 94c69c1, extracted core and the other blocks as schematics, and not kept).
 - At slow the DAC reaches 38 ke at code 63, so one code is about 600 e there against 485 e at typical. The absolute scale is calibrated on the tester.
 - Synthesis gives 55 flip-flops for the sequencer, against about 45 in the plan, so the plan's estimate of about 200 uW for its running clock grows in proportion. The clock is gated outside a sequence.
 - Only the core is drawn. The shaper, the discriminator, the injection DAC and the bias block are schematics with junction areas and estimated wire loads.
