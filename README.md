@@ -19,7 +19,7 @@ consort-charge is a charge-sensitive readout channel for one pixel of a pixelate
 
 ## Results
 
-The figures come from one run of `.ci/run` (that is, `make check`) on a clean clone of commit 94c69c1 with an empty HOME, signoff 1.6c. `signoff/frontend.toml` and `signoff/channel.toml` both end SIGNOFF PASS. `signoff/pending` holds one row of the project's own: the run took 39.3 minutes on 8 cores against the 30 that the project aims at (see CPU time below). Every row is met at every corner, and each of the five planted faults is caught by the row it is aimed at, bias_vbl_filter_to_vdd included. The charge amplifier and the Krummenacher network are the drawn core `frontend` (13,432 um2), and every bench that holds them simulates its extraction. The shaper, the discriminator, the injection DAC and the bias block are schematics with junction areas and estimated wire loads, and the kit's logic cells (clock gates, clock buffers and interface buffers) come from Magic's extraction of the kit's own layout. signoff's own table labels every row "on the schematic" in this kind of configuration, while its notes of the same run list the frontend as extracted. The datasheet (`doc/datasheet.md`) gives every row at every corner, the curves and the power by block.
+The figures come from one run of `.ci/run` (that is, `make check`) on a clean clone of commit 94c69c1 with an empty HOME, signoff 1.6c. `signoff/frontend.toml` and `signoff/channel.toml` both end SIGNOFF PASS. A second whole run, on a clean clone of commit 86b7bdd beside the project's shared folder, so with the locked limits compared, ended the same way with the same figures in 37.3 minutes. `signoff/pending` holds one row of the project's own: the run took 39.3 minutes on 8 cores against the 30 that the project aims at (see CPU time below). Every row is met at every corner, and each of the five planted faults is caught by the row it is aimed at, bias_vbl_filter_to_vdd included. The charge amplifier and the Krummenacher network are the drawn core `frontend` (13,432 um2), and every bench that holds them simulates its extraction. The shaper, the discriminator, the injection DAC and the bias block are schematics with junction areas and estimated wire loads, and the kit's logic cells (clock gates, clock buffers and interface buffers) come from Magic's extraction of the kit's own layout. signoff's own table labels every row "on the schematic" in this kind of configuration, while its notes of the same run list the frontend as extracted. The datasheet (`doc/datasheet.md`) gives every row at every corner, the curves and the power by block.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
